@@ -1,0 +1,93 @@
+Dalia block runs
+================
+
+1. Recorded runs
+----------------
+
+The block runs are make targets outside CI. Each deck runs through
+``scripts/ngspice_corner`` with the kit's models at one corner, on the
+schematics with estimated wire loads. The figures below come from the runs
+of the design as committed; none comes from an extracted layout or from
+the model.
+
+2. Charge left on the summing node (``make charge``)
+----------------------------------------------------
+
+The network sits in reset with its next stage connected (1 pF tracking),
+and only P1 and P1B switch. The charge that S_R and its dummy leave on X
+and the charge sent to the output are read from the voltage steps, at tt.
+The following table gives them against the fall setting of the P1 driver.
+
+====  ==============  =================
+fall  charge on X     charge on output
+====  ==============  =================
+1     +0.113 fC       -3.479 fC
+2     +0.113 fC       -3.479 fC
+3     +0.112 fC       -3.478 fC
+4     +0.112 fC       -3.477 fC
+====  ==============  =================
+
+The charge left on X is 3 % of the half that the dummy absorbs, and it
+does not move with the edge rate, which is what the balance capacitor is
+for. With S_R at 2 um / 2 um (before the ff_hot leakage fix) the same run
+gave +0.008 fC at fall 1 and -0.009 fC at fall 4.
+
+3. Switch on-resistance (``make ron``)
+--------------------------------------
+
+Each switch carries 10 mV. S_R is read at 0.58 V, the transmission gates at
+their worst level between 0.1 V and vdd - 0.1 V. The following table gives
+the results.
+
+=======================  ========  ========  ========  ===========
+Switch                   tt        ss_cold   ff_hot    Bound
+=======================  ========  ========  ========  ===========
+S_R, NMOS 1 um / 2 um    17.8 k    42.1 k    13.4 k    300 kOhm
+S_I and S_F gates        12.8 k    29.9 k    8.7 k     3 MOhm
+S_S gate                 6.7 k     14.9 k    4.6 k     300 kOhm
+=======================  ========  ========  ========  ===========
+
+4. OTA and bias (``make ota``, ``make vcm``)
+--------------------------------------------
+
+The OTA block run closes an ideal common-mode loop in the testbench and
+sweeps the differential input open loop with 1.6 pF on each output. The
+following table gives its figures and those of the bias cell.
+
+==================================  ========  ========  ========
+Figure                              tt        ss_cold   ff_hot
+==================================  ========  ========  ========
+Gain at the centre (dB)             90.5      88.4      84.0
+Lowest gain over VCM +- 0.2 V (dB)  87.6      78.3      82.8
+Input gm (uS)                       4.49      4.66      4.19
+OTA current (nA)                    527       525       530
+Bias current with IBIAS (nA)        226       225       231
+VCM (V)                             0.612     0.579     0.647
+VCM sourcing 140 nA (V)             0.576     0.546     0.605
+==================================  ========  ========  ========
+
+5. Clock phases (``make clock``)
+--------------------------------
+
+Gaps run from the end of one edge (10 % or 90 % of the supply) to the start
+of the next. The following table gives them at fall 1.
+
+==================  ========  ========  ========
+Figure              tt        ss_cold   ff_hot
+==================  ========  ========  ========
+Gap P1 to P1D (ns)  73.2      89.6      70.8
+Gap P1D to P2 (ns)  70.1      85.2      68.7
+Gap P2 to P1 (ns)   70.5      85.8      69.0
+P1 fall time (ns)   2.78      3.41      2.61
+Supply (nA)         10.0      4.8       75.2
+==================  ========  ========  ========
+
+At fall 4 the P1 fall time is 10.9 ns at tt, 14.5 ns at ss_cold and 9.75 ns
+at ff_hot, and every gap stays within 2.4 ns of its fall 1 value.
+
+6. CPU time
+-----------
+
+``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
+tt on one core: 36.1 s wall, so one frame takes 3.6 s against the 10 s of
+the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s.

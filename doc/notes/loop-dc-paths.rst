@@ -1,0 +1,9 @@
+Loop bench operating point
+==========================
+
+The loop bench first defined its operating point with 100 GOhm resistors
+across the open switches. The kit's gate and junction leakage on the
+summing nodes and on CMC is a few pA, which dropped 0.3 V across them: the
+summing nodes sat at -0.11 V, the outputs at 0.2 V, and no loop crossed
+0 dB. The DC paths are now 1 GH inductors, which are shorts at DC and
+open above 1 Hz. The operating point is then within 3.5 mV of VCM at tt.

@@ -1,0 +1,56 @@
+* ---------------------------------------------------------------------------
+* cmfb.sp   switched-capacitor common-mode feedback, two sense pairs
+* ---------------------------------------------------------------------------
+* Pair A senses the outputs in amplify and is refreshed to VCM - VBN in
+* reset; pair B does the opposite. One pair is always freshly charged when
+* it reaches CMC, so the output common mode is right from the first
+* amplify phase after power-up and no refresh has to converge.
+* Junction areas of every MOS: computed by the kit model (as=ad=0).
+
+.subckt cmfb OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS
+
+* ---------------------------------------------------------------------------
+* Pair A: senses in P2, refreshed in P1D
+* ---------------------------------------------------------------------------
+xcap    SAP  BA   cap_cmim w=14.14u l=14.14u            $ 2 Cu, large against the sink gates on CMC
+xcan    SAN  BA   cap_cmim w=14.14u l=14.14u
+xaopn   SAP  P2   OUTP VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum gate area: at 70 C a larger gate leaks into CMC
+xaopp   SAP  P2B  OUTP VDD sg13_lv_pmos w=0.3u l=0.13u
+xaonn   SAN  P2   OUTN VSS sg13_lv_nmos w=0.15u l=0.13u
+xaonp   SAN  P2B  OUTN VDD sg13_lv_pmos w=0.3u l=0.13u
+xabn    BA   P2   CMC  VSS sg13_lv_nmos w=0.15u l=0.13u   $ CMC and VBN sit low: NMOS alone, minimum area
+xavpn   SAP  P1D  VCM  VSS sg13_lv_nmos w=0.15u l=0.13u   $ refresh
+xavpp   SAP  P1DB VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
+xavnn   SAN  P1D  VCM  VSS sg13_lv_nmos w=0.15u l=0.13u
+xavnp   SAN  P1DB VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
+xabvn   BA   P1D  VBN  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Pair B: senses in P1D, refreshed in P2
+* ---------------------------------------------------------------------------
+xcbp    SBP  BB   cap_cmim w=14.14u l=14.14u            $ 2 Cu
+xcbn    SBN  BB   cap_cmim w=14.14u l=14.14u
+xbopn   SBP  P1D  OUTP VSS sg13_lv_nmos w=0.15u l=0.13u
+xbopp   SBP  P1DB OUTP VDD sg13_lv_pmos w=0.3u l=0.13u
+xbonn   SBN  P1D  OUTN VSS sg13_lv_nmos w=0.15u l=0.13u
+xbonp   SBN  P1DB OUTN VDD sg13_lv_pmos w=0.3u l=0.13u
+xbbn    BB   P1D  CMC  VSS sg13_lv_nmos w=0.15u l=0.13u
+xbvpn   SBP  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u
+xbvpp   SBP  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
+xbvnn   SBN  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u
+xbvnp   SBN  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
+xbbvn   BB   P2   VBN  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+* Metal2 at 0.2 fF/um: 40 um to each plate, 60 um on CMC.
+cwsap   SAP  VSS  8f
+cwsan   SAN  VSS  8f
+cwsbp   SBP  VSS  8f
+cwsbn   SBN  VSS  8f
+cwba    BA   VSS  8f
+cwbb    BB   VSS  8f
+cwcmc   CMC  VSS  12f
+
+.ends cmfb

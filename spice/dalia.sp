@@ -1,0 +1,30 @@
+* ---------------------------------------------------------------------------
+* dalia.sp   top cell of the CDS amplifier
+* ---------------------------------------------------------------------------
+* RANGE low is gain 40, RANGE high gain 10. fall slows the driver edge
+* that opens the reset switch (1 is nominal).
+
+.include ota.sp
+.include cmfb.sp
+.include cap_arrays.sp
+.include network.sp
+.include clockgen.sp
+.include bias.sp
+
+.subckt dalia INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS params: fall=1
+
+xclock  CLK P1 P1B P1D P1DB P2 P2B VDD VSS clockgen fall={fall}
+xbias   IBIAS VBP VBPC VBN VBNC VBT VCM VDD VSS bias
+xota    XP XN OUTP OUTN CMC VBP VBPC VBNC VBT VDD VSS ota
+xcmfb   OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS cmfb
+xnet    INP INN XP XN OUTP OUTN VCM RANGE P1 P1B P1D P1DB P2 P2B VDD VSS network
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ---------------------------------------------------------------------------
+* Metal2 at 0.2 fF/um over the floorplan sketch: outputs 50 um, VCM 200 um.
+cwop    OUTP VSS 10f
+cwon    OUTN VSS 10f
+cwvcm   VCM  VSS 40f
+
+.ends dalia

@@ -1,0 +1,54 @@
+* ---------------------------------------------------------------------------
+* ota.sp   folded-cascode OTA in weak inversion
+* ---------------------------------------------------------------------------
+
+.subckt ota INP INN OUTP OUTN CMC VBP VBPC VBNC VBT VDD VSS
+
+* junction areas: computed by the kit model (as=ad=0)
+
+* ---------------------------------------------------------------------------
+* input pair and tail
+* ---------------------------------------------------------------------------
+xtail    tail     VBT      VSS      VSS  sg13_lv_nmos w=4u   l=8u ng=10  ; 250 nA at the sink density
+xinp     fold_n   INP      tail     VSS  sg13_lv_nmos w=20u  l=2u        ; deep weak inversion for gm, L=2u for drain resistance at a moderate gate area
+xinn     fold_p   INN      tail     VSS  sg13_lv_nmos w=20u  l=2u        ; matched to xinp
+
+* ---------------------------------------------------------------------------
+* PMOS sources and cascodes
+* ---------------------------------------------------------------------------
+xsrcp    fold_p   VBP      VDD      VDD  sg13_lv_pmos w=4u   l=8u ng=10  ; 250 nA, long for output resistance
+xsrcn    fold_n   VBP      VDD      VDD  sg13_lv_pmos w=4u   l=8u ng=10  ; matched to xsrcp
+xpcasp   OUTP     VBPC     fold_p   VDD  sg13_lv_pmos w=8u   l=4u ng=5   ; 125 nA, L=4u for gain near the top of the swing, fold pole in the MHz
+xpcasn   OUTN     VBPC     fold_n   VDD  sg13_lv_pmos w=8u   l=4u ng=5   ; matched to xpcasp
+
+* ---------------------------------------------------------------------------
+* NMOS regulated cascodes and sinks
+* ---------------------------------------------------------------------------
+* The long NMOS devices of the kit reach a gm ro of only 30 to 60, so a
+* plain cascode leaves the gain near 67 dB. Each cascode gate is driven by
+* a cascoded common-source booster that holds the sink drain still.
+xncasp   OUTP     boost_p  sink_p   VSS  sg13_lv_nmos w=4u   l=2u ng=5   ; 125 nA in weak inversion
+xncasn   OUTN     boost_n  sink_n   VSS  sg13_lv_nmos w=4u   l=2u ng=5   ; matched to xncasp
+xsinkp   sink_p   CMC      VSS      VSS  sg13_lv_nmos w=2u   l=8u ng=5   ; 125 nA when CMC equals VBN
+xsinkn   sink_n   CMC      VSS      VSS  sg13_lv_nmos w=2u   l=8u ng=5   ; matched to xsinkp
+
+xbampp   bamp_p   sink_p   VSS      VSS  sg13_lv_nmos w=0.8u l=8u ng=2   ; booster input, a quarter of the sink density puts the sink drain just below VBN
+xbampn   bamp_n   sink_n   VSS      VSS  sg13_lv_nmos w=0.8u l=8u ng=2   ; matched to xbampp
+xbcasp   boost_p  VBNC     bamp_p   VSS  sg13_lv_nmos w=0.4u l=2u        ; booster cascode, 12.5 nA at the bias cascode density
+xbcasn   boost_n  VBNC     bamp_n   VSS  sg13_lv_nmos w=0.4u l=2u        ; matched to xbcasp
+xbloadp  boost_p  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=16u       ; 12.5 nA booster load
+xbloadn  boost_n  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=16u       ; matched to xbloadp
+
+* ---------------------------------------------------------------------------
+* wire estimate
+* ---------------------------------------------------------------------------
+* About 40 um of Metal2 at 0.1 fF/um on each output and each fold node,
+* 20 um on each booster output.
+cwire_outp  OUTP     VSS  4f
+cwire_outn  OUTN     VSS  4f
+cwire_foldp fold_p   VSS  4f
+cwire_foldn fold_n   VSS  4f
+cwire_bstp  boost_p  VSS  2f
+cwire_bstn  boost_n  VSS  2f
+
+.ends ota
