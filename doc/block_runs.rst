@@ -90,4 +90,6 @@ at ff_hot, and every gap stays within 2.4 ns of its fall 1 value.
 
 ``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
 tt on one core: 36.1 s wall, so one frame takes 3.6 s against the 10 s of
-the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s.
+the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s, and
+``.ci/run`` on a fresh clone with an empty HOME took 2 min 27 s (145 s for
+``make test``).

@@ -1,6 +1,4 @@
-* clock_phases
-* ---------------------------------------------------------------------------
-* clock_phases.sp   phase order, gaps and current of clockgen
+* Dalia clock_phases: phase order, gaps and current of clockgen
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/clockgen.sp

@@ -1,6 +1,4 @@
-* ota_gain.sp   OTA gain and bias figures
-* ---------------------------------------------------------------------------
-* ota_gain.sp   OTA gain, bandwidth and bias figures
+* Dalia ota_gain: OTA gain, bandwidth and bias figures
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/ota.sp

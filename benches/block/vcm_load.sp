@@ -1,6 +1,4 @@
-* vcm_load.sp   bias cell VCM load and start-up
-* ---------------------------------------------------------------------------
-* vcm_load.sp   bias cell: VCM under load, supply current, start-up
+* Dalia vcm_load: VCM under load, bias current and start-up
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/bias.sp

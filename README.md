@@ -92,4 +92,4 @@ Python 3 with numpy, scipy and pytest.
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`.
+`make test`, which takes about 2.5 minutes on 8 cores.
