@@ -82,5 +82,6 @@ let sampling_uv = onoise_total*1e6
 let amplify_uv = $amplify
 let reset_uv = $reset
 let noise_uv = sqrt(amplify_uv^2 + reset_uv^2 + sampling_uv^2)
+echo "noise_uv is an estimate from .noise of both phases and the kT/C of the plates"
 print amplify_uv reset_uv sampling_uv noise_uv
 .endc

@@ -86,9 +86,8 @@ The following table lists the findings of the first review.
      - The reset noise lacked its (C_X/Cs)^2 factor.
      - The budget was redone at 90 uV.
      - noise bench estimate: 169 uV at tt, 189 uV at ff_hot against
-       120 uV. The plate term is kT/C on 1.26 pF rather than on Cs, since X
-       already floats when S_I opens. Open, listed in signoff/pending
-       (doc/notes/noise-estimate.rst).
+       120 uV, and 152 uV at tt with a unit four times larger. Open, listed
+       in signoff/pending (doc/notes/noise-estimate.rst).
    * - DR10
      - medium
      - VCM is a high-impedance node kicked every frame.

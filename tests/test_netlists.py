@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# test_netlists.py   the blocks are transistors on the kit's devices
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+PORTS = {
+    "ota": "INP INN OUTP OUTN CMC VBP VBPC VBNC VBT VDD VSS",
+    "cmfb": "OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS",
+    "network": "INP INN XP XN OUTP OUTN VCM RANGE P1 P1B P1D P1DB P2 P2B VDD VSS",
+    "clockgen": "CLK P1 P1B P1D P1DB P2 P2B VDD VSS",
+    "bias": "IBIAS VBP VBPC VBN VBNC VBT VCM VDD VSS",
+    "dalia": "INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS",
+}
+
+
+def logical_lines(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return [re.sub(r"\s+[$;].*", "", line).strip() for line in text.split("\n") if line.strip() and not line.startswith("*")]
+
+
+def subcircuits():
+    found = {}
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        name, body = None, []
+        for line in logical_lines(path):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name, body = words[1], []
+                ports = " ".join(word for word in re.split(r"\s+params:", line)[0].split()[2:] if "=" not in word)
+                found[name] = {"ports": ports, "body": body, "file": path.name}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name:
+                body.append(line)
+    return found
+
+
+CELLS = subcircuits()
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_cell_has_the_planned_ports(cell):
+    assert CELLS[cell]["ports"] == PORTS[cell]
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_cell_holds_only_kit_devices_and_wire_loads(cell):
+    for line in CELLS[cell]["body"]:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "c":
+            assert words[0].lower().startswith("cw"), f"{cell}: {line} is a capacitor that is not a wire load"
+            continue
+        assert kind == "x", f"{cell}: {line} is an ideal element"
+        models = [word for word in words[1:] if word in KIT or word in CELLS]
+        assert len(models) == 1, f"{cell}: {line} instantiates no kit device or cell"
+        if models[0] in CELLS:
+            assert not re.search(r"(?i)\bm\s*=", line), f"{cell}: {line} puts m= on a subcircuit of the project"
+
+
+def test_every_mos_names_its_size():
+    for cell, entry in CELLS.items():
+        for line in entry["body"]:
+            if re.search(r"\bsg13_lv_[np]mos\b", line):
+                assert re.search(r"\bw=", line) and re.search(r"\bl=", line), f"{cell}: {line}"
+
+
+WHOLE = ["amp", "offset", "settle", "power", "startup"]
+
+
+@pytest.mark.parametrize("bench", WHOLE)
+def test_whole_circuit_benches_use_the_top_cell_and_fixture(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include spice/dalia.sp" in text
+    assert re.search(r"(?m)^x\w+\s+inp inn outp outn vcm clk range ibias vdd vss dalia\b", text)
+    assert re.search(r"(?m)^x\w+\s+\S+ inp vcm electrode\b", text)
+    assert len(re.findall(r"(?m)^x\w+\s+out[pn] hold holdb vdd vss nextstage", text)) == 2
+    assert re.search(r"(?m)^rclk\s+clks clk 1k", text)
+    assert "set num_threads=1" in text
