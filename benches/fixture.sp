@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* fixture.sp   electrode model and next-stage sampler for the benches
+* fixture.sp   electrode, next stage and static amplifier for benches
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -30,3 +30,45 @@ xsn     OUT  HOLDB SAMP VSS sg13_lv_nmos w=1u l=0.13u   $ sampling gate
 xsp     OUT  HOLD  SAMP VDD sg13_lv_pmos w=2u l=0.13u
 xcs     SAMP VSS   cap_cmim w=25.82u l=25.82u           $ 1 pF
 .ends nextstage
+
+* ---------------------------------------------------------------------------
+* Amplifier with its phases held, for .ac and .noise
+* ---------------------------------------------------------------------------
+* The blocks are wired as in dalia, with a probe between each OTA output
+* and its output net, and the phase nets come from the bench. Bench-only
+* DC paths define the operating point: 1 GH inductors across the reset and
+* input switches, and a DC model of the CMFB charge on CMC behind one more.
+* They are shorts at DC and open above 1 Hz; resistors of 100 GOhm would
+* leave the operating point to the pA leakage of the kit. LATCH holds the
+* range latch node at the level that RANGE sets.
+.subckt static_amp P1 P1B P1D P1DB P2 P2B RANGE LATCH SIGP SIGN VDD VSS params: vinj=0 iinj=0 sign=1
+ibias   VDD  ibias 50n
+xbias   ibias vbp vbpc vbn vbnc vbt vcm VDD VSS bias
+xota    xp xn oap oan cmc vbp vbpc vbnc vbt VDD VSS ota
+xcmfb   outp outn cmc vcm vbn P1D P1DB P2 P2B VDD VSS cmfb
+xnet    inp inn xp xn outp outn vcm RANGE P1 P1B P1D P1DB P2 P2B VDD VSS network
+cwop    outp VSS 10f
+cwon    outn VSS 10f
+cwvcm   vcm  VSS 40f
+
+* probes: a voltage injection in series, a current injection in shunt
+vtp     outp oap  dc 0 ac {vinj}
+vtn     outn oan  dc 0 ac {vinj*sign}
+itp     0    outp dc 0 ac {iinj}
+itn     0    outn dc 0 ac {iinj*sign}
+
+* electrodes and the tracking next stage
+xep     SIGP inp vcm electrode vhc=0.20
+xen     SIGN inn vcm electrode vhc=0.25
+xcnp    outp VSS cap_cmim w=25.82u l=25.82u
+xcnn    outn VSS cap_cmim w=25.82u l=25.82u
+
+* bench-only DC paths
+rlatch  LATCH xnet.ld 10k noisy=0
+ldcxn   xn    outp 1g
+ldcxp   xp    outn 1g
+ldcap   inp   xnet.ap 1g
+ldcan   inn   xnet.an 1g
+ecmfb   cmdc  0 vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
+ldccm   cmdc  cmc 1g
+.ends static_amp

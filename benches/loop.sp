@@ -1,51 +1,13 @@
 * Dalia loop: phase margins of the differential and common-mode loops
 * ---------------------------------------------------------------------------
-* The blocks are wired as in dalia with a probe between each OTA output and
-* its output net, and the phase nets are held at their levels. Each loop is
-* measured by Middlebrook's method, T = (Tv Ti - 1)/(Tv + Ti + 2), from a
-* copy with a voltage injection and a copy with a current injection, for
+* The amplifier with its phases held (static_amp in the fixture). Each loop
+* is measured by Middlebrook's method, T = (Tv Ti - 1)/(Tv + Ti + 2), from
+* a copy with a voltage injection and a copy with a current injection, for
 * the differential (antiphase) and the common-mode (in phase) loop.
-* Bench-only DC paths define the operating point: 1 GH inductors across
-* the reset and input switches, and a DC model of the CMFB charge on CMC
-* behind one more. They are shorts at DC and open above 1 Hz; resistors of
-* 100 GOhm would leave the operating point to the pA leakage of the kit. The range latch node is held at the level that RANGE sets.
 * ---------------------------------------------------------------------------
 .include spice/dalia.sp
 .include benches/fixture.sp
 .options method=gear reltol=1e-4
-
-.subckt probe_loop P1 P1B P1D P1DB P2 P2B RANGE LATCH VDD VSS params: vinj=0 iinj=0 sign=1
-ibias   VDD  ibias 50n
-xbias   ibias vbp vbpc vbn vbnc vbt vcm VDD VSS bias
-xota    xp xn oap oan cmc vbp vbpc vbnc vbt VDD VSS ota
-xcmfb   outp outn cmc vcm vbn P1D P1DB P2 P2B VDD VSS cmfb
-xnet    inp inn xp xn outp outn vcm RANGE P1 P1B P1D P1DB P2 P2B VDD VSS network
-cwop    outp VSS 10f
-cwon    outn VSS 10f
-cwvcm   vcm  VSS 40f
-
-* probes
-vtp     outp oap  dc 0 ac {vinj}
-vtn     outn oan  dc 0 ac {vinj*sign}
-itp     0    outp dc 0 ac {iinj}
-itn     0    outn dc 0 ac {iinj*sign}
-
-* electrodes and the tracking next stage
-vbody   body 0 0
-xep     body inp vcm electrode vhc=0.20
-xen     body inn vcm electrode vhc=0.25
-xcnp    outp VSS cap_cmim w=25.82u l=25.82u
-xcnn    outn VSS cap_cmim w=25.82u l=25.82u
-
-* bench-only DC paths
-rlatch  LATCH xnet.ld 10k
-ldcxn   xn    outp 1g
-ldcxp   xp    outn 1g
-ldcap   inp   xnet.ap 1g
-ldcan   inn   xnet.an 1g
-ecmfb   cmdc  0 vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
-ldccm   cmdc  cmc 1g
-.ends probe_loop
 
 vdd     vdd   0 {vdd}
 vss     vss   0 0
@@ -57,11 +19,12 @@ vp2     p2    0 {vdd}
 vp2b    p2b   0 0
 vrange  range 0 0
 vlatch  latch 0 {vdd}
+vbody   body  0 0
 
-xdv     p1 p1b p1d p1db p2 p2b range latch vdd vss probe_loop vinj=1 sign=-1
-xdi     p1 p1b p1d p1db p2 p2b range latch vdd vss probe_loop iinj=1 sign=-1
-xcv     p1 p1b p1d p1db p2 p2b range latch vdd vss probe_loop vinj=1 sign=1
-xci     p1 p1b p1d p1db p2 p2b range latch vdd vss probe_loop iinj=1 sign=1
+xdv     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp vinj=1 sign=-1
+xdi     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp iinj=1 sign=-1
+xcv     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp vinj=1 sign=1
+xci     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp iinj=1 sign=1
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 * removes it. ngspice integrates each spectrum to an rms voltage; the
 * terms add in power. Correlated parts of the reset and plate terms are
 * counted twice, so the estimate errs high.
-* Bench-only DC paths as in the loop bench: 1 GH inductors, noiseless.
+* The amplifier with its phases held is static_amp in the fixture.
 * ---------------------------------------------------------------------------
 .include spice/dalia.sp
 .include benches/fixture.sp
@@ -18,7 +18,6 @@
 
 vdd     vdd   0 {vdd}
 vss     vss   0 0
-ibias   vdd   ibias 50n
 vp1     p1    0 0
 vp1b    p1b   0 {vdd}
 vp1d    p1d   0 0
@@ -28,28 +27,9 @@ vp2b    p2b   0 0
 vrange  range 0 0
 vlatch  latch 0 {vdd}
 
-xbias   ibias vbp vbpc vbn vbnc vbt vcm vdd vss bias
-xota    xp xn outp outn cmc vbp vbpc vbnc vbt vdd vss ota
-xcmfb   outp outn cmc vcm vbn p1d p1db p2 p2b vdd vss cmfb
-xnet    inp inn xp xn outp outn vcm range p1 p1b p1d p1db p2 p2b vdd vss network
-cwop    outp vss 10f
-cwon    outn vss 10f
-cwvcm   vcm  vss 40f
-
 vsig    sig   0 dc 0 ac 1
-xep     sig   inp vcm electrode vhc=0.20
 vbody   body  0 0
-xen     body  inn vcm electrode vhc=0.25
-xcnp    outp  vss cap_cmim w=25.82u l=25.82u
-xcnn    outn  vss cap_cmim w=25.82u l=25.82u
-
-rlatch  latch xnet.ld 10k noisy=0
-ldcxn   xn    outp 1g
-ldcxp   xp    outn 1g
-ldcap   inp   xnet.ap 1g
-ldcan   inn   xnet.an 1g
-ecmfb   cmdc  0 vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
-ldccm   cmdc  cmc 1g
+xdut    p1 p1b p1d p1db p2 p2b range latch sig body vdd vss static_amp
 
 .control
 set num_threads=1
@@ -57,12 +37,13 @@ op
 let highv = v(vdd)
 set high = "$&highv"
 
-* C_X over Cs: Cs 6.0, Cf 0.15, Cf2 0.45, C_bal 0.98 and 0.07 pF of wiring and gates
-let cx_over_cs = 7.65/6.0
+* C_X over Cs: Cs, Cf, Cf2 and C_bal are 50 units of 151.6 fF, and the OTA
+* gate, wiring and junctions add 0.11 pF
+let cx_over_cs = 7.69/6.06
 set cxcs = "$&cx_over_cs"
 
 * amplify at gain 40
-noise v(outp,outn) vsig dec 20 100 1g
+noise v(xdut.outp,xdut.outn) vsig dec 20 100 1g
 let amplify_uv = onoise_total/40*1e6
 set amplify = "$&amplify_uv"
 
@@ -73,10 +54,10 @@ alter vp1d dc = $high
 alter vp1db dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $high
-noise v(xp,xn) vsig dec 20 100 1g
+noise v(xdut.xp,xdut.xn) vsig dec 20 100 1g
 let reset_uv = onoise_total*$cxcs*1e6
 set reset = "$&reset_uv"
-noise v(xnet.ap,xnet.an) vsig dec 20 100 1g
+noise v(xdut.xnet.ap,xdut.xnet.an) vsig dec 20 100 1g
 let sampling_uv = onoise_total*1e6
 
 let amplify_uv = $amplify

@@ -13,33 +13,33 @@
 * Pair A: senses in P2, refreshed in P1D
 * ---------------------------------------------------------------------------
 xcap    SAP  BA   cap_cmim w=14.14u l=14.14u            $ 2 Cu, large against the sink gates on CMC
-xcan    SAN  BA   cap_cmim w=14.14u l=14.14u
+xcan    SAN  BA   cap_cmim w=14.14u l=14.14u              $ as xcap
 xaopn   SAP  P2   OUTP VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum gate area: at 70 C a larger gate leaks into CMC
-xaopp   SAP  P2B  OUTP VDD sg13_lv_pmos w=0.3u l=0.13u
-xaonn   SAN  P2   OUTN VSS sg13_lv_nmos w=0.15u l=0.13u
-xaonp   SAN  P2B  OUTN VDD sg13_lv_pmos w=0.3u l=0.13u
+xaopp   SAP  P2B  OUTP VDD sg13_lv_pmos w=0.3u l=0.13u    $ twice the NMOS
+xaonn   SAN  P2   OUTN VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xaopn
+xaonp   SAN  P2B  OUTN VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xaopp
 xabn    BA   P2   CMC  VSS sg13_lv_nmos w=0.15u l=0.13u   $ CMC and VBN sit low: NMOS alone, minimum area
 xavpn   SAP  P1D  VCM  VSS sg13_lv_nmos w=0.15u l=0.13u   $ refresh
-xavpp   SAP  P1DB VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
-xavnn   SAN  P1D  VCM  VSS sg13_lv_nmos w=0.15u l=0.13u
-xavnp   SAN  P1DB VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
-xabvn   BA   P1D  VBN  VSS sg13_lv_nmos w=0.15u l=0.13u
+xavpp   SAP  P1DB VCM  VDD sg13_lv_pmos w=0.3u l=0.13u    $ twice the NMOS
+xavnn   SAN  P1D  VCM  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xavpn
+xavnp   SAN  P1DB VCM  VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xavpp
+xabvn   BA   P1D  VBN  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
 
 * ---------------------------------------------------------------------------
 * Pair B: senses in P1D, refreshed in P2
 * ---------------------------------------------------------------------------
 xcbp    SBP  BB   cap_cmim w=14.14u l=14.14u            $ 2 Cu
-xcbn    SBN  BB   cap_cmim w=14.14u l=14.14u
-xbopn   SBP  P1D  OUTP VSS sg13_lv_nmos w=0.15u l=0.13u
-xbopp   SBP  P1DB OUTP VDD sg13_lv_pmos w=0.3u l=0.13u
-xbonn   SBN  P1D  OUTN VSS sg13_lv_nmos w=0.15u l=0.13u
-xbonp   SBN  P1DB OUTN VDD sg13_lv_pmos w=0.3u l=0.13u
-xbbn    BB   P1D  CMC  VSS sg13_lv_nmos w=0.15u l=0.13u
-xbvpn   SBP  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u
-xbvpp   SBP  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
-xbvnn   SBN  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u
-xbvnp   SBN  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u
-xbbvn   BB   P2   VBN  VSS sg13_lv_nmos w=0.15u l=0.13u
+xcbn    SBN  BB   cap_cmim w=14.14u l=14.14u              $ as xcbp
+xbopn   SBP  P1D  OUTP VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xaopn
+xbopp   SBP  P1DB OUTP VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xaopp
+xbonn   SBN  P1D  OUTN VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xaopn
+xbonp   SBN  P1DB OUTN VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xaopp
+xbbn    BB   P1D  CMC  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
+xbvpn   SBP  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xavpn
+xbvpp   SBP  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xavpp
+xbvnn   SBN  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xavpn
+xbvnp   SBN  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xavpp
+xbbvn   BB   P2   VBN  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -22,7 +22,8 @@ xnet    INP INN XP XN OUTP OUTN VCM RANGE P1 P1B P1D P1DB P2 P2B VDD VSS network
 * ---------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * ---------------------------------------------------------------------------
-* Metal2 at 0.2 fF/um over the floorplan sketch: outputs 50 um, VCM 200 um.
+* Metal2 at 0.2 fF/um over estimated route lengths: outputs 50 um, VCM
+* 200 um.
 cwop    OUTP VSS 10f
 cwon    OUTN VSS 10f
 cwvcm   VCM  VSS 40f
