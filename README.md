@@ -2,12 +2,13 @@
 
 Dalia is a dual-range, fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
-samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.91 uW at
-typical (power bench, schematic). Its offset is kept low without trim by one technique: the reset
-switch, the only switch that opens onto a summing node, sees equal
-hard-wired capacitance on both terminals, so its channel charge splits
-evenly whatever the edge rate, and a half-width dummy of the same length on
-the complementary phase absorbs the half that lands on the summing node.
+samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.91 uW at typical
+(power bench, schematic). Its offset is kept low without trim by one
+technique: the reset switch, the only switch that opens onto a summing
+node, sees equal hard-wired capacitance on both terminals, so its channel
+charge splits evenly whatever the edge rate, and a half-width dummy of the
+same length on the complementary phase absorbs the half that lands on the
+summing node.
 
 ## 1. Block diagram
 
