@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* fixture.sp   electrode, next stage and static amplifier for benches
+* fixture.sp   electrode, next stage, testbed and static amplifier
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -24,12 +24,32 @@ rb      PIN  VCM  10meg                                 $ input bias to VCM
 * ---------------------------------------------------------------------------
 * It holds from the CLK rise (end of amplify) for its conversion and tracks
 * the output again from 100 us into reset, so it is connected when the
-* reset switch opens.
+* reset switch opens. Its gate is of minimum area: a larger gate leaks into
+* the output at 70 C and lowers the OTA gain, and the minimum gate's R_on
+* keeps the 1 pF more than ten turn-off times of S_R away from the output.
 .subckt nextstage OUT HOLD HOLDB VDD VSS
-xsn     OUT  HOLDB SAMP VSS sg13_lv_nmos w=1u l=0.13u   $ sampling gate
-xsp     OUT  HOLD  SAMP VDD sg13_lv_pmos w=2u l=0.13u
+xsn     OUT  HOLDB SAMP VSS sg13_lv_nmos w=0.15u l=0.13u $ sampling gate
+xsp     OUT  HOLD  SAMP VDD sg13_lv_pmos w=0.3u  l=0.13u
 xcs     SAMP VSS   cap_cmim w=25.82u l=25.82u           $ 1 pF
 .ends nextstage
+
+* ---------------------------------------------------------------------------
+* Testbed: the amplifier on its board
+* ---------------------------------------------------------------------------
+* The electrodes, the next stage on each output and the 1 kOhm series
+* resistors of the CLK and RANGE pins, around the top cell. Each bench
+* brings its own supply, bias current and ideal waveforms: SIGP and SIGN
+* are the body potentials, CLKS and RANGES the pin drivers, HOLD and HOLDB
+* the next stage's phases.
+.subckt testbed SIGP SIGN CLKS RANGES HOLD HOLDB IBIAS OUTP OUTN VCM VDD VSS params: fall=1
+xdut    inp  inn  OUTP OUTN VCM clk range IBIAS VDD VSS dalia fall={fall}
+xep     SIGP inp  VCM electrode vhc=0.20
+xen     SIGN inn  VCM electrode vhc=0.25
+xnsp    OUTP HOLD HOLDB VDD VSS nextstage
+xnsn    OUTN HOLD HOLDB VDD VSS nextstage
+rclk    CLKS clk   1k
+rrange  RANGES range 1k
+.ends testbed
 
 * ---------------------------------------------------------------------------
 * Amplifier with its phases held, for .ac and .noise
@@ -43,10 +63,11 @@ xcs     SAMP VSS   cap_cmim w=25.82u l=25.82u           $ 1 pF
 * range latch node at the level that RANGE sets.
 .subckt static_amp P1 P1B P1D P1DB P2 P2B RANGE LATCH SIGP SIGN VDD VSS params: vinj=0 iinj=0 sign=1
 ibias   VDD  ibias 50n
-xbias   ibias vbp vbpc vbn vbnc vbt vcm VDD VSS bias
-xota    xp xn oap oan cmc vbp vbpc vbnc vbt VDD VSS ota
+xbias   ibias vbp vbpc vbn vbt vcm VDD VSS bias
+xota    xp xn oap oan cmc vbp vbpc vbt VDD VSS ota
 xcmfb   outp outn cmc vcm vbn P1D P1DB P2 P2B VDD VSS cmfb
-xnet    inp inn xp xn outp outn vcm RANGE P1 P1B P1D P1DB P2 P2B VDD VSS network
+xrange  RANGE P1D P1DB P2 go gob gv gvb VDD VSS rangectl
+xnet    inp inn xp xn outp outn vcm go gob gv gvb P1 P1B P1D P1DB P2 P2B VDD VSS network
 cwop    outp VSS 10f
 cwon    outn VSS 10f
 cwvcm   vcm  VSS 40f
@@ -60,11 +81,11 @@ itn     0    outn dc 0 ac {iinj*sign}
 * electrodes and the tracking next stage
 xep     SIGP inp vcm electrode vhc=0.20
 xen     SIGN inn vcm electrode vhc=0.25
-xcnp    outp VSS cap_cmim w=25.82u l=25.82u
-xcnn    outn VSS cap_cmim w=25.82u l=25.82u
+xnsp    outp VSS VDD VDD VSS nextstage
+xnsn    outn VSS VDD VDD VSS nextstage
 
 * bench-only DC paths
-rlatch  LATCH xnet.ld 10k noisy=0
+rlatch  LATCH xrange.ld 10k noisy=0
 ldcxn   xn    outp 1g
 ldcxp   xp    outn 1g
 ldcap   inp   xnet.ap 1g

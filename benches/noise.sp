@@ -1,21 +1,12 @@
-* Dalia noise: estimate of the sampled noise at gain 40
+* Dalia noise bench
 * ---------------------------------------------------------------------------
-* An estimate, since ngspice has no periodic noise analysis and its devices
-* are silent in transient. Two .noise runs with the phase nets held:
-*  reset:   the summing-node noise that the reset switch freezes, referred
-*           to the input by C_X/Cs, and the kT/C noise that the input
-*           switches leave on the Cs input plates;
-*  amplify: the output noise at gain 40, referred by the gain of 40.
-* Noise below 100 Hz is left out, since the double sampling at 2 kS/s
-* removes it. ngspice integrates each spectrum to an rms voltage; the
-* terms add in power. Correlated parts of the reset and plate terms are
-* counted twice, so the estimate errs high.
-* The amplifier with its phases held is static_amp in the fixture.
+* noise.sp   sampled input noise at gain 40, an estimate
 * ---------------------------------------------------------------------------
 .include spice/dalia.sp
 .include benches/fixture.sp
 .options method=gear reltol=1e-4
 
+* supplies and phases, amplify at range 40
 vdd     vdd   0 {vdd}
 vss     vss   0 0
 vp1     p1    0 0
@@ -27,42 +18,111 @@ vp2b    p2b   0 0
 vrange  range 0 0
 vlatch  latch 0 {vdd}
 
-vsig    sig   0 dc 0 ac 1
-vbody   body  0 0
-xdut    p1 p1b p1d p1db p2 p2b range latch sig body vdd vss static_amp
+* amplifier on its electrodes
+vsigp   sigp  0 dc 0 ac 1
+vsign   sign  0 dc 0 ac 0
+xdut    p1 p1b p1d p1db p2 p2b range latch sigp sign vdd vss static_amp
+
+* capacitance probes into the summing nodes
+ixp     0     xdut.xp  dc 0 ac 0
+ixn     0     xdut.xn  dc 0 ac 0
+
+* charge held on the summing nodes when S_R opens, in input volts
+* XN holds C_X v(xn) - Cs v(ap), since the Cs of AP sits on XN. Referred
+* to the input through Cs, the two held charges read
+* v(ap,an) + (C_X/Cs) v(xp,xn), which esuma and esumx form once esumx
+* carries the measured C_X/Cs.
+esuma   sum   mid  xdut.xnet.ap xdut.xnet.an 1
+esumx   mid   0    xdut.xp      xdut.xn      1
 
 .control
 set num_threads=1
 op
-let highv = v(vdd)
-set high = "$&highv"
+let high = v(vdd)
+set high = "$&high"
 
-* C_X over Cs: Cs, Cf, Cf2 and C_bal are 50 units of 151.6 fF, and the OTA
-* gate, wiring and junctions add 0.11 pF
-let cx_over_cs = 7.69/6.06
-set cxcs = "$&cx_over_cs"
+* ---------------------------------------------------------------------------
+* Amplify phase
+* ---------------------------------------------------------------------------
+* Each band starts at 100 Hz, since the double sampling at 2 kS/s removes
+* the noise below.
+noise v(xdut.outp,xdut.outn) vsigp dec 20 100 1g
+let amplify = onoise_total/40*1e6
+set amplify = "$&amplify"
 
-* amplify at gain 40
-noise v(xdut.outp,xdut.outn) vsig dec 20 100 1g
-let amplify_uv = onoise_total/40*1e6
-set amplify = "$&amplify_uv"
-
-* reset
-alter vp1 dc = $high
-alter vp1b dc = 0
+* ---------------------------------------------------------------------------
+* Summing-node capacitances just after the P1 fall
+* ---------------------------------------------------------------------------
+* Between 1 kHz and 20 kHz S_I and S_F hold the plates they close, and
+* the DC paths of the fixture are open. A spread above 1 % means that this
+* window has moved, and the run is stopped.
+alter vp1b dc = $high
 alter vp1d dc = $high
 alter vp1db dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $high
-noise v(xdut.xp,xdut.xn) vsig dec 20 100 1g
-let reset_uv = onoise_total*$cxcs*1e6
-set reset = "$&reset_uv"
-noise v(xdut.xnet.ap,xdut.xnet.an) vsig dec 20 100 1g
-let sampling_uv = onoise_total*1e6
 
+alter vsigp ac = 0
+alter ixp ac = 1
+alter ixn ac = -1
+ac dec 10 1k 20k
+let cx_each = 2*imag(1/v(xdut.xp,xdut.xn))/(2*pi*real(frequency))
+let cx = mean(cx_each)
+let cx_spread = (vecmax(cx_each) - vecmin(cx_each))/cx*100
+set cx = "$&cx"
+set cx_spread = "$&cx_spread"
+
+alter ixp ac = 0
+alter ixn ac = 0
+alter vsigp ac = 0.5
+alter vsign ac = -0.5
+ac dec 10 1k 20k
+let ratio_each = -real(v(xdut.xnet.ap,xdut.xnet.an)/v(xdut.xp,xdut.xn))
+let ratio = mean(ratio_each)
+let ratio_spread = (vecmax(ratio_each) - vecmin(ratio_each))/ratio*100
+set ratio = "$&ratio"
+set ratio_spread = "$&ratio_spread"
+
+if $cx_spread > 1 or $ratio_spread > 1
+  echo "noise: the summing-node capacitances are not flat from 1 kHz to 20 kHz (C_X $cx_spread %, C_X/Cs $ratio_spread %)"
+  quit 1
+end
+if $ratio < 1
+  echo "noise: C_X/Cs reads $ratio, below 1: the plate and summing-node probes do not match"
+  quit 1
+end
+
+* ---------------------------------------------------------------------------
+* Reset phase, sampled when S_R opens
+* ---------------------------------------------------------------------------
+alter vp1 dc = $high
+alter vp1b dc = 0
+alter vsigp ac = 1
+alter vsign ac = 0
+alter esumx gain = $ratio
+noise v(sum) vsigp dec 20 100 1g
+let reset = onoise_total*1e6
+set reset = "$&reset"
+
+* the two parts alone, for comparison
+noise v(xdut.xnet.ap,xdut.xnet.an) vsigp dec 20 100 1g
+let plate = onoise_total*1e6
+set plate = "$&plate"
+noise v(mid) vsigp dec 20 100 1g
+let node = onoise_total*1e6
+set node = "$&node"
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+let cx_pf = $cx*1e12
+let cs_pf = $cx/$ratio*1e12
+let cx_over_cs = $ratio
+let reset_plate_uv = $plate
+let reset_node_uv = $node
 let amplify_uv = $amplify
 let reset_uv = $reset
-let noise_uv = sqrt(amplify_uv^2 + reset_uv^2 + sampling_uv^2)
-echo "noise_uv is an estimate from .noise of both phases and the kT/C of the plates"
-print amplify_uv reset_uv sampling_uv noise_uv
+let noise_uv = sqrt(amplify_uv^2 + reset_uv^2)
+echo "noise_uv is an estimate from .noise plus kT/C, as ngspice has no periodic noise analysis"
+print cx_pf cs_pf cx_over_cs reset_plate_uv reset_node_uv reset_uv amplify_uv noise_uv
 .endc

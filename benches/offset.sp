@@ -13,30 +13,24 @@ vdd     vdd  0    {vdd}
 vss     vss  0    0
 ibias   vdd  ibias 50n
 
-xdut    inp inn outp outn vcm clk range ibias vdd vss dalia fall={fall}
+xh      body body clks ranges hold holdb ibias outp outn vcm vdd vss testbed fall={fall}
 
 vbody   body 0 0
-xep     body inp vcm electrode vhc=0.20
-xen     body inn vcm electrode vhc=0.25
 
-xnsp    outp hold holdb vdd vss nextstage
-xnsn    outn hold holdb vdd vss nextstage
 vhold   hold  0 pulse(0 {vdd} 500u 5n 5n 100u 500u)
 vholdb  holdb 0 pulse({vdd} 0 500u 5n 5n 100u 500u)
 
 vclk    clks 0 pulse({vdd} 0 250u 5n 5n 250u 500u)
-rclk    clks clk 1k
 vrange  ranges 0 0
-rrange  ranges range 1k
 
-.ic v(xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
-.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1d)={vdd} v(xdut.p1db)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+.nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control
 set num_threads=1
-save outp outn inp inn
+save outp outn xh.inp xh.inn
 tran 20n 1.5m 0 1u
-let vdiffin = v(inp) - v(inn)
+let vdiffin = v(xh.inp) - v(xh.inn)
 let vdiffout = v(outp) - v(outn)
 meas tran vout_end find vdiffout at=1499.95u
 meas tran vin_end find vdiffin at=1250u

@@ -16,21 +16,15 @@ vdd     vdd  0    pwl(0 0  100u {vdd})
 vss     vss  0    0
 ibias   vdd  ibias pwl(0 0  100u 50n)
 
-xdut    inp inn outp outn vcm clk range ibias vdd vss dalia fall={fall}
+xh      body body clks ranges hold holdb ibias outp outn vcm vdd vss testbed fall={fall}
 
 vbody   body 0 0
-xep     body inp vcm electrode vhc=0.20
-xen     body inn vcm electrode vhc=0.25
 
-xnsp    outp hold holdb vdd vss nextstage
-xnsn    outn hold holdb vdd vss nextstage
 vhold   hold  0 pulse(0 {vdd} 600u 5n 5n 100u 500u)
 vholdb  holdb 0 pulse({vdd} 0 600u 5n 5n 100u 500u)
 
 vclk    clks 0 pulse(0 {vdd} 100u 5n 5n 250u 500u)
-rclk    clks clk 1k
 vrange  ranges 0 0
-rrange  ranges range 1k
 
 .control
 set num_threads=1

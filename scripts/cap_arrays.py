@@ -13,7 +13,6 @@ UNIT = "cap_cmim w=10u l=10u"
 ARRAYS = {
     "cs_array": (40, "sampling capacitor Cs, 40 Cu"),
     "cf2_array": (3, "range capacitor Cf2, 3 Cu"),
-    "cbal_array": (6, "balance capacitor C_bal, 6 Cu"),
 }
 
 

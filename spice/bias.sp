@@ -2,7 +2,7 @@
 * bias.sp   cascode bias mirror and VCM driver
 * ---------------------------------------------------------------------------
 
-.subckt bias IBIAS VBP VBPC VBN VBNC VBT VCM VDD VSS
+.subckt bias IBIAS VBP VBPC VBN VBT VCM VDD VSS
 
 * junction areas: computed by the kit model (as=ad=0)
 
@@ -23,7 +23,7 @@ xref     VBN      VBN      VSS      VSS  sg13_lv_nmos w=0.8u l=8u ng=2   ; OTA s
 xbpc_c   VBPC     IBIAS    bpc_sink VSS  sg13_lv_nmos w=0.8u l=2u   ; density of xref_top
 xbpc_n   bpc_sink VBN      VSS      VSS  sg13_lv_nmos w=0.4u l=8u   ; 25 nA
 xbpc_d   VBPC     VBPC     bpc_mid  VDD  sg13_lv_pmos w=1.6u l=4u   ; OTA PMOS cascode density
-xbpc_x   bpc_mid  VBPC     VDD      VDD  sg13_lv_pmos w=0.15u l=12u ; 1/30 of the diode W/L, sets the OTA source Vsd near 0.18 V
+xbpc_x   bpc_mid  VBPC     VDD      VDD  sg13_lv_pmos w=0.15u l=8u  ; sets the OTA source Vsd to 0.14 V at ff_hot and 0.18 V at ss, 1.08 V, 70 C
 
 * ---------------------------------------------------------------------------
 * VBP: cascoded PMOS diode
@@ -34,14 +34,6 @@ xbp_c    VBP      VBPC     bp_mid   VDD  sg13_lv_pmos w=1.6u l=4u   ; OTA PMOS c
 xbp      bp_mid   VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=8u   ; OTA source density at 25 nA
 
 * ---------------------------------------------------------------------------
-* VBNC: NMOS low-voltage cascode level
-* ---------------------------------------------------------------------------
-xbnc_p   bnc_src  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=8u   ; 25 nA
-xbnc_c   VBNC     VBPC     bnc_src  VDD  sg13_lv_pmos w=1.6u l=4u   ; cascode
-xbnc_d   VBNC     VBNC     bnc_mid  VSS  sg13_lv_nmos w=0.8u l=2u   ; OTA booster cascode density
-xbnc_x   bnc_mid  VBNC     VSS      VSS  sg13_lv_nmos w=0.15u l=20u ; 1/50 of the diode W/L, sets the booster Vds to about 5 UT
-
-* ---------------------------------------------------------------------------
 * VBT: tail diode
 * ---------------------------------------------------------------------------
 xbt_p    bt_src   VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=8u   ; 25 nA
@@ -49,19 +41,22 @@ xbt_c    VBT      VBPC     bt_src   VDD  sg13_lv_pmos w=1.6u l=4u   ; cascode
 xbt      VBT      VBT      VSS      VSS  sg13_lv_nmos w=0.4u l=8u   ; OTA tail density at 25 nA
 
 * ---------------------------------------------------------------------------
-* VCM: supply quarter, shifted up by a PMOS and down by an NMOS follower
+* VCM: two fifths of the supply, shifted up by a PMOS and down by an NMOS
 * ---------------------------------------------------------------------------
-* The two follower thresholds move together over the corners, so the shift
-* holds while the supply quarter follows the supply. Each divider PMOS sits
-* in its own well so the four drops are equal.
-xdiv_4    quart3   quart3   VDD      VDD     sg13_lv_pmos w=0.15u l=20u       ; a few nA
-xdiv_3    quart2   quart2   quart3   quart3  sg13_lv_pmos w=0.15u l=20u       ; equal to xdiv_4
-xdiv_2    quart1   quart1   quart2   quart2  sg13_lv_pmos w=0.15u l=20u       ; equal to xdiv_4
-xdiv_1    VSS      VSS      quart1   quart1  sg13_lv_pmos w=0.15u l=20u       ; equal to xdiv_4
+* The PMOS shift and the NMOS follower are sized for opposite temperature
+* slopes, so VCM moves 23 mV from 0 C to 70 C at 1.08 V. Each divider PMOS
+* sits in its own well so the five drops are equal. The divider must carry
+* nA at ss_cold: one of 0.15 um / 20 um carried pA and the follower's kicks
+* through the shift gate moved the tap by 0.3 V.
+xdiv_5    fifth4   fifth4   VDD      VDD     sg13_lv_pmos w=0.5u  l=4u        ; a few nA, stiff against the shift gate
+xdiv_4    fifth3   fifth3   fifth4   fifth4  sg13_lv_pmos w=0.5u  l=4u        ; equal to xdiv_5
+xdiv_3    fifth2   fifth2   fifth3   fifth3  sg13_lv_pmos w=0.5u  l=4u        ; equal to xdiv_5
+xdiv_2    fifth1   fifth1   fifth2   fifth2  sg13_lv_pmos w=0.5u  l=4u        ; equal to xdiv_5
+xdiv_1    VSS      VSS      fifth1   fifth1  sg13_lv_pmos w=0.5u  l=4u        ; equal to xdiv_5
 
 xshift_b  shift    VBP      VDD      VDD     sg13_lv_pmos w=0.4u  l=8u        ; 25 nA, no room for a cascode
-xshift    VSS      quart1   shift    shift   sg13_lv_pmos w=0.24u l=8u        ; low W/L for a large Vsg, sets VCM
-xfollow   VDD      shift    VCM      VSS     sg13_lv_nmos w=10u   l=1u        ; weak inversion, the 140 nA load costs about 40 mV
+xshift    VSS      fifth2   shift    shift   sg13_lv_pmos w=0.3u  l=2.4u      ; low W/L for a large Vsg, small gate against kicks
+xfollow   VDD      shift    VCM      VSS     sg13_lv_nmos w=1.5u  l=1u        ; weak inversion, the 140 nA load costs about 40 mV
 xfollow_c VCM      IBIAS    vcm_sink VSS     sg13_lv_nmos w=1.6u  l=2u  ng=2  ; density of xref_top
 xfollow_b vcm_sink VBN      VSS      VSS     sg13_lv_nmos w=0.8u  l=8u  ng=2  ; 50 nA
 

@@ -53,13 +53,3 @@ xu01    TOP  BOT  cap_cmim w=10u l=10u
 xu02    TOP  BOT  cap_cmim w=10u l=10u
 xu03    TOP  BOT  cap_cmim w=10u l=10u
 .ends cf2_array
-
-* balance capacitor C_bal, 6 Cu
-.subckt cbal_array TOP BOT
-xu01    TOP  BOT  cap_cmim w=10u l=10u
-xu02    TOP  BOT  cap_cmim w=10u l=10u
-xu03    TOP  BOT  cap_cmim w=10u l=10u
-xu04    TOP  BOT  cap_cmim w=10u l=10u
-xu05    TOP  BOT  cap_cmim w=10u l=10u
-xu06    TOP  BOT  cap_cmim w=10u l=10u
-.ends cbal_array

@@ -8,16 +8,18 @@
 .include cmfb.sp
 .include cap_arrays.sp
 .include network.sp
+.include rangectl.sp
 .include clockgen.sp
 .include bias.sp
 
 .subckt dalia INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS params: fall=1
 
 xclock  CLK P1 P1B P1D P1DB P2 P2B VDD VSS clockgen fall={fall}
-xbias   IBIAS VBP VBPC VBN VBNC VBT VCM VDD VSS bias
-xota    XP XN OUTP OUTN CMC VBP VBPC VBNC VBT VDD VSS ota
+xbias   IBIAS VBP VBPC VBN VBT VCM VDD VSS bias
+xota    XP XN OUTP OUTN CMC VBP VBPC VBT VDD VSS ota
 xcmfb   OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS cmfb
-xnet    INP INN XP XN OUTP OUTN VCM RANGE P1 P1B P1D P1DB P2 P2B VDD VSS network
+xrange  RANGE P1D P1DB P2 GO GOB GV GVB VDD VSS rangectl
+xnet    INP INN XP XN OUTP OUTN VCM GO GOB GV GVB P1 P1B P1D P1DB P2 P2B VDD VSS network
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads between blocks

@@ -2,7 +2,7 @@
 * ota.sp   folded-cascode OTA in weak inversion
 * ---------------------------------------------------------------------------
 
-.subckt ota INP INN OUTP OUTN CMC VBP VBPC VBNC VBT VDD VSS
+.subckt ota INP INN OUTP OUTN CMC VBP VBPC VBT VDD VSS
 
 * junction areas: computed by the kit model (as=ad=0)
 
@@ -26,16 +26,16 @@ xpcasn   OUTN     VBPC     fold_n   VDD  sg13_lv_pmos w=8u   l=4u ng=5   ; match
 * ---------------------------------------------------------------------------
 * The long NMOS devices of the kit reach a gm ro of only 30 to 60, so a
 * plain cascode leaves the gain near 67 dB. Each cascode gate is driven by
-* a cascoded common-source booster that holds the sink drain still.
+* a common-source booster that holds the sink drain still. The booster has
+* no cascode of its own: at ff_hot its output sits only 0.16 V above ground,
+* where a cascode left the booster in triode.
 xncasp   OUTP     boost_p  sink_p   VSS  sg13_lv_nmos w=4u   l=2u ng=5   ; 125 nA in weak inversion
 xncasn   OUTN     boost_n  sink_n   VSS  sg13_lv_nmos w=4u   l=2u ng=5   ; matched to xncasp
 xsinkp   sink_p   CMC      VSS      VSS  sg13_lv_nmos w=2u   l=8u ng=5   ; 125 nA when CMC equals VBN
 xsinkn   sink_n   CMC      VSS      VSS  sg13_lv_nmos w=2u   l=8u ng=5   ; matched to xsinkp
 
-xbampp   bamp_p   sink_p   VSS      VSS  sg13_lv_nmos w=0.8u l=8u ng=2   ; booster input, a quarter of the sink density puts the sink drain just below VBN
-xbampn   bamp_n   sink_n   VSS      VSS  sg13_lv_nmos w=0.8u l=8u ng=2   ; matched to xbampp
-xbcasp   boost_p  VBNC     bamp_p   VSS  sg13_lv_nmos w=0.4u l=2u        ; booster cascode, 12.5 nA at the bias cascode density
-xbcasn   boost_n  VBNC     bamp_n   VSS  sg13_lv_nmos w=0.4u l=2u        ; matched to xbcasp
+xbampp   boost_p  sink_p   VSS      VSS  sg13_lv_nmos w=0.4u l=8u        ; booster input at half the sink density: sink drain 0.11 V at ff_hot, 0.26 V at ss_cold
+xbampn   boost_n  sink_n   VSS      VSS  sg13_lv_nmos w=0.4u l=8u        ; matched to xbampp
 xbloadp  boost_p  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=16u       ; 12.5 nA booster load
 xbloadn  boost_n  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=16u       ; matched to xbloadp
 

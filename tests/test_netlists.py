@@ -9,11 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 PORTS = {
-    "ota": "INP INN OUTP OUTN CMC VBP VBPC VBNC VBT VDD VSS",
+    "ota": "INP INN OUTP OUTN CMC VBP VBPC VBT VDD VSS",
     "cmfb": "OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS",
-    "network": "INP INN XP XN OUTP OUTN VCM RANGE P1 P1B P1D P1DB P2 P2B VDD VSS",
+    "network": "INP INN XP XN OUTP OUTN VCM GO GOB GV GVB P1 P1B P1D P1DB P2 P2B VDD VSS",
+    "rangectl": "RANGE P1D P1DB P2 GO GOB GV GVB VDD VSS",
     "clockgen": "CLK P1 P1B P1D P1DB P2 P2B VDD VSS",
-    "bias": "IBIAS VBP VBPC VBN VBNC VBT VCM VDD VSS",
+    "bias": "IBIAS VBP VBPC VBN VBT VCM VDD VSS",
     "dalia": "INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS",
 }
 
@@ -73,12 +74,19 @@ def test_every_mos_names_its_size():
 WHOLE = ["amp", "offset", "settle", "power", "startup"]
 
 
+def test_testbed_holds_the_top_cell_electrodes_next_stage_and_pin_resistors():
+    text = (ROOT / "benches" / "fixture.sp").read_text()
+    testbed = text[text.index(".subckt testbed"):text.index(".ends testbed")]
+    assert re.search(r"(?m)^xdut\s+inp\s+inn\s+OUTP OUTN VCM clk range IBIAS VDD VSS dalia\b", testbed)
+    assert len(re.findall(r"(?m)^xe[pn]\s+SIG[PN] in[pn]\s+VCM electrode\b", testbed)) == 2
+    assert len(re.findall(r"(?m)^xns[pn]\s+OUT[PN] HOLD HOLDB VDD VSS nextstage", testbed)) == 2
+    assert re.search(r"(?m)^rclk\s+CLKS clk\s+1k", testbed)
+
+
 @pytest.mark.parametrize("bench", WHOLE)
 def test_whole_circuit_benches_use_the_top_cell_and_fixture(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert ".include spice/dalia.sp" in text
-    assert re.search(r"(?m)^x\w+\s+inp inn outp outn vcm clk range ibias vdd vss dalia\b", text)
-    assert re.search(r"(?m)^x\w+\s+\S+ inp vcm electrode\b", text)
-    assert len(re.findall(r"(?m)^x\w+\s+out[pn] hold holdb vdd vss nextstage", text)) == 2
-    assert re.search(r"(?m)^rclk\s+clks clk 1k", text)
+    assert ".include benches/fixture.sp" in text
+    assert re.search(r"(?m)^xh\s+\w+ \w+ clks ranges hold holdb ibias outp outn vcm vdd vss testbed\b", text)
     assert "set num_threads=1" in text

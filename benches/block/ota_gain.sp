@@ -1,8 +1,19 @@
-* Dalia ota_gain: OTA gain, bandwidth and bias figures
+* Dalia ota_gain: OTA gain over the swing as the loop sees it
 * ---------------------------------------------------------------------------
-
+* The OTA sits as in the amplify phase: the real CMFB with its phases held
+* (pair A on CMC), the summing nodes at VCM plus the common-mode drift
+* that the amp bench reaches (xcm), and the outputs loaded by the network
+* at gain 40, whose switches leak, and the next stage. The gain is read at the output levels of the amp
+* bench (0.36 V differential), as the secant between the two signs, which
+* is what the loop sees between two frames.
+* ---------------------------------------------------------------------------
 .include $ROOT/spice/ota.sp
 .include $ROOT/spice/bias.sp
+.include $ROOT/spice/cmfb.sp
+.include $ROOT/spice/cap_arrays.sp
+.include $ROOT/spice/network.sp
+.include $ROOT/benches/fixture.sp
+.param xcm=0
 
 * ---------------------------------------------------------------------------
 * supplies and bias
@@ -11,95 +22,129 @@ vdd_ota   vdd_ota  0  {vdd}
 vdd_bias  vdd_bias 0  {vdd}
 ibias     vdd_bias ibias_pin 50n
 
-xbias ibias_pin vbp vbpc vbn vbnc vbt vcm vdd_bias 0 bias
+xbias ibias_pin vbp vbpc vbn vbt vcm vdd_bias 0 bias
 
 * ---------------------------------------------------------------------------
-* OTA with 1.6 pF loads
+* OTA, CMFB in the amplify phase, network and next-stage loads
 * ---------------------------------------------------------------------------
-xota inp inn outp outn cmc vbp vbpc vbnc vbt vdd_ota 0 ota
-cload_p outp 0 1.6p
-cload_n outn 0 1.6p
+xota    xp xn outp outn cmc vbp vbpc vbt vdd_ota 0 ota
+
+vp2     p2    0 {vdd}
+vp2b    p2b   0 0
+vp1d    p1d   0 0
+vp1db   p1db  0 {vdd}
+xcmfb   outp outn cmc vcm vbn p1d p1db p2 p2b vdd_ota 0 cmfb
+
+* CMC floats on the sense pair in amplify. A 1 GH inductor from a DC model
+* of the sense pair's charge sets the operating point and is open above
+* 1 Hz. The model's slope is one near its operating point and the tanh
+* bounds it, since an unbounded model lets the DC sweep find a false state
+* with CMC below ground.
+ecmfb   cmdc  0 vol='v(vbn) + 0.3*tanh(((v(outp) + v(outn))/2 - v(vcm))/0.3)'
+ldccm   cmdc  cmc 1g
+
+* The network in amplify at gain 40 loads the outputs with its switches,
+* C_bo and Cf, and the next stage tracks. The inductors give the floating
+* input plates their DC level.
+vp1     p1    0 0
+vp1b    p1b   0 {vdd}
+vgo     go    0 0
+vgob    gob   0 {vdd}
+vgv     gv    0 {vdd}
+vgvb    gvb   0 0
+xnet    vcm vcm xp xn outp outn vcm go gob gv gvb p1 p1b p1d p1db p2 p2b vdd_ota 0 network
+ldcap   vcm   xnet.ap 1g
+ldcan   vcm   xnet.an 1g
+vhold   hold  0   0
+vholdb  holdb 0   {vdd}
+xnsp    outp hold holdb vdd_ota 0 nextstage
+xnsn    outn hold holdb vdd_ota 0 nextstage
 
 * ---------------------------------------------------------------------------
-* bench-only common-mode loop
-* ---------------------------------------------------------------------------
-* An ideal loop holds the output common mode at VCM, so CMC sits near VBN.
-* The source is tied to ground, not stacked on VBN, and limited to VBN +- 0.3 V
-* by the tanh. A source stacked on VBN found a false operating point with CMC
-* at -72 V, and the gate current of the sinks then loaded VBN.
-ecmfb cmc 0 value={v(vbn) + 0.3*tanh(1000*((v(outp)+v(outn))/2 - v(vcm)))}
-
-* ---------------------------------------------------------------------------
-* differential input around VCM
+* differential input around the summing-node common mode
 * ---------------------------------------------------------------------------
 vdiff   diff 0    dc 0 ac 1
-einp    inp  vcm  diff 0  0.5
-einn    inn  vcm  diff 0 -0.5
+vxcm    xcm  vcm  {xcm}
+einp    xp   xcm  diff 0  0.5
+einn    xn   xcm  diff 0 -0.5
 
-* operating-point hint for the high-impedance outputs
 .nodeset v(outp)=0.6 v(outn)=0.6 v(cmc)=0.22 v(vcm)=0.6
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------------------
-* operating point
+* operating point and headroom of the output branches
 * ---------------------------------------------------------------------------
 op
 let i_ota_na  = -i(vdd_ota)*1e9
 let i_bias_na = -i(vdd_bias)*1e9
 let gm_in_us  = @n.xota.xinp.nsg13_lv_nmos[gm]*1e6
-let id_in_na  = @n.xota.xinp.nsg13_lv_nmos[ids]*1e9
-let i_tail_na = @n.xota.xtail.nsg13_lv_nmos[ids]*1e9
 let vcm_v     = v(vcm)
-let vbn_v     = v(vbn)
 let cmc_v     = v(cmc)
-print i_ota_na i_bias_na i_tail_na id_in_na gm_in_us vcm_v vbn_v cmc_v
+let vsd_src_mv  = (v(vdd_ota) - v(xota.fold_p))*1e3
+let vds_sink_mv = v(xota.sink_p)*1e3
+print i_ota_na i_bias_na gm_in_us vcm_v cmc_v vsd_src_mv vds_sink_mv
 
 * ---------------------------------------------------------------------------
-* open-loop DC sweep of the differential input
+* DC sweeps of the differential input
 * ---------------------------------------------------------------------------
-* The gain is the slope of OUTP - OUTN against the input. The sweep must
-* carry each output beyond VCM +- 0.2 V, or the figure is refused.
-dc vdiff -400u 400u 0.2u
-let vod    = v(outp) - v(outn)
-let swing  = v(outp) - v(vcm)
-let gain   = deriv(vod)
-let inside = abs(swing) le 0.2
-let masked = gain*inside + 1e12*(1 - inside)
-let swing_max = vecmax(swing)
-let swing_min = vecmin(swing)
-if swing_max < 0.2 or swing_min > -0.2
-  echo "sweep short of the swing, no gain figure"
-  quit 1
+* Each sweep starts from the operating point at zero and runs outwards, so
+* neither starts from a saturated state that it may not leave.
+foreach side 1 2
+  if $side = 1
+    dc vdiff 0 0.6m 0.2u
+    let sign = 1
+  else
+    dc vdiff 0 -0.6m -0.2u
+    let sign = -1
+  end
+  let vod   = v(outp) - v(outn)
+  let gain  = deriv(vod)
+  let swing = v(outp) - v(vcm)
+  let reach = sign*vecmax(sign*vod)
+  if sign*reach < 0.4
+    echo "sweep short of the swing, no gain figure"
+    quit 1
+  end
+  let level = sign*0.36
+  let edge = sign*0.2
+  meas dc vid_at find diff when vod=$&level
+  meas dc a_at_level find gain when vod=$&level
+  meas dc a_at_edge find gain when swing=$&edge
+  if a_at_level < 0
+    echo "OUTP - OUTN falls with XP - XN, sign is wrong"
+    quit 1
+  end
+  if $side = 1
+    set vidpos = "$&vid_at"
+    set alevelpos = "$&a_at_level"
+    set aedgepos = "$&a_at_edge"
+  else
+    set vidneg = "$&vid_at"
+    set alevelneg = "$&a_at_level"
+    set aedgeneg = "$&a_at_edge"
+  end
+  let k = 1
+  while k < 5
+    let target = sign*0.05*k
+    meas dc a_profile find gain when swing=$&target
+    let a_profile_db = db(a_profile)
+    echo "profile swing $&target gain_db $&a_profile_db"
+    let k = k + 1
+  end
 end
-meas dc a0      find gain when swing=0
-meas dc a_lower find gain when swing=-0.2
-meas dc a_upper find gain when swing=0.2
-if a0 < 0
-  echo "OUTP - OUTN falls with INP - INN, sign is wrong"
-  quit 1
-end
-let lowest    = vector(3)
-let lowest[0] = vecmin(masked)
-let lowest[1] = a_lower
-let lowest[2] = a_upper
-let a0_db     = db(a0)
-let a_min_db  = db(vecmin(lowest))
-print a0_db a_min_db
-
-* gain profile over the swing
-let k = 0
-while k < 9
-  let target = -0.2 + 0.05*k
-  meas dc a_at find gain when swing=$&target
-  let a_at_db = db(a_at)
-  echo "profile swing $&target gain_db $&a_at_db"
-  let k = k + 1
-end
+let a_secant_db = db(0.72/($vidpos - $vidneg))
+let lowest = vector(4)
+let lowest[0] = $alevelpos
+let lowest[1] = $alevelneg
+let lowest[2] = $aedgepos
+let lowest[3] = $aedgeneg
+let a_min_db = db(vecmin(lowest))
+print a_secant_db a_min_db
 
 * ---------------------------------------------------------------------------
-* small signal: 1.6 pF per output, input capacitance at 1 kHz
+* small signal open loop
 * ---------------------------------------------------------------------------
 ac dec 40 10 100meg
 let aod     = v(outp) - v(outn)
@@ -108,8 +153,7 @@ let aod_ph  = 180/pi*cph(aod)
 meas ac ugf when aod_mag=1 fall=1
 meas ac ph_ugf find aod_ph at=ugf
 let ugf_khz = ugf/1e3
-let pm_deg  = 180 + ph_ugf
-let cin_ff = abs(imag(i(einp)[80]))/(2*pi*real(frequency[80])*0.5)*1e15
-print ugf_khz pm_deg cin_ff
+let pm_open_deg = 180 + ph_ugf
+print ugf_khz pm_open_deg
 .endc
 .end

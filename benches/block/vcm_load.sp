@@ -12,7 +12,7 @@ vdd       vdd      0  dc {vdd} pwl(0 0 100u {vdd})
 ibias     vdd      ibias_pin  50n
 iload     vcm      0  0
 
-xbias ibias_pin vbp vbpc vbn vbnc vbt vcm vdd 0 bias
+xbias ibias_pin vbp vbpc vbn vbt vcm vdd 0 bias
 
 .control
 set num_threads=1
@@ -26,14 +26,12 @@ let i_bias_na = -i(vdd)*1e9
 let vbn_v     = v(vbn)
 let vbp_v     = v(vbp)
 let vbpc_v    = v(vbpc)
-let vbnc_v    = v(vbnc)
 let vbt_v     = v(vbt)
-print vcm_v i_bias_na vbn_v vbp_v vbpc_v vbnc_v vbt_v
+print vcm_v i_bias_na vbn_v vbp_v vbpc_v vbt_v
 set dc_vcm  = $&vcm_v
 set dc_vbn  = $&vbn_v
 set dc_vbp  = $&vbp_v
 set dc_vbpc = $&vbpc_v
-set dc_vbnc = $&vbnc_v
 set dc_vbt  = $&vbt_v
 alter iload dc=140n
 op
@@ -52,15 +50,13 @@ meas tran vcm_up  find v(vcm)  at=400u
 meas tran vbn_up  find v(vbn)  at=400u
 meas tran vbp_up  find v(vbp)  at=400u
 meas tran vbpc_up find v(vbpc) at=400u
-meas tran vbnc_up find v(vbnc) at=400u
 meas tran vbt_up  find v(vbt)  at=400u
-let errors = abs(vector(6))
+let errors = abs(vector(5))
 let errors[0] = abs(vcm_up  - $dc_vcm)
 let errors[1] = abs(vbn_up  - $dc_vbn)
 let errors[2] = abs(vbp_up  - $dc_vbp)
 let errors[3] = abs(vbpc_up - $dc_vbpc)
-let errors[4] = abs(vbnc_up - $dc_vbnc)
-let errors[5] = abs(vbt_up  - $dc_vbt)
+let errors[4] = abs(vbt_up  - $dc_vbt)
 let startup_err_mv = 1e3*vecmax(errors)
 print startup_err_mv
 let vcm_thr = 0.99*$dc_vcm
