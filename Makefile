@@ -6,27 +6,31 @@ CONFIG  := signoff/dalia.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-deps_ok := $(shell $(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null && echo yes)
+deps_ok := $(shell $(PYTHON) -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null && echo yes)
 
-.PHONY: deps sim test pytest signoff offset-tt charge ron clock ota vcm frame-time clean
+.PHONY: deps sim test pytest signoff offset-tt charge ron clock ota vcm noise-island crossings frame-time layout layout-png rules clean
 
 # Python packages of the measurement scripts and tests
 deps:
 ifneq ($(deps_ok),yes)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest klayout
 endif
 
 # Whole amplifier at one corner: gain and offset in both ranges
 sim: deps
 	signoff sim $(CONFIG) amp --corner $(CORNER)
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration in signoff/, whole; the drawn cells are built first
+signoff: layout
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "== $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # Offset at typical with mismatch, both fall settings
 offset-tt:
@@ -38,6 +42,23 @@ offset-tt:
 
 charge:
 	scripts/ngspice_corner $(CORNER) benches/block/charge.sp
+
+noise-island:
+	scripts/ngspice_corner $(CORNER) benches/block/noise_island.sp
+
+# Each bench of benches/crossings.toml once at each crossing of the ranges,
+# outside CI; every run's figures and log land in build/crossings
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_wcs ss_cold_bcs
+CROSSING_BENCHES := ota ron vcm clock charge amp settle startup loop noise
+
+crossings:
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		echo "== $$bench $$corner"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+		grep -vE '^(profile|Not a sign-off)' build/crossings/$$bench.$$corner.txt; \
+	done; done; exit $$status
 
 ron:
 	scripts/ngspice_corner $(CORNER) benches/block/switch_ron.sp
@@ -55,6 +76,41 @@ vcm:
 frame-time:
 	@start=$$(date +%s.%N); signoff sim $(CONFIG) amp --corner tt > /dev/null; \
 	end=$$(date +%s.%N); python3 -c "print(f'amp bench, 10 frames at tt: {$$end - $$start:.1f} s wall')"
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# Each script in layout/ writes its cell, the generated subcells and a GDS
+# into build/layout. Magic exits with 0 after a Tcl error, so the log and
+# the outputs are checked too.
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LYP        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PNG_PY     := import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.max_hier(); view.set_config("background-color", "\#ffffff"); view.set_config("grid-visible", "false"); view.set_config("text-visible", "false"); view.zoom_fit(); view.save_image(sys.argv[3], 800, 800)
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	for script in layout/*.tcl; do \
+		cell=$$(basename $$script .tcl); \
+		(cd build/layout && $(MAGIC) $(CURDIR)/$$script < /dev/null > $$cell.log 2>&1); \
+		if [ $$? -ne 0 ] || grep -q '^Error' build/layout/$$cell.log || \
+		   [ ! -s build/layout/$$cell.mag ] || [ ! -s build/layout/$$cell.gds ]; then \
+			tail -20 build/layout/$$cell.log; echo "layout: $$script failed" >&2; exit 1; \
+		fi; \
+	done
+
+# Picture of the network cell for the datasheet, in the kit's layer colours
+layout-png: layout
+	$(KLAYOUT_PY) -c '$(PNG_PY)' build/layout/network.gds $(LYP) doc/layout_network.png
+
+# Project rule scripts on every drawn cell: LU.b and wide-line spacing
+rules: deps layout
+	@set -- build/layout/*.gds; [ -e "$$1" ] || { echo "rules: no GDS in build/layout" >&2; exit 1; }; \
+	status=0; for gds in "$$@"; do echo "== $$gds"; \
+	  $(PYTHON) scripts/rule_lub.py $$gds || status=1; \
+	  $(PYTHON) scripts/rule_widespace.py $$gds || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

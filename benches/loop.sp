@@ -26,6 +26,13 @@ xdi     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp iinj=1 s
 xcv     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp vinj=1 sign=1
 xci     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp iinj=1 sign=1
 
+* Operating-point hints: at ss_cold the range-10 case otherwise found a
+* state with the summing nodes near ground.
+.nodeset v(xdv.outp)=0.58 v(xdv.outn)=0.58 v(xdv.xp)=0.58 v(xdv.xn)=0.58 v(xdv.cmc)=0.28
+.nodeset v(xdi.outp)=0.58 v(xdi.outn)=0.58 v(xdi.xp)=0.58 v(xdi.xn)=0.58 v(xdi.cmc)=0.28
+.nodeset v(xcv.outp)=0.58 v(xcv.outn)=0.58 v(xcv.xp)=0.58 v(xcv.xn)=0.58 v(xcv.cmc)=0.28
+.nodeset v(xci.outp)=0.58 v(xci.outn)=0.58 v(xci.xp)=0.58 v(xci.xn)=0.58 v(xci.cmc)=0.28
+
 .control
 set num_threads=1
 op

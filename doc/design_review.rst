@@ -85,9 +85,8 @@ The following table lists the findings of the first review.
      - low
      - The reset noise lacked its (C_X/Cs)^2 factor.
      - The budget was redone at 90 uV.
-     - noise bench estimate: 169 uV at tt, 189 uV at ff_hot against
-       120 uV, and 152 uV at tt with a unit four times larger. Open, listed
-       in signoff/pending (doc/notes/noise-estimate.rst).
+     - noise bench estimate, with the reset-phase terms summed coherently
+       (R3-2): see the table of section 3. Met.
    * - DR10
      - medium
      - VCM is a high-impedance node kicked every frame.
@@ -136,7 +135,106 @@ for the plan.
      - Charge run as DR3; offset bench with the switched load as DR3.
        Fixed.
 
-3. Changes to the plan
+3. Review of the first circuit
+------------------------------
+
+The following table lists the findings of the review of the first whole
+circuit, each with its run and result. Schematic figures come from
+``signoff sim`` runs of the committed benches, at the locked corners and at
+the crossings of benches/crossings.toml; extracted figures name the
+configuration that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R3-1
+     - high
+     - The OTA loses its gain at 70 C: in-loop 74 dB at ff_hot and 66 dB at
+       ss, 1.08 V, 70 C; range-40 gain 38.995 at the latter.
+     - Minimum-area S_F and S_G (their gate tunnelling loaded the outputs),
+       a booster without its own cascode at half the sink density, PMOS
+       sources at 0.14 to 0.18 V, and VCM from two fifths of the supply
+       with 23 mV of drift over 0 C to 70 C at 1.08 V
+       (doc/notes/ota-gain-hot.rst). The OTA block run now loads the
+       outputs with the real network, CMFB and next stage.
+     - OTA block run against the amp bench's in-loop gain, schematic:
+       86.5/86.5 dB tt, 81.3/81.4 ff_hot, 80.4/80.4 ss 1.08 V 70 C,
+       78.3/78.3 ff 1.08 V 70 C; within 0.1 dB at every corner and
+       crossing. Range-40 gain 39.745 or more everywhere. Fixed. The gain
+       at VCM + 0.2 V at ss, 1.08 V, 70 C is 63 dB (listed in section 4).
+   * - R3-2
+     - high
+     - The noise estimate added the summing-node and plate terms in power.
+     - One .noise output v(ap,an) + (C_X/Cs) v(xp,xn) for the reset phase,
+       with C_X and Cs measured in the deck (doc/notes/noise-estimate.rst).
+     - noise_island block run: kT/C within 0.7 % at every corner. noise
+       bench, schematic: 72.8 uV tt, 70.2 uV ss_cold, 79.8 uV ff_hot
+       against 120 uV. Met.
+   * - R3-3
+     - medium
+     - About 0.15 nA leaks into each summing node at ff_hot.
+     - Budget by device (doc/notes/summing-node-leakage.rst): the dummy's
+       gate dominates; S_R and D_R shrank to 0.3 um and 0.15 um. The
+       settle bench prints the drift apart from the settling error.
+     - Current into X 44 pA (131 pA before). settle bench at ff_hot,
+       schematic: error 0.006 %, drift 0.014 % a phase. amp bench X
+       drift 36.6 mV at ff_hot (C_X is smaller without C_bal). Fixed.
+   * - R3-4
+     - medium
+     - The crossings were not run.
+     - ``make crossings`` runs the block decks and the amp, settle,
+       startup, loop and noise benches at the four crossings through
+       ``signoff sim benches/crossings.toml``.
+     - Results in doc/block_runs.rst, section 7.
+   * - R3-5
+     - low
+     - The noise and charge benches typed capacitances.
+     - The noise bench measures C_X and Cs by .ac; the charge run measures
+       C_X from a known 2 fC pulse.
+     - noise and charge runs on the extracted network. Fixed.
+   * - R3-6
+     - high
+     - The balance at S_R counted a next stage behind its own switch.
+     - C_bal removed; C_bo hard-wired on each output, sized by the balance
+       bench, which reads both terminals' capacitance at the P1 fall
+       time scale. The next stage's switch is of minimum gate area, and
+       the README states what it may present.
+     - balance bench, schematic: +0.07 % at fall 1, +2.2 % at fall 4 (tt).
+       Extracted (signoff/network.toml): open, see section 4.
+   * - R3-7
+     - high
+     - A model on a block-run gain that the loop does not see.
+     - The block run now agrees with the in-loop gain (R3-1).
+     - model_gain: the model is not built yet. Open.
+   * - R3-8
+     - medium
+     - The controller never runs with the transistors.
+     - A whole-circuit bench with dalia_ctrl through d_cosim.
+     - Not built yet. Open.
+
+4. Open items
+-------------
+
+The balance row of signoff/network.toml misses on the extracted network.
+The extracted summing node carries 231 to 251 fF at the turn-off time
+scale, most of it wiring and Cs bottom-plate capacitance that does not
+follow the MIM corner, while C_bo does. Two attempts are recorded in
+doc/notes/network-layout.rst: C_bo 9 um gave +38 % to +65 %, and 11.65 um
+gave -10.8 % (ss_cold) to +10.5 % (ff_hot, fall 4). The row stays in
+signoff/pending.
+
+At ss, 1.08 V, 70 C the OTA gain at an output of VCM + 0.2 V is 63 dB,
+against the plan's 78 dB over VCM +- 0.2 V. The amp bench's outputs
+(VCM +- 0.18 V) keep 80 dB there. It is printed by the OTA block run and
+bears on the THD row of the model.
+
+5. Changes to the plan
 ----------------------
 
 The design departs from the plan in three places, each reviewed against the

@@ -46,8 +46,8 @@ xdrp    XP    P1B   XP    VSS sg13_lv_nmos w=0.15u l=2u    $ as xdrn
 * turn-off times. C_bo brings the output up to what X carries then (the
 * OTA gate, the Cs top plates in series with their floating input plates,
 * wiring and junctions).
-xcbon   OUTP  VSS cap_cmim  w=9u  l=9u                  $ C_bo, sized by the balance bench
-xcbop   OUTN  VSS cap_cmim  w=9u  l=9u                  $ as xcbon
+xcbon   OUTP  VSS cap_cmim  w=11.65u l=11.65u          $ C_bo, centred by the balance bench on the extracted cell
+xcbop   OUTN  VSS cap_cmim  w=11.65u l=11.65u          $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F

@@ -18,4 +18,4 @@ def test_committed_arrays_are_generated(tmp_path):
 def test_unit_counts():
     text = (ROOT / "spice" / "cap_arrays.sp").read_text()
     counts = {name: len(re.findall(r"(?m)^xu\d+ ", body)) for name, body in re.findall(r"(?ms)^\.subckt (\w+).*?$(.*?)^\.ends", text)}
-    assert counts == {"cs_array": 40, "cf2_array": 3, "cbal_array": 6}
+    assert counts == {"cs_array": 40, "cf2_array": 3}

@@ -1,60 +1,59 @@
-* Dalia charge: charge left on the summing node by S_R and D_R against fall
+* Dalia charge: charge left on the summing nodes by S_R and D_R against fall
 * ---------------------------------------------------------------------------
-* The network in reset, with the clock generator driving P1 and P1B only
-* and the other phases held at their reset levels, so the input and far
-* plate switches stay closed onto ideal levels. The OTA is replaced by its
-* input gate (84 fF from the OTA block run) on X and a 10 MOhm hold on the
-* output, which is open at the time scale of the edge. After the P1 fall
-* X is isolated, and its step times C_X is the charge the reset switch and
-* its dummy leave there. The output step times its 1.03 pF is the charge
-* sent to the output.
+* The whole amplifier on its board (testbed in the fixture), with its next
+* stage tracking through its own switch, runs one reset phase. Each summing
+* node is isolated once P1 has fallen, and its step across the fall, times
+* C_X, is the charge that S_R and its dummy leave there. C_X is measured on
+* the same node from the step that a known 2 fC pulse into XP makes
+* 40 ns after the CLK fall, before P1D falls. The reset phase lasts 30 us
+* from typed initial conditions, long enough for X and the outputs.
 * ---------------------------------------------------------------------------
-.include spice/dalia.sp
+.include $ROOT/spice/dalia.sp
+.include $ROOT/benches/fixture.sp
 .param fall=1
 .options method=gear reltol=1e-4
 
 vdd     vdd   0 {vdd}
 vss     vss   0 0
-vcm     vcm   0 0.6
-vin     pin   0 0.6
-vrange  range 0 0
+ibias   vdd   ibias 50n
+vbody   body  0 0
+xh      body body clks ranges hold holdb ibias outp outn vcm vdd vss testbed fall={fall}
+vhold   hold  0 0
+vholdb  holdb 0 {vdd}
+vclk    clks  0 pwl(0 {vdd}  30u {vdd}  30.005u 0)
+vrange  ranges 0 0
 
-xclock  clk p1 p1b spare_p1d spare_p1db spare_p2 spare_p2b vdd vss clockgen fall={fall}
-vclk    clks  0 pulse({vdd} 0 2u 5n 5n 10u 20u)
-rclk    clks  clk 1k
+* known charge into XP: 2 uA for 1 ns, 45 ns after the CLK fall
+iknown  0 xh.xdut.xp pwl(0 0  30.045u 0  30.0451u 2u  30.0461u 2u  30.0462u 0)
 
-vp1d    p1d   0 {vdd}
-vp1db   p1db  0 0
-vp2     p2    0 0
-vp2b    p2b   0 {vdd}
-
-xnet    pin pin xp xn outp outn vcm range p1 p1b p1d p1db p2 p2b vdd vss network
-cgp     xp    vss 84f
-cgn     xn    vss 84f
-cop     outp  vss 15f
-con     outn  vss 15f
-xnsp    outp  vss cap_cmim w=25.82u l=25.82u
-xnsn    outn  vss cap_cmim w=25.82u l=25.82u
-rhp     outp  vcm 10meg
-rhn     outn  vcm 10meg
-
-.nodeset v(p1)={vdd} v(p1b)=0 v(spare_p1d)={vdd} v(spare_p1db)=0 v(spare_p2)=0 v(spare_p2b)={vdd}
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+.nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control
 set num_threads=1
-* C_X: 50 units of 151.6 fF, the OTA gate, 20 fF of wire and 5 fF of junctions
-let cx = 50*151.6f + 84f + 20f + 5f
-set cxv = "$&cx"
-foreach f 1 2 3 4
+save xh.xdut.xn xh.xdut.xp xh.xdut.p1 xh.xdut.p1d
+foreach f 1 4
   alterparam fall = $f
   reset
-  tran 0.1n 4u 1.5u 10n
-  meas tran x_before find v(xn) at=1.9u
-  meas tran x_after find v(xn) at=3.9u
-  meas tran out_before find v(outp) at=1.9u
-  meas tran out_after find v(outp) at=2.2u
-  let q_x = (x_after - x_before)*$cxv*1e15
-  let q_out = (out_after - out_before)*1.03e-12*1e15
-  echo "fall $f: q_x_fc $&q_x q_out_fc $&q_out"
+  tran 0.05n 30.1u 0 2n
+  meas tran t_p1 when v(xh.xdut.p1)=0.1 fall=1
+  meas tran t_p1d when v(xh.xdut.p1d)=0.6 fall=1
+  let t_before = t_p1 - 20n
+  let t_open = 30.04u
+  let t_known = 30.06u
+  meas tran xn_before find v(xh.xdut.xn) at=$&t_before
+  meas tran xn_open find v(xh.xdut.xn) at=$&t_open
+  meas tran xp_before find v(xh.xdut.xp) at=$&t_before
+  meas tran xp_open find v(xh.xdut.xp) at=$&t_open
+  meas tran xp_known find v(xh.xdut.xp) at=$&t_known
+  if t_p1 > 30.035u or t_p1d < 30.065u
+    echo "the P1 fall or the P1D fall is outside the measuring window"
+    quit 1
+  end
+  let cx = 2e-15/(xp_known - xp_open)
+  let cx_pf = cx*1e12
+  let q_xn_fc = (xn_open - xn_before)*cx*1e15
+  let q_xp_fc = (xp_open - xp_before)*cx*1e15
+  echo "fall $f: cx_pf $&cx_pf q_xn_fc $&q_xn_fc q_xp_fc $&q_xp_fc"
 end
 .endc

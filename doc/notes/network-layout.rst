@@ -1,0 +1,70 @@
+Network layout
+==============
+
+The network is drawn by layout/network.tcl: a 10 by 13 array of 10 um
+cap_cmim units at a 13 um pitch inside a ring of dummies, with S_R, D_R,
+the transmission gates and C_bo to its right. The cell is 166.8 um by
+167.2 um. It is clean in DRC and matches in LVS. The balance row misses,
+as described below.
+
+Devices drawn at the origin
+---------------------------
+
+The kit's draw procedures (sg13g2::sg13_lv_nmos_draw, sg13g2::via_draw)
+reset the box to the origin before drawing, so every device of the first
+trial landed on the same spot. Each distinct device and via is now made
+once with magic::gencell, and its copies are placed by their origin with
+getcell.
+
+LVS and DRC
+-----------
+
+The first centre row put Cf on the wrong side, and LVS found one top
+plate too many on XP. The centre-row pattern now holds Cf of XN in column
+4 and Cf of XP in column 5.
+
+The contact arrays of the tap strips carried only their own Metal1, which
+broke the endcap enclosure at the strip ends (M1.c1). Metal1 is now drawn
+0.05 um beyond them.
+
+S_F and S_G shrank to 0.15 um / 0.13 um and S_R to 0.3 um / 2 um while
+the layout was drawn, and the script reads its sizes from the schematic.
+With the small gates 1.3 um apart, the Metal2 pads of neighbouring strap
+vias came 0.20 um apart (M2.b, 0.21 um). These vias now have their pads
+along the straps. At the 0.3 um S_R the output via made a Metal1 notch
+against the gate contact (M1.b); it now sits below the contact, away from
+the gate.
+
+Balance of S_R
+--------------
+
+The extracted summing node carries 231 to 251 fF at the turn-off time
+scale of S_R, against 152 fF in the schematic with its estimated loads.
+The extra comes from the Cs bottom plates to the substrate (65 fF on each
+A net, which X sees through Cs), TopMetal1 coupling between neighbouring
+XN and XP columns (34 fF) and X to the dummy ring (31 fF). The output
+carries 144 to 167 fF with C_bo at 9 um.
+
+A larger C_bo alone does not close the row. C_bo is a MIM capacitor that
+moves by 10 % with the cap corner, while most of the X side is wiring and
+bottom-plate capacitance that does not, and at ff_hot with fall 4 X reads
+8 % more than at fall 1. The balance bench gave the following figures on
+the extracted cell, with the schematic as it stands (S_R 0.3 um / 2 um)
+and with C_bo widened to 11.65 um in a copy of the project.
+
+=========  ====  =========  ==================  ==============  =================
+corner     fall  C_X (fF)   C_out (fF), 9 um    balance, 9 um   balance, 11.65 um
+=========  ====  =========  ==================  ==============  =================
+tt         1     231.3      154.8               +49.4 %         -2.8 %
+tt         4     233.4      155.9               +49.8 %         -2.3 %
+ss_cold    1     230.6      166.9               +38.2 %         -10.8 %
+ss_cold    4     230.7      166.9               +38.2 %         -10.8 %
+ff_hot     1     233.4      143.9               +62.2 %         +6.6 %
+ff_hot     4     251.4      152.5               +64.8 %         +10.5 %
+=========  ====  =========  ==================  ==============  =================
+
+At 11.65 um the spread is centred, and the row still misses by 0.8 % at
+ss_cold and 0.5 % at ff_hot. A linear fit to these runs says that
+16 fF or more of capacitance on each output that does not follow the MIM
+corner, such as wiring to VSS, would let a smaller C_bo meet the row at
+every corner. The row stays open until the design chooses.

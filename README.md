@@ -2,8 +2,8 @@
 
 Dalia is a dual-range, fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
-samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.91 uW at typical
-(power bench, schematic). Its offset is kept low without trim by one
+samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at typical
+(power bench, extracted network). Its offset is kept low without trim by one
 technique: the reset switch, the only switch that opens onto a summing
 node, sees equal hard-wired capacitance on both terminals, so its channel
 charge splits evenly whatever the edge rate, and a half-width dummy of the
@@ -20,9 +20,8 @@ One side is drawn; the other mirrors it.
                 |                        |                   |
   S_S (P2) to the INN plate              +--||-- Cf  = 1 Cu --+  far plate: VCM in P1D, OUTP in P2
                                          +--||-- Cf2 = 3 Cu --+  far plate: OUTP in P2 at range 10
-                                         +--||-- C_bal = 6 Cu to VSS, hard-wired
-                                     [OTA -in]
-  IBIAS --> [bias] --> VBP VBPC VBN VBNC VBT, VCM (follower, 2.1 pF)
+                                     [OTA -in]               +--||-- C_bo to VSS, hard-wired
+  IBIAS --> [bias] --> VBP VBPC VBN VBT, VCM (follower, 2.1 pF)
   CLK   --> [clockgen] --> P1 P1B P1D P1DB P2 P2B
   [CMFB, two sense pairs in turn] senses OUTP and OUTN, drives CMC of the OTA
 ```
@@ -35,44 +34,63 @@ sg13_lv_pmos and cap_cmim. The following table lists them.
 | `dalia` | top cell: INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS, parameter fall |
 | `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes |
 | `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu |
-| `network` | Cs, Cf, Cf2, C_bal, switches, dummies, RANGE latch and Cf2 gating |
+| `network` | Cs, Cf, Cf2, C_bo, switches and dummies; drawn in `layout/network.tcl` |
+| `rangectl` | RANGE latch and Cf2 gating |
 | `clockgen` | non-overlapping and delayed phases from CLK |
 | `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling |
 | `cap_arrays` | unit-capacitor arrays, written by `scripts/cap_arrays.py` |
 
 RANGE low selects gain 40 and RANGE high gain 10. RANGE is latched during
-each reset, so a change anywhere in a frame acts from the next reset. The
-next stage must track the output when CLK falls: it may hold from a CLK
-rise for at most 200 us.
+each reset, so a change anywhere in a frame acts from the next reset.
+
+When CLK falls the next stage must either hold, or reach each output only
+through a series resistance whose R C with its own capacitance is at least
+ten times the fall time of P1 (0.8 ns at fall 1 and 3.1 ns at fall 4 at
+tt, so 31 ns for the slowest edge). Only capacitance hard-wired to the
+output counts in the balance of the reset switch. Its switch gate must be
+of minimum area (0.15 um / 0.13 um NMOS with a 0.3 um PMOS, as in the
+testbed), because gate tunnelling at 70 C loads the output and lowers the
+OTA gain.
+
+![network layout](doc/layout_network.png)
+
+The network is 167 um x 167 um: a 10 x 13 array of unit capacitors in a
+ring of dummies, with both Cs interleaved about the centre, and the
+switches to its right (doc/layout_network.png).
 
 ## 2. Results
 
-The following table gives the rows of the specification. Every figure is
-from a schematic with junction areas and estimated wire loads, simulated
-by `signoff run signoff/dalia.toml` at tt (1.2 V, 27 C), ss_cold (1.08 V,
-0 C) and ff_hot (1.32 V, 70 C); the worst corner is shown. No figure comes
-from an extracted layout or from the model yet.
+The following table gives the rows of the specification. The network is
+simulated extracted (Magic, capacitance only) and the other blocks are
+schematics with junction areas and estimated wire loads; the OTA is not
+drawn yet. Every figure comes from `signoff run signoff/dalia.toml` at tt
+(1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), and the
+worst corner is shown. No figure comes from the model yet.
 
-| Row | Limit | Result (schematic) | Run | Status |
+| Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.13 % tt, 0.60 % ff_hot | amp | met |
-| Gain, range 40 | 39.2 to 40.8 | 39.88 tt, 39.47 ff_hot | amp | met |
-| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.95 ff_hot | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 68 uV tt, 497 uV ff_hot | offset, 20 samples | met |
-| Offset, stretch | <= 300 uV | 68 uV tt, 497 uV ff_hot | offset, 20 samples | missed at ff_hot |
-| Settling, range 40 / 10 | <= 0.1 % | 0.090 % / 0.027 % ff_hot | settle | met |
-| Phase margin, range 40 / 10 / reset | >= 60 deg | 89.4 deg worst | loop | met |
-| Phase margin, common mode | >= 55 deg | 86.5 deg ss_cold | loop | met |
-| Start-up common-mode error | <= 20 mV | 1.5 mV tt | startup | met |
-| Noise at gain 40, estimate | <= 120 uV | 169 uV tt, 189 uV ff_hot | noise | open |
-| Power at tt | <= 1.5 uW | 0.91 uW | power | met |
+| Frame error, both ranges | <= 2 % | 0.11 % tt, 0.26 % ff_hot | amp | met |
+| Gain, range 40 | 39.2 to 40.8 | 39.91 tt, 39.78 ff_hot | amp | met |
+| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.98 ff_hot | amp | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 102 uV tt, 714 uV ff_hot | offset, 20 samples | met |
+| Offset, stretch | <= 300 uV | 102 uV tt, 714 uV ff_hot | offset, 20 samples | missed at ff_hot |
+| Settling, range 40 / 10 | <= 0.1 % | 0.009 % / 0.001 % | settle | met |
+| Phase margin, range 40 / 10 / reset | >= 60 deg | 88.2 deg worst | loop | met |
+| Phase margin, common mode | >= 55 deg | 88.3 deg ff_hot | loop | met |
+| Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | startup | met |
+| Noise at gain 40, estimate | <= 120 uV | 66.6 uV tt, 76.1 uV ff_hot | noise | met |
+| Power at tt | <= 1.5 uW | 0.88 uW | power | met |
+| Balance at S_R (network alone) | +-10 % | BALANCE | balance, signoff/network.toml | open |
 | Model gain against transistors | +-0.5 % | not built | model | open |
 | Controller bench, reset, flow | 0 | not built | logic, flow | open |
 
 Each open row stands in `signoff/pending` with its reason, together with
-every part not built yet (layouts, model, controller, planted faults).
-The design review is in `doc/design_review.rst`, the block runs in
-`doc/block_runs.rst`, and each design failure met so far in `doc/notes/`.
+every part not built yet (OTA layout, model, controller, two planted
+faults). The crossings of the ranges (ss and ff at 1.08 V and 70 C, and
+passives against transistors) are run by `make crossings` outside CI and
+recorded in `doc/block_runs.rst`. The design review is in
+`doc/design_review.rst`, and each design failure met so far in
+`doc/notes/`.
 
 ## 3. Use
 
@@ -80,15 +98,18 @@ The design review is in `doc/design_review.rst`, the block runs in
 and judges each figure against the locked limits in
 `signoff/dalia.limits.toml`. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that fails is on the pending list.
-The project also needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with numpy, scipy and pytest.
+The project also needs ngspice, Magic, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and klayout.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole amplifier at tt: gain and offset in both ranges |
-| `make test` | pytest, then `signoff run signoff/dalia.toml`, whole |
+| `make test` | pytest, the layout rule scripts, then `signoff run` on every configuration in `signoff/`, whole |
+| `make layout` | the drawn cells under `build/layout` (Magic) |
+| `make rules` | LU.b and wide-line spacing scripts on every drawn cell |
+| `make crossings` | every bench of `benches/crossings.toml` at the four crossings |
 | `make offset-tt` | offset at tt over 20 mismatch samples, fall 1 and 4 |
-| `make charge`, `make ron`, `make ota`, `make vcm`, `make clock` | block runs, `CORNER=tt` by default |
+| `make charge`, `make ron`, `make ota`, `make vcm`, `make clock`, `make noise-island` | block runs on schematics, `CORNER=tt` by default |
 | `make frame-time` | CPU time of ten frames of the whole circuit |
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
