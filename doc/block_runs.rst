@@ -6,8 +6,9 @@ Dalia block runs
 
 The block runs are make targets outside CI. Each deck runs through
 ``scripts/ngspice_corner`` with the kit's models at one corner, on the
-schematics with estimated wire loads. The figures below come from the runs
-of the design as committed; none comes from an extracted layout or from
+schematics. Sections 2 to 6 were run before the review of the first
+circuit and the network layout, on the design of that time. Section 7
+holds the runs since, and the charge run of section 8. None comes from
 the model.
 
 2. Charge left on the summing node (``make charge``)
@@ -93,3 +94,57 @@ tt on one core: 36.1 s wall, so one frame takes 3.6 s against the 10 s of
 the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s, and
 ``.ci/run`` on a fresh clone with an empty HOME took 2 min 27 s (145 s for
 ``make test``).
+
+7. Crossings of the ranges (``make crossings``)
+-----------------------------------------------
+
+``make crossings`` runs each bench of benches/crossings.toml once at each
+crossing through ``signoff sim``, with the network extracted: ss at
+1.08 V and 70 C (ss_hot_low), ff at 1.08 V and 70 C (ff_hot_low), ff at
+1.32 V and 0 C with wcs passives (ff_cold_wcs), and ss at 1.08 V and 0 C
+with bcs passives (ss_cold_bcs). The following table gives the block runs
+of the last ``make crossings``.
+
+=====================================  ==========  ==========  ===========  ===========
+Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
+=====================================  ==========  ==========  ===========  ===========
+OTA gain at +-0.18 V, secant (dB)      80.4        78.4        84.2         86.1
+OTA gain, lowest to +-0.2 V (dB)       62.8        73.8        83.1         82.8
+OTA source Vsd / sink Vds (mV)         181 / 200   142 / 109   113 / 164    150 / 255
+VCM (V)                                0.590       0.569       0.638        0.567
+VCM sourcing 140 nA (V)                0.546       0.525       0.602        0.532
+S_R R_on (kOhm, bound 300)             44.7        26.5        9.8          42.1
+S_I gate R_on (kOhm, bound 3000)       24.7        12.2        8.1          29.9
+P1 fall time (ns)                      4.48        3.15        2.27         2.92
+Shortest phase gap (ns)                108.9       80.6        52.2         86.5
+=====================================  ==========  ==========  ===========  ===========
+
+The charge run stopped at ss_hot_low, where P1D fell after the end of its
+window (the gap is 114 ns there); its window now runs to 300 ns after the
+CLK fall. That ``make crossings`` was stopped after the block decks to
+keep the session's time, so the amp, settle, startup, loop and noise
+benches at the crossings were not run with the extracted network. The amp
+bench was run at every crossing with the schematic network (estimated
+wire loads, before the layout), with the results below.
+
+===========  ==========  ========  ========  ============  ===============
+corner       frame err.  gain 40   gain 10   in-loop (dB)  X drift (mV)
+===========  ==========  ========  ========  ============  ===============
+ss_hot_low   0.20 %      39.825    9.989     80.4          1.0
+ff_hot_low   0.29 %      39.745    9.983     78.3          13.1
+ff_cold_wcs  0.17 %      39.849    9.989     84.2          22.6
+ss_cold_bcs  0.11 %      39.907    9.994     86.1          0.8
+===========  ==========  ========  ========  ============  ===============
+
+No row missed at a crossing in these runs. The OTA's gain at VCM + 0.2 V
+at ss_hot_low (62.8 dB) misses the plan's 78 dB and is listed in
+signoff/pending.
+
+8. Charge left on the summing nodes (``make charge``)
+-----------------------------------------------------
+
+The charge run now uses the whole amplifier on its board, next stage and
+its switch included, and measures C_X in the deck from a known 2 fC pulse
+(4.05 pF at the time scale of the P1 fall, at tt, schematic network).
+Both summing nodes receive +0.096 fC at fall 1 and +0.105 fC at fall 4,
+equal on XP and XN to the printed digits, so the residue is common mode.

@@ -237,14 +237,20 @@ bears on the THD row of the model.
 5. Changes to the plan
 ----------------------
 
-The design departs from the plan in three places, each reviewed against the
-cases above.
+The design departs from the plan in the following places, each reviewed
+against the cases above.
 
-- The OTA drives its NMOS cascode gates from boosters, because a plain
-  cascode of the kit's long NMOS reaches only 67 dB. VBNC biases the
-  booster cascodes (doc/notes/ota-gain-cascode.rst).
-- S_R is 1 um / 2 um with a 0.5 um / 2 um dummy, and every CMFB switch is
-  of minimum area, because gate tunnelling at ff_hot charged the summing
-  nodes and CMC (doc/notes/ff-hot-leakage.rst).
-- The bias cell draws 226 nA with IBIAS at tt, and the whole amplifier
-  0.91 uW.
+- The OTA drives its NMOS cascode gates from common-source boosters,
+  because a plain cascode of the kit's long NMOS reaches only 67 dB
+  (doc/notes/ota-gain-cascode.rst). The boosters have no cascode and VBNC
+  is gone (R3-1).
+- C_bal is replaced by C_bo on each output, since only hard-wired
+  capacitance counts when S_R opens (R3-6).
+- S_R is 0.3 um / 2 um with a 0.15 um / 2 um dummy, and every CMFB, S_F
+  and S_G switch and the next stage's gate are of minimum area, because
+  gate tunnelling at ff_hot charged the summing nodes and CMC and loaded
+  the outputs (doc/notes/ff-hot-leakage.rst, R3-1, R3-3).
+- VCM comes from two fifths of the supply (doc/notes/vcm-divider.rst).
+- The RANGE latch and the Cf2 gating are a cell of their own (rangectl),
+  so the drawn network holds capacitors, switches and dummies.
+- The whole amplifier draws 0.88 uW at tt (power bench).

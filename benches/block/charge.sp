@@ -35,7 +35,7 @@ save xh.xdut.xn xh.xdut.xp xh.xdut.p1 xh.xdut.p1d
 foreach f 1 4
   alterparam fall = $f
   reset
-  tran 0.05n 30.1u 0 2n
+  tran 0.05n 30.3u 0 2n
   meas tran t_p1 when v(xh.xdut.p1)=0.1 fall=1
   meas tran t_p1d when v(xh.xdut.p1d)=0.6 fall=1
   let t_before = t_p1 - 20n

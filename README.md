@@ -80,7 +80,7 @@ worst corner is shown. No figure comes from the model yet.
 | Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | startup | met |
 | Noise at gain 40, estimate | <= 120 uV | 66.6 uV tt, 76.1 uV ff_hot | noise | met |
 | Power at tt | <= 1.5 uW | 0.88 uW | power | met |
-| Balance at S_R (network alone) | +-10 % | BALANCE | balance, signoff/network.toml | open |
+| Balance at S_R (network alone) | +-10 % | -10.7 % ss_cold, +10.5 % ff_hot (extracted) | balance, signoff/network.toml | open |
 | Model gain against transistors | +-0.5 % | not built | model | open |
 | Controller bench, reset, flow | 0 | not built | logic, flow | open |
 
@@ -114,4 +114,4 @@ The project also needs ngspice, Magic, the IHP SG13G2 kit under
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`, which takes about 2.5 minutes on 8 cores.
+`make test`.
