@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import load
 
 LIMIT_UM = 20.0
 CIRCLE_POINTS = 512
@@ -17,41 +18,6 @@ NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
-
-
-def fail(message):
-    print(f"rule_lub: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-def load(arguments):
-    if len(arguments) not in (1, 2):
-        fail("usage: rule_lub.py LAYOUT.gds [CELL]")
-    path = Path(arguments[0])
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if head != b"\x00\x06\x00\x02":
-        fail(f"{path} is not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        fail(f"{path} is garbled: {error}")
-
-    if len(arguments) == 2:
-        cell = layout.cell(arguments[1])
-        if cell is None:
-            fail(f"no cell {arguments[1]} in {path}")
-    else:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            fail(f"{path} has {len(tops)} top cells, name one")
-        cell = layout.cell(tops[0])
-    return layout, cell
 
 
 def grown(ties, radius):
@@ -65,7 +31,7 @@ def grown(ties, radius):
 
 
 def main(arguments):
-    layout, cell = load(arguments)
+    layout, cell = load("rule_lub", arguments)
     dbu = layout.dbu
 
     def region(layer):

@@ -3,9 +3,10 @@
 # rule_widespace.py   metal spacing beside wide lines
 # ---------------------------------------------------------------------------
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from gds_input import load
 
 # name, GDS layer, a line is wide above (um), parallel run above (um), space (um)
 CLASSES = [
@@ -21,41 +22,6 @@ CLASSES = [
     ("Metal5",    (67, 0),   10.00,  10.0,  0.60),
     ("TopMetal2", (134, 0),   5.00,  50.0,  5.00),
 ]
-
-
-def fail(message):
-    print(f"rule_widespace: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-def load(arguments):
-    if len(arguments) not in (1, 2):
-        fail("usage: rule_widespace.py LAYOUT.gds [CELL]")
-    path = Path(arguments[0])
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if head != b"\x00\x06\x00\x02":
-        fail(f"{path} is not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        fail(f"{path} is garbled: {error}")
-
-    if len(arguments) == 2:
-        cell = layout.cell(arguments[1])
-        if cell is None:
-            fail(f"no cell {arguments[1]} in {path}")
-    else:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            fail(f"{path} has {len(tops)} top cells, name one")
-        cell = layout.cell(tops[0])
-    return layout, cell
 
 
 def violations(metal, half_width, run, space):
@@ -75,7 +41,7 @@ def violations(metal, half_width, run, space):
 
 
 def main(arguments):
-    layout, cell = load(arguments)
+    layout, cell = load("rule_widespace", arguments)
     dbu = layout.dbu
 
     def units(length):
