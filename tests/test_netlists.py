@@ -90,3 +90,18 @@ def test_whole_circuit_benches_use_the_top_cell_and_fixture(bench):
     assert ".include benches/fixture.sp" in text
     assert re.search(r"(?m)^xh\s+\w+ \w+ clks ranges hold holdb ibias outp outn vcm vdd vss testbed\b", text)
     assert "set num_threads=1" in text
+
+
+def drawn_cells():
+    text = (ROOT / "signoff" / "dalia.toml").read_text()
+    return re.findall(r'(?m)^\[\[cell\]\]\s*\nname\s*=\s*"(\w+)"', text)
+
+
+def test_network_is_drawn():
+    assert "network" in drawn_cells()
+
+
+@pytest.mark.parametrize("cell", drawn_cells())
+def test_drawn_cell_has_no_estimated_wire_loads(cell):
+    loads = [line for line in CELLS[cell]["body"] if line.split()[0].lower().startswith("cw")]
+    assert loads == [], f"{cell} is drawn and still carries {loads}"
