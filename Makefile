@@ -100,9 +100,10 @@ layout:
 		fi; \
 	done
 
-# Picture of the network cell for the datasheet, in the kit's layer colours
+# Pictures of the drawn cells for the datasheet, in the kit's layer colours
 layout-png: layout
 	$(KLAYOUT_PY) -c '$(PNG_PY)' build/layout/network.gds $(LYP) doc/layout_network.png
+	$(KLAYOUT_PY) -c '$(PNG_PY)' build/layout/ota.gds $(LYP) doc/layout_ota.png
 
 # Project rule scripts on every drawn cell: LU.b and wide-line spacing
 rules: deps layout

@@ -39,16 +39,4 @@ xbampn   boost_n  sink_n   VSS      VSS  sg13_lv_nmos w=0.4u l=8u        ; match
 xbloadp  boost_p  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=16u       ; 12.5 nA booster load
 xbloadn  boost_n  VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=16u       ; matched to xbloadp
 
-* ---------------------------------------------------------------------------
-* wire estimate
-* ---------------------------------------------------------------------------
-* About 40 um of Metal2 at 0.1 fF/um on each output and each fold node,
-* 20 um on each booster output.
-cwire_outp  OUTP     VSS  4f
-cwire_outn  OUTN     VSS  4f
-cwire_foldp fold_p   VSS  4f
-cwire_foldn fold_n   VSS  4f
-cwire_bstp  boost_p  VSS  2f
-cwire_bstn  boost_n  VSS  2f
-
 .ends ota

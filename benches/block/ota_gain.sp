@@ -79,12 +79,11 @@ set num_threads=1
 op
 let i_ota_na  = -i(vdd_ota)*1e9
 let i_bias_na = -i(vdd_bias)*1e9
-let gm_in_us  = @n.xota.xinp.nsg13_lv_nmos[gm]*1e6
 let vcm_v     = v(vcm)
 let cmc_v     = v(cmc)
 let vsd_src_mv  = (v(vdd_ota) - v(xota.fold_p))*1e3
 let vds_sink_mv = v(xota.sink_p)*1e3
-print i_ota_na i_bias_na gm_in_us vcm_v cmc_v vsd_src_mv vds_sink_mv
+print i_ota_na i_bias_na vcm_v cmc_v vsd_src_mv vds_sink_mv
 
 * ---------------------------------------------------------------------------
 * DC sweeps of the differential input
