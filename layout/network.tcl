@@ -335,9 +335,17 @@ dict for {net x} $riser {
 # ---------------------------------------------------------------------------
 # Output balance capacitors C_bo
 # ---------------------------------------------------------------------------
-set cbox   [expr {$vddx + 1.7 + $cbo/2 + 0.6}]
-set cboy   [expr {$track(OUT) + 2.0 + $cbo/2 + 0.6}]
-set edge_y [expr {max($ntap_y + 1.3, $cboy + $cbo/2 + 2.6)}]
+# Under each C_bo the output spreads into plates on Metal2 and Metal4,
+# between VSS plates on Metal1, Metal3 and Metal5 (the bottom plate of
+# C_bo). Part of the output load is then wiring, which does not follow the
+# MIM corner, as most of the load on X does not. The output plates stop
+# short of the VSS via at the far edge, and the VSS plates short of the
+# output via stack on the band track.
+set cbox        [expr {$vddx + 1.7 + $cbo/2 + 0.6}]
+set cboy        [expr {$track(OUT) + 2.0 + $cbo/2 + 0.6}]
+set edge_y      [expr {max($ntap_y + 1.3, $cboy + $cbo/2 + 2.6)}]
+set sheet_left  [expr {$vddx + 1.0}]
+set sheet_right [expr {$cbox + $cbo/2 + 0.6}]
 foreach s {1 -1} {
     set y [expr {$s*$cboy}]
     cap $cbo $cbox $y
@@ -348,6 +356,18 @@ foreach s {1 -1} {
     rect metal5 [expr {$cbox - 0.4}] $edge [expr {$cbox + 0.4}] [expr {$edge + $s*0.8}]
     via metal1 metal5 $cbox [expr {$edge + $s*0.45}]
     rect metal1 [expr {$cbox - 0.15}] $edge [expr {$cbox + 0.15}] [expr {$s*$edge_y}]
+
+    # output plates
+    set inner [expr {$edge - $s*0.6}]
+    rect metal2 $sheet_left [expr {$s*($track(OUT) - 0.15)}] $sheet_right $inner
+    rect metal4 $sheet_left [expr {$s*($track(OUT) - 0.1)}] $sheet_right $inner
+
+    # VSS plates
+    set low   [expr {$s*($track(OUT) + 0.7)}]
+    set outer [expr {$edge + $s*0.8}]
+    rect metal1 $sheet_left [expr {$s*0.4}] $sheet_right $outer
+    rect metal3 $sheet_left $low $sheet_right $outer
+    rect metal5 $sheet_left $low $sheet_right $edge
 }
 
 # ---------------------------------------------------------------------------

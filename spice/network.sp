@@ -45,9 +45,11 @@ xdrp    XP    P1B   XP    VSS sg13_lv_nmos w=0.15u l=2u    $ as xdrn
 * next stage and the CMFB sense pair sit behind switches whose R C is many
 * turn-off times. C_bo brings the output up to what X carries then (the
 * OTA gate, the Cs top plates in series with their floating input plates,
-* wiring and junctions).
-xcbon   OUTP  VSS cap_cmim  w=11.65u l=11.65u          $ C_bo, centred by the balance bench on the extracted cell
-xcbop   OUTN  VSS cap_cmim  w=11.65u l=11.65u          $ as xcbon
+* wiring and junctions). In the layout each output also spreads into metal
+* plates over VSS under its C_bo (about 50 fF), which do not follow the
+* cap corner as C_bo does, so C_bo is sized together with them.
+xcbon   OUTP  VSS cap_cmim  w=10.35u l=10.35u          $ C_bo, centred by the balance bench on the extracted cell
+xcbop   OUTN  VSS cap_cmim  w=10.35u l=10.35u          $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F

@@ -3,9 +3,9 @@ Network layout
 
 The network is drawn by layout/network.tcl: a 10 by 13 array of 10 um
 cap_cmim units at a 13 um pitch inside a ring of dummies, with S_R, D_R,
-the transmission gates and C_bo to its right. The cell is 166.8 um by
-167.2 um. It is clean in DRC and matches in LVS. The balance row misses,
-as described below.
+the transmission gates and C_bo to its right. The cell is 168.7 um by
+167.2 um. It is clean in DRC, matches in LVS and meets the balance row
+after the third attempt described below.
 
 Devices drawn at the origin
 ---------------------------
@@ -67,4 +67,29 @@ At 11.65 um the spread is centred, and the row still misses by 0.8 % at
 ss_cold and 0.5 % at ff_hot. A linear fit to these runs says that
 16 fF or more of capacitance on each output that does not follow the MIM
 corner, such as wiring to VSS, would let a smaller C_bo meet the row at
-every corner. The row stays open until the design chooses.
+every corner.
+
+The third attempt draws that capacitance. Under each C_bo the output
+spreads into plates on Metal2 and Metal4, interleaved with VSS plates on
+Metal1, Metal3 and Metal5, the last being the bottom plate of C_bo. The
+extraction puts 50.3 fF from each output to VSS, against 4.1 fF before,
+and C_bo shrinks to 10.35 um, which centres the spread. The OTA enters the
+bench as its schematic, which has carried no estimated wire loads since
+the OTA was drawn. The balance bench gave the following figures on the
+extracted cell.
+
+=========  ====  =========  ==========  =========
+corner     fall  C_X (fF)   C_out (fF)  balance
+=========  ====  =========  ==========  =========
+tt         1     231.2      237.0       -2.4 %
+tt         4     233.3      238.0       -2.0 %
+ss_cold    1     230.5      252.9       -8.9 %
+ss_cold    4     230.6      252.9       -8.8 %
+ff_hot     1     233.2      222.1       +5.0 %
+ff_hot     4     251.3      230.6       +8.9 %
+=========  ====  =========  ==========  =========
+
+The row is met at every corner and fall, with 1.1 % to spare at both
+ends. Note that the extracted plate capacitance is the same in every
+corner, while C_bo follows the cap corner. The layout is still clean in
+DRC, matches in LVS and passes the LU.b and wide-line spacing scripts.
