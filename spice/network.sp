@@ -48,8 +48,8 @@ xdrp    XP    P1B   XP    VSS sg13_lv_nmos w=0.15u l=2u    $ as xdrn
 * wiring and junctions). In the layout each output also spreads into metal
 * plates over VSS under its C_bo (about 50 fF), which do not follow the
 * cap corner as C_bo does, so C_bo is sized together with them.
-xcbon   OUTP  VSS cap_cmim  w=10.35u l=10.35u          $ C_bo, centred by the balance bench on the extracted cell
-xcbop   OUTN  VSS cap_cmim  w=10.35u l=10.35u          $ as xcbon
+xcbon   OUTP  VSS cap_cmim  w=10.4u l=10.4u          $ C_bo, centred by the balance bench on the extracted cell
+xcbop   OUTN  VSS cap_cmim  w=10.4u l=10.4u          $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F

@@ -93,3 +93,25 @@ The row is met at every corner and fall, with 1.1 % to spare at both
 ends. Note that the extracted plate capacitance is the same in every
 corner, while C_bo follows the cap corner. The layout is still clean in
 DRC, matches in LVS and passes the LU.b and wide-line spacing scripts.
+
+With the OTA drawn as well, the balance bench was run once more with both
+cells extracted (the configuration of signoff/dalia.toml). At 10.35 um it
+read -7.8 % at ss_cold and +10.0 % at ff_hot with fall 4, at the edge of
+the row, since the extracted OTA adds its own drain and wiring
+capacitance. C_bo is now 10.4 um, which gives the following figures.
+
+=========  ====  ====================  ======================
+corner     fall  network.toml          both cells extracted
+=========  ====  ====================  ======================
+tt         1     (not rerun)           -2.2 %
+tt         4     (not rerun)           -1.7 %
+ss_cold    1     -9.6 %                -8.6 %
+ss_cold    4     -9.6 %                -8.6 %
+ff_hot     1     +4.2 %                +5.2 %
+ff_hot     4     +8.1 %                +9.2 %
+=========  ====  ====================  ======================
+
+The margin is 0.4 % to 0.8 % at the ends. The spread (18 % between
+ss_cold and ff_hot at fall 4) comes from C_bo following the MIM corner and
+from X reading 8 % more at ff_hot with the slower edge; more of the
+output's capacitance as plates and less as C_bo would narrow it.
