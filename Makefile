@@ -49,16 +49,18 @@ noise-island:
 # Each bench of benches/crossings.toml once at each crossing of the ranges,
 # outside CI; every run's figures and log land in build/crossings
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_wcs ss_cold_bcs
+space := $(subst ,, )
+comma := ,
 CROSSING_BENCHES := ota ron vcm clock charge amp settle startup loop noise
 
 crossings:
 	mkdir -p build/crossings
-	status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-		echo "== $$bench $$corner"; \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
-			> build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
-		grep -vE '^(profile|Not a sign-off)' build/crossings/$$bench.$$corner.txt; \
-	done; done; exit $$status
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench"; \
+		signoff sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 4 \
+			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
+		grep -vE '^(profile|Not a sign-off)' build/crossings/$$bench.txt; \
+	done; exit $$status
 
 ron:
 	scripts/ngspice_corner $(CORNER) benches/block/switch_ron.sp

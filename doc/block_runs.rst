@@ -99,52 +99,45 @@ the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s, and
 -----------------------------------------------
 
 ``make crossings`` runs each bench of benches/crossings.toml once at each
-crossing through ``signoff sim``, with the network extracted: ss at
-1.08 V and 70 C (ss_hot_low), ff at 1.08 V and 70 C (ff_hot_low), ff at
-1.32 V and 0 C with wcs passives (ff_cold_wcs), and ss at 1.08 V and 0 C
-with bcs passives (ss_cold_bcs). The following table gives the block runs
-of the last ``make crossings``.
+crossing through ``signoff sim``, with the network and the OTA extracted as
+in signoff/dalia.toml: ss at 1.08 V and 70 C (ss_hot_low), ff at 1.08 V
+and 70 C (ff_hot_low), ff at 1.32 V and 0 C with wcs passives
+(ff_cold_wcs), and ss at 1.08 V and 0 C with bcs passives (ss_cold_bcs).
+The following table gives the block runs.
 
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-OTA gain at +-0.18 V, secant (dB)      80.4        78.4        84.2         86.1
-OTA gain, lowest to +-0.2 V (dB)       62.8        73.8        83.1         82.8
-OTA source Vsd / sink Vds (mV)         181 / 200   142 / 109   113 / 164    150 / 255
+OTA gain at +-0.18 V, secant (dB)      80.1        78.4        84.1         85.9
+OTA gain, lowest to +-0.2 V (dB)       62.5        73.7        83.0         82.5
+OTA source Vsd / sink Vds (mV)         181 / 200   141 / 109   113 / 164    150 / 255
 VCM (V)                                0.590       0.569       0.638        0.567
 VCM sourcing 140 nA (V)                0.546       0.525       0.602        0.532
-S_R R_on (kOhm, bound 300)             44.7        26.5        9.8          42.1
+S_R R_on (kOhm, bound 300)             155         81          32           154
 S_I gate R_on (kOhm, bound 3000)       24.7        12.2        8.1          29.9
+S_F and S_G gate R_on (kOhm)           153         18          10           515
 P1 fall time (ns)                      4.48        3.15        2.27         2.92
 Shortest phase gap (ns)                108.9       80.6        52.2         86.5
 =====================================  ==========  ==========  ===========  ===========
 
-The charge run stopped at ss_hot_low, where P1D fell after the end of its
-window (the gap is 114 ns there); its window now runs to 300 ns after the
-CLK fall. That ``make crossings`` was stopped after the block decks to
-keep the session's time, so the amp, settle, startup, loop and noise
-benches at the crossings were not run with the extracted network. The amp
-bench was run at every crossing with the schematic network (estimated
-wire loads, before the layout), with the results below.
+The following table gives the whole-circuit benches at the crossings,
+judged against the rows of signoff/dalia.toml.
 
-===========  ==========  ========  ========  ============  ===============
-corner       frame err.  gain 40   gain 10   in-loop (dB)  X drift (mV)
-===========  ==========  ========  ========  ============  ===============
-ss_hot_low   0.20 %      39.825    9.989     80.4          1.0
-ff_hot_low   0.29 %      39.745    9.983     78.3          13.1
-ff_cold_wcs  0.17 %      39.849    9.989     84.2          22.6
-ss_cold_bcs  0.11 %      39.907    9.994     86.1          0.8
-===========  ==========  ========  ========  ============  ===============
+===============================  ==========  ==========  ===========  ===========
+Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
+===============================  ==========  ==========  ===========  ===========
+Frame error (%, row 2)           0.20        0.28        0.17         0.11
+Gain, range 40 (39.2 to 40.8)    39.827      39.751      39.853       39.911
+Gain, range 10 (9.8 to 10.2)     9.989       9.984       9.990        9.995
+In-loop OTA gain (dB)            80.1        78.3        84.2         85.8
+Settling, range 40 (%, 0.1)      0.0017      0.0004      0.0046       0.0005
+Phase margin, worst (deg, 60)    87.5        88.0        88.6         89.8
+CM phase margin (deg, 55)        93.9        88.6        88.9         102.9
+Start-up CM error (mV, 20)       2.3         0.8         3.6          0.4
+Lowest VCM in start-up (V)       0.550       0.529       0.559        0.535
+Noise estimate (uV, 120)         70.5        75.7        60.8         67.9
+===============================  ==========  ==========  ===========  ===========
 
-No row missed at a crossing in these runs. The OTA's gain at VCM + 0.2 V
-at ss_hot_low (62.8 dB) misses the plan's 78 dB and is listed in
-signoff/pending.
-
-8. Charge left on the summing nodes (``make charge``)
------------------------------------------------------
-
-The charge run now uses the whole amplifier on its board, next stage and
-its switch included, and measures C_X in the deck from a known 2 fC pulse
-(4.05 pF at the time scale of the P1 fall, at tt, schematic network).
-Both summing nodes receive +0.096 fC at fall 1 and +0.105 fC at fall 4,
-equal on XP and XN to the printed digits, so the residue is common mode.
+Every row is met at every crossing. The OTA's gain at VCM + 0.2 V at ss_hot_low (62.5 dB)
+misses the plan's 78 dB and is listed in signoff/pending; it does not
+reach a row, since the amp bench's outputs stay within VCM +- 0.18 V.

@@ -5,10 +5,11 @@ Dalia design review
 -----------
 
 The plan was reviewed before design by reading it against the
-specification, and a second review added two cases. Each finding has the
-test or run that covers it below. The figures come from the schematic runs
-of ``signoff run signoff/dalia.toml`` at tt, ss_cold and ff_hot, and from
-the block runs of doc/block_runs.rst; no layout has been extracted yet.
+specification, a second review added two cases, and a third reviewed the
+first circuit. Each finding has the test or run that covers it below.
+Unless a row says otherwise, the figures come from ``signoff run
+signoff/dalia.toml`` at tt, ss_cold and ff_hot with the network and the
+OTA extracted, and from the block runs of doc/block_runs.rst.
 
 The following table lists the findings of the first review.
 
@@ -25,46 +26,49 @@ The following table lists the findings of the first review.
      - high
      - The input capacitors as first drawn made the gain -40.
      - The capacitor of INP sits on XN and that of INN on XP.
-     - amp bench, steps of both signs: gain40 +39.88 and gain10 +9.99 at
-       tt, +39.47 and +9.95 at ff_hot. Met.
+     - amp bench, steps of both signs: gain40 +39.91 and gain10 +9.99 at
+       tt, +39.78 and +9.98 at ff_hot. Met.
    * - DR2
      - high
      - A single refreshed CMFB pair converges too slowly after power-up.
      - Two sense pairs of 2 Cu in turn, each freshly charged when it
        reaches CMC.
-     - startup bench: 1.5 mV at tt, 0.2 mV at ss_cold, 1.3 mV at ff_hot
-       against 20 mV. amp bench frame 0 is within the 0.13 % frame error.
+     - startup bench: 2.4 mV at tt, 0.2 mV at ss_cold, 4.2 mV at ff_hot
+       against 20 mV. amp bench frame 0 is within the 0.25 % frame error.
        Met.
    * - DR3
      - high
      - A switched balance capacitor does not count when S_R opens, so the
        charge split moves with the edge rate.
-     - C_bal of 6 Cu hard-wired from X to VSS; X carries 1.02 pF and the
-       output 1.03 pF when S_R opens.
-     - Charge run: 0.113 fC left on X at fall 1 to 4, against 3.48 fC sent
-       to the output. offset bench at fall 1 and 4: 68 uV at tt and 497 uV
-       at ff_hot (3 sigma of 20 samples), the same at both settings. Met.
+     - Capacitance hard-wired to each output (C_bo and VSS plates) equals
+       that on X when S_R opens, counting only the fast paths (R3-6).
+     - balance bench on the extracted network: -9.6 % to +8.1 % against
+       +-10 %. offset bench at fall 1 and 4: 98 uV at tt and 638 uV at
+       ff_hot (3 sigma of 20 samples), within 1 uV between the settings.
+       Met.
    * - DR4
      - high
      - S_R and the mid-supply gates near threshold at ss_cold.
      - S_R is an NMOS of L = 2 um; every switch's R_on is bounded.
-     - Switch run at ss_cold: S_R 42 kOhm (bound 0.3 MOhm), gates 30 kOhm
-       (3 MOhm). loop bench pm_reset 91.4 deg at ss_cold. Met.
+     - Switch run at ss_cold: S_R 154 kOhm at 0.3 um (bound 0.3 MOhm),
+       S_I 30 kOhm (3 MOhm), minimum S_F and S_G 515 kOhm. loop bench
+       pm_reset 90.1 deg at ss_cold. Met.
    * - DR5
      - high
      - VCM at ss_cold leaves no room for the output swing.
      - VCM 0.52 to 0.62 V at 1.08 V; the OTA holds its gain over
        VCM +- 0.2 V.
-     - VCM 0.579 V at ss_cold; OTA run 78.3 dB at the swing edge (bound
-       78 dB); amp bench at ss_cold with 0.36 V steps: frame error 0.12 %.
-       Met, with 0.3 dB to spare.
+     - VCM 0.567 V at ss_cold; OTA run 82.5 dB at the swing edge (bound
+       78 dB); amp bench at ss_cold with 0.36 V steps: frame error 0.11 %.
+       Met. At the ss, 1.08 V, 70 C crossing the edge reads 62.5 dB
+       (section 4).
    * - DR6
      - medium
      - The loop bench has no DC operating point.
      - Bench-only DC paths and an operating-point check that fails the run.
        The 100 GOhm resistors of the plan lost to the kit's pA leakage, so
        the paths are 1 GH inductors (doc/notes/loop-dc-paths.rst).
-     - loop bench: operating point within 3.6 mV of VCM at every corner,
+     - loop bench: operating point within 6.1 mV of VCM at every corner,
        a row of signoff/dalia.toml. Met.
    * - DR7
      - medium
@@ -73,7 +77,7 @@ The following table lists the findings of the first review.
      - A latch in the network, transparent only while P1D is high.
      - amp bench with RANGE toggled at a CLK rise, 1 us before one and in
        mid-amplify: every frame runs at the range latched in its own reset,
-       largest frame error 0.60 % at ff_hot. Met.
+       largest frame error 0.25 % at ff_hot. Met.
    * - DR8
      - medium
      - CI time was budgeted on the offset runs alone.
@@ -91,8 +95,8 @@ The following table lists the findings of the first review.
      - medium
      - VCM is a high-impedance node kicked every frame.
      - 2.1 pF of cap_cmim on VCM and a source follower driving it.
-     - amp bench VCM ripple: 6.8 mV at tt, 8.5 mV at ss_cold, 25 mV at
-       ff_hot. Printed, no row.
+     - amp bench VCM ripple: 5.4 mV at tt, 11.2 mV at ss_cold, 30.7 mV
+       at ff_hot. Printed, no row.
 
 2. Second review
 ----------------
@@ -119,9 +123,10 @@ for the plan.
        capacitors holding the half-cell potentials and the pins at 0 V, and
        two rows of the project hold VCM within 0.52 to 0.70 V from the end
        of the first frame.
-     - vcm_load run: 0.546 to 0.605 V while sourcing 140 nA. startup bench:
-       VCM 0.573 to 0.581 V at tt, 0.546 to 0.552 V at ss_cold, 0.598 to
-       0.611 V at ff_hot. Fixed.
+     - vcm_load run: 0.525 to 0.617 V while sourcing 140 nA over the
+       corners and crossings. startup bench, lowest VCM after the first
+       frame: 0.570 V at tt, 0.536 V at ss_cold, 0.609 V at ff_hot, and
+       0.529 V at the ff, 1.08 V, 70 C crossing. Fixed.
    * - R2-2
      - high
      - The balance at S_R counted the 1 pF next stage, which a real sampler
@@ -132,8 +137,9 @@ for the plan.
        when S_R opens, and C_bal is sized for that state. Every
        whole-circuit bench loads each output with a sampler that holds for
        100 us from each CLK rise; the charge run keeps it connected.
-     - Charge run as DR3; offset bench with the switched load as DR3.
-       Fixed.
+     - Superseded by R3-6: the next stage's switch hides its capacitor at
+       the turn-off time scale, so the balance now rests on capacitance
+       hard-wired to the output.
 
 3. Review of the first circuit
 ------------------------------
@@ -205,8 +211,10 @@ configuration that made them.
        bench, which reads both terminals' capacitance at the P1 fall
        time scale. The next stage's switch is of minimum gate area, and
        the README states what it may present.
-     - balance bench, schematic: +0.07 % at fall 1, +2.2 % at fall 4 (tt).
-       Extracted (signoff/network.toml): open, see section 4.
+     - balance bench, extracted network (signoff/network.toml): -9.6 %
+       at ss_cold to +8.1 % at ff_hot with fall 4, against +-10 %, after
+       three attempts (doc/notes/network-layout.rst); with the OTA
+       extracted too, -8.6 % to +9.2 %. Met.
    * - R3-7
      - high
      - A model on a block-run gain that the loop does not see.
@@ -221,18 +229,10 @@ configuration that made them.
 4. Open items
 -------------
 
-The balance row of signoff/network.toml misses on the extracted network.
-The extracted summing node carries 231 to 251 fF at the turn-off time
-scale, most of it wiring and Cs bottom-plate capacitance that does not
-follow the MIM corner, while C_bo does. Two attempts are recorded in
-doc/notes/network-layout.rst: C_bo 9 um gave +38 % to +65 %, and 11.65 um
-gave -10.8 % (ss_cold) to +10.5 % (ff_hot, fall 4). The row stays in
-signoff/pending.
-
 At ss, 1.08 V, 70 C the OTA gain at an output of VCM + 0.2 V is 63 dB,
 against the plan's 78 dB over VCM +- 0.2 V. The amp bench's outputs
-(VCM +- 0.18 V) keep 80 dB there. It is printed by the OTA block run and
-bears on the THD row of the model.
+(VCM +- 0.18 V) keep 80 dB there. It is printed by the OTA block run,
+listed in signoff/pending, and bears on the THD row of the model.
 
 5. Changes to the plan
 ----------------------
@@ -253,4 +253,7 @@ against the cases above.
 - VCM comes from two fifths of the supply (doc/notes/vcm-divider.rst).
 - The RANGE latch and the Cf2 gating are a cell of their own (rangectl),
   so the drawn network holds capacitors, switches and dummies.
+- The output balance of S_R rests partly on Metal2 and Metal4 plates
+  under C_bo, which do not follow the MIM corner as C_bo does
+  (doc/notes/network-layout.rst).
 - The whole amplifier draws 0.88 uW at tt (power bench).

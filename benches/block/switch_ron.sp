@@ -1,6 +1,7 @@
 * Dalia switch_ron: on-resistance of the network switches
 * ---------------------------------------------------------------------------
 * Each switch carries 10 mV at a common level swept across the supply.
+* The sizes are those of spice/network.sp.
 * S_R is read at VCM (0.58 V, the lowest VCM over the corners is 0.54 V and
 * the highest 0.65 V), the transmission gates at their worst level between
 * 0.1 V and vdd - 0.1 V.
@@ -11,11 +12,15 @@ vdd     vdd  0 {vdd}
 vlev    a    0 {level}
 * S_R, gate high
 vsr     a1   a 0.01
-xsr     a1   vdd  a   0   sg13_lv_nmos w=1u   l=2u
-* S_I and S_F transmission gate
+xsr     a1   vdd  a   0   sg13_lv_nmos w=0.3u l=2u
+* S_I transmission gate
 vsi     a2   a 0.01
 xsin    a2   vdd  a   0   sg13_lv_nmos w=0.5u l=0.5u
 xsip    a2   0    a   vdd sg13_lv_pmos w=1u   l=0.5u
+* S_F and S_G transmission gate, minimum area
+vsf     a4   a 0.01
+xsfn    a4   vdd  a   0   sg13_lv_nmos w=0.15u l=0.13u
+xsfp    a4   0    a   vdd sg13_lv_pmos w=0.3u  l=0.13u
 * S_S transmission gate
 vss2    a3   a 0.01
 xssn    a3   vdd  a   0   sg13_lv_nmos w=1u   l=0.5u
@@ -29,8 +34,10 @@ print ron_sr_kohm
 let top = v(vdd) - 0.1
 dc vlev 0.1 $&top 0.01
 let rsi = 0.01/abs(i(vsi))/1e3
+let rsf = 0.01/abs(i(vsf))/1e3
 let rss = 0.01/abs(i(vss2))/1e3
 let ron_si_kohm = maximum(rsi)
+let ron_sf_kohm = maximum(rsf)
 let ron_ss_kohm = maximum(rss)
-print ron_si_kohm ron_ss_kohm
+print ron_si_kohm ron_sf_kohm ron_ss_kohm
 .endc

@@ -103,8 +103,8 @@ capacitance. C_bo is now 10.4 um, which gives the following figures.
 =========  ====  ====================  ======================
 corner     fall  network.toml          both cells extracted
 =========  ====  ====================  ======================
-tt         1     (not rerun)           -2.2 %
-tt         4     (not rerun)           -1.7 %
+tt         1     -3.2 %                -2.2 %
+tt         4     -2.8 %                -1.7 %
 ss_cold    1     -9.6 %                -8.6 %
 ss_cold    4     -9.6 %                -8.6 %
 ff_hot     1     +4.2 %                +5.2 %

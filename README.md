@@ -3,7 +3,7 @@
 Dalia is a dual-range, fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
 samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at typical
-(power bench, extracted network). Its offset is kept low without trim by one
+(power bench, extracted network and OTA). Its offset is kept low without trim by one
 technique: the reset switch, the only switch that opens onto a summing
 node, sees equal hard-wired capacitance on both terminals, so its channel
 charge splits evenly whatever the edge rate, and a half-width dummy of the
@@ -52,45 +52,56 @@ of minimum area (0.15 um / 0.13 um NMOS with a 0.3 um PMOS, as in the
 testbed), because gate tunnelling at 70 C loads the output and lowers the
 OTA gain.
 
-![network layout](doc/layout_network.png)
-
-The network is 167 um x 167 um: a 10 x 13 array of unit capacitors in a
-ring of dummies, with both Cs interleaved about the centre, and the
-switches to its right (doc/layout_network.png).
+The network is drawn as a 10 x 13 array of unit capacitors in a ring of
+dummies, with both Cs interleaved about the centre and the switches to its
+right. The OTA is drawn as two mirrored columns about a common-centroid
+input pair with end dummies.
 
 ## 2. Results
 
-The following table gives the rows of the specification. The network is
-simulated extracted (Magic, capacitance only) and the other blocks are
-schematics with junction areas and estimated wire loads; the OTA is not
-drawn yet. Every figure comes from `signoff run signoff/dalia.toml` at tt
-(1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), and the
-worst corner is shown. No figure comes from the model yet.
+The following table gives the rows of the specification at tt (1.2 V,
+27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the worst
+corner shown. The extracted column comes from `signoff run
+signoff/dalia.toml`, in which the network and the OTA are their extracted
+layouts (Magic, capacitance only) and the CMFB, clock generator, bias and
+range logic are schematics with junction areas and estimated wire loads.
+The schematic column comes from `signoff sim signoff/dalia.toml BENCH
+--schematic`, with every block a schematic. No figure comes from the
+model yet.
 
-| Row | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.11 % tt, 0.26 % ff_hot | amp | met |
-| Gain, range 40 | 39.2 to 40.8 | 39.91 tt, 39.78 ff_hot | amp | met |
-| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.98 ff_hot | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 102 uV tt, 714 uV ff_hot | offset, 20 samples | met |
-| Offset, stretch | <= 300 uV | 102 uV tt, 714 uV ff_hot | offset, 20 samples | missed at ff_hot |
-| Settling, range 40 / 10 | <= 0.1 % | 0.009 % / 0.001 % | settle | met |
-| Phase margin, range 40 / 10 / reset | >= 60 deg | 88.2 deg worst | loop | met |
-| Phase margin, common mode | >= 55 deg | 88.3 deg ff_hot | loop | met |
-| Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | startup | met |
-| Noise at gain 40, estimate | <= 120 uV | 66.6 uV tt, 76.1 uV ff_hot | noise | met |
-| Power at tt | <= 1.5 uW | 0.88 uW | power | met |
-| Balance at S_R (network alone) | +-10 % | -10.7 % ss_cold, +10.5 % ff_hot (extracted) | balance, signoff/network.toml | open |
-| Model gain against transistors | +-0.5 % | not built | model | open |
-| Controller bench, reset, flow | 0 | not built | logic, flow | open |
+| Row | Limit | Schematic | Extracted | Run | Status |
+|---|---|---|---|---|---|
+| Frame error, both ranges | <= 2 % | 0.11 % tt, 0.26 % ff_hot | 0.10 % tt, 0.25 % ff_hot | amp | met |
+| Gain, range 40 | 39.2 to 40.8 | 39.90 tt, 39.77 ff_hot | 39.91 tt, 39.78 ff_hot | amp | met |
+| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.98 ff_hot | 9.99 tt, 9.98 ff_hot | amp | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 96 uV tt, 689 uV ff_hot | 98 uV tt, 638 uV ff_hot | offset, 20 samples | met |
+| Offset, stretch | <= 300 uV | as above | as above | offset, 20 samples | missed at ff_hot |
+| Settling, range 40 / 10 | <= 0.1 % | 0.005 % / 0.001 % | 0.004 % / 0.002 % | settle | met |
+| Phase margin, range 40 / 10 / reset | >= 60 deg | 88.3 deg worst | 88.2 deg worst | loop | met |
+| Phase margin, common mode | >= 55 deg | 88.4 deg ff_hot | 88.3 deg ff_hot | loop | met |
+| Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | 4.2 mV ff_hot | startup | met |
+| Noise at gain 40, estimate | <= 120 uV | 72.6 uV tt, 79.7 uV ff_hot | 66.8 uV tt, 76.1 uV ff_hot | noise | met |
+| Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | power | met |
+| Model gain against transistors | +-0.5 % | | not built | model | open |
+| Controller bench, reset, flow | 0 | | not built | logic, flow | open |
+
+Each drawn cell has a configuration of its own, which requires zero DRC
+errors, an LVS match and one row on that cell, as the following table
+shows. Both pass.
+
+| Cell | Configuration | Row | Limit | Extracted | Size |
+|---|---|---|---|---|---|
+| `network` | `signoff/network.toml` | capacitance on X against the output when S_R opens, fall 1 and 4 | +-10 % | -9.6 % ss_cold to +8.1 % ff_hot | 169 um x 167 um |
+| `ota` | `signoff/ota.toml` | gain at 0.36 V differential output, as the loop sees it | >= 78 dB | 86.3 dB tt, 81.4 dB ff_hot | 46 um x 46 um |
+
+![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
 
 Each open row stands in `signoff/pending` with its reason, together with
-every part not built yet (OTA layout, model, controller, two planted
-faults). The crossings of the ranges (ss and ff at 1.08 V and 70 C, and
-passives against transistors) are run by `make crossings` outside CI and
-recorded in `doc/block_runs.rst`. The design review is in
-`doc/design_review.rst`, and each design failure met so far in
-`doc/notes/`.
+every part not built yet (model, controller, two planted faults). The
+crossings of the ranges (ss and ff at 1.08 V and 70 C, and passives
+against transistors) are run by `make crossings` outside CI and recorded
+in `doc/block_runs.rst`. The design review is in `doc/design_review.rst`,
+and each design failure met so far in `doc/notes/`.
 
 ## 3. Use
 
