@@ -51,42 +51,10 @@ set ports {INP INN XP XN OUTP OUTN VCM GO GOB GV GVB P1 P1B P1D P1DB P2 P2B VDD 
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    lassign [lsort -real [list $x1 $x2]] x1 x2
-    lassign [lsort -real [list $y1 $y2]] y1 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source $root/layout/include/drawing.tcl
 
-# one cell for each distinct generator call, placed by its origin
-proc generated {key generator args} {
-    global made
-    if {![info exists made($key)]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::$generator scratch {*}$args
-        select cell scratch
-        set made($key) [instance list celldef]
-        delete
-    }
-    return $made($key)
-}
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    select clear
-}
 proc cap {side x y} {
     place [generated cap-$side cap_cmim w $side l $side] $x $y
-}
-proc via {bottom top x y {orient inverse}} {
-    place [generated $bottom-$top-$orient via metalbot $bottom metaltop $top orient $orient] $x $y
-}
-proc tag {name layer x y} {
-    global ports
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    set index [lsearch $ports $name]
-    if {$index >= 0} {port make [expr {$index + 1}]}
 }
 
 # gate contact at (x, y) down or up to its clock line

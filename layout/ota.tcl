@@ -24,45 +24,13 @@ set ports {INP INN OUTP OUTN CMC VBP VBPC VBT VDD VSS}
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    lassign [lsort -real [list $x1 $x2]] x1 x2
-    lassign [lsort -real [list $y1 $y2]] y1 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source $root/layout/include/drawing.tcl
+
 proc vline {layer x y1 y2 {half 0.13}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 proc hline {layer y x1 x2 {half 0.15}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# one cell for each distinct generator call, placed by its origin
-proc generated {key generator args} {
-    global made
-    if {![info exists made($key)]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::$generator scratch {*}$args
-        select cell scratch
-        set made($key) [instance list celldef]
-        delete
-    }
-    return $made($key)
-}
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    select clear
-}
-proc via {bottom top x y} {
-    place [generated $bottom-$top via metalbot $bottom metaltop $top orient inverse] $x $y
-}
-proc tag {name layer x y} {
-    global ports
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    set index [lsearch $ports $name]
-    if {$index >= 0} {port make [expr {$index + 1}]}
 }
 
 # Generated MOS of fingers stacked as rows. Returns the cell, the x of its
