@@ -92,7 +92,7 @@ shows. Both pass.
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
 | `network` | `signoff/network.toml` | capacitance on X against the output when S_R opens, fall 1 and 4 | +-10 % | -9.6 % ss_cold to +8.1 % ff_hot | 169 um x 167 um |
-| `ota` | `signoff/ota.toml` | gain at 0.36 V differential output, as the loop sees it | >= 78 dB | 86.3 dB tt, 81.4 dB ff_hot | 46 um x 46 um |
+| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 84.6 dB tt, 80.3 dB ff_hot | 46 um x 46 um |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
 
