@@ -43,14 +43,15 @@ side along the strap (orient inverse).
 Extracted gain
 --------------
 
-The ota bench reads the input pair's gm through the device name xinp, and
+The ota bench read the input pair's gm through the device name xinp, and
 the extracted netlist has no such device, since Magic numbers the devices
-and xinp is drawn as two fingers. ngspice stops with an error at every
-corner, so the gain row of signoff/ota.toml gets no value, and neither
-does the ota bench of benches/crossings.toml. The row stays open until the
-bench reads no device by name. With that print taken out of a copy of the
-bench, the copy signed off, and the gain compares with the schematic and
-its estimated wire loads as follows.
+and xinp is drawn as two fingers. ngspice stopped with an error at every
+corner, so the gain row of signoff/ota.toml got no value. The bench no
+longer reads a device by name. The gain at the amp bench's levels
+(0.36 V differential, secant) compares with the schematic and its
+estimated wire loads as follows; the row of signoff/ota.toml holds the
+lowest gain over VCM +- 0.2 V, 84.6 dB at tt, 82.6 dB at ss_cold and
+80.3 dB at ff_hot.
 
 =========  ==================  ==================
 corner     extracted (dB)      schematic (dB)
