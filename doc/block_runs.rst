@@ -138,6 +138,36 @@ Lowest VCM in start-up (V)       0.550       0.529       0.559        0.535
 Noise estimate (uV, 120)         70.5        75.7        60.8         67.9
 ===============================  ==========  ==========  ===========  ===========
 
-Every row is met at every crossing. The OTA's gain at VCM + 0.2 V at ss_hot_low (62.5 dB)
-misses the plan's 78 dB and is listed in signoff/pending; it does not
-reach a row, since the amp bench's outputs stay within VCM +- 0.18 V.
+Every row is met at every crossing. The OTA's gain at VCM + 0.2 V at
+ss_hot_low (62.5 dB) misses the plan's 78 dB and is listed in
+signoff/pending; it does not reach a row, since the amp bench's outputs
+stay within VCM +- 0.18 V.
+
+8. Charge left on the summing nodes (``make charge``)
+-----------------------------------------------------
+
+The charge run uses the whole amplifier on its board, with the next
+stage tracking through its own switch, and the network and OTA extracted
+(``signoff sim benches/crossings.toml charge``). It measures C_X in the
+deck from the step of a known 2 fC pulse about 10 ns after S_R opens, so
+C_X is that of the turn-off time scale, at which Cs is seen only partly
+through S_I; it moves with R_on of S_I over the corners. The following
+table gives the charge left on each summing node.
+
+===========  ==========  ==================  ==================
+corner       C_X (pF)    fall 1, XN / XP     fall 4, XN / XP
+===========  ==========  ==================  ==================
+tt           3.50        0.125 / 0.096 fC    0.150 / 0.118 fC
+ss_cold      1.32        0.097 / 0.064 fC    0.123 / 0.082 fC
+ff_hot       3.49        0.092 / 0.072 fC    0.100 / 0.078 fC
+ss_hot_low   2.04        0.045 / 0.012 fC    0.063 / 0.021 fC
+ff_hot_low   2.87        0.118 / 0.091 fC    0.147 / 0.116 fC
+ff_cold_wcs  4.34        0.172 / 0.153 fC    0.187 / 0.165 fC
+ss_cold_bcs  1.28        0.076 / 0.043 fC    0.100 / 0.060 fC
+===========  ==========  ==================  ==================
+
+Most of the charge is common to both nodes. The difference between XN
+and XP is at most 0.042 fC, about 7 uV at the input over Cs, and it moves
+by at most 0.02 fC from fall 1 to fall 4. The steps are tens of uV, read
+with the benches' tolerance (reltol 1e-4), so the figures are good to
+about 0.01 fC.
