@@ -169,5 +169,6 @@ ss_cold_bcs  1.28        0.076 / 0.043 fC    0.100 / 0.060 fC
 Most of the charge is common to both nodes. The difference between XN
 and XP is at most 0.042 fC, about 7 uV at the input over Cs, and it moves
 by at most 0.02 fC from fall 1 to fall 4. The steps are tens of uV, read
-with the benches' tolerance (reltol 1e-4), so the figures are good to
-about 0.01 fC.
+with the benches' tolerance (reltol 1e-4); a run at reltol 1e-5 over a
+whole 500 us frame did not finish in 30 minutes and was stopped, so the
+figures were not checked at a tighter tolerance.
