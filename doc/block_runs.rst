@@ -7,8 +7,8 @@ Dalia block runs
 The block runs are make targets outside CI. Each deck runs through
 ``scripts/ngspice_corner`` with the kit's models at one corner, on the
 schematics. Sections 2 to 6 were run before the review of the first
-circuit and the network layout, on the design of that time. Section 7
-holds the runs since, and the charge run of section 8. None comes from
+circuit and the network layout, on the design of that time. Sections 7
+to 9 hold the runs since, with the network and the OTA extracted. None comes from
 the model.
 
 2. Charge left on the summing node (``make charge``)
@@ -95,7 +95,14 @@ the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s, and
 ``.ci/run`` on a fresh clone with an empty HOME took 2 min 27 s (145 s for
 ``make test``).
 
-7. Crossings of the ranges (``make crossings``)
+7. Frame time since the layouts
+-------------------------------
+
+``make frame-time`` runs the amp bench (ten frames) at tt on one core with
+the network and the OTA extracted: 49.0 s wall, 4.9 s a frame, against the
+20 s of the plan for an extracted frame.
+
+8. Crossings of the ranges (``make crossings``)
 -----------------------------------------------
 
 ``make crossings`` runs each bench of benches/crossings.toml once at each
@@ -143,7 +150,7 @@ ss_hot_low (62.5 dB) misses the plan's 78 dB and is listed in
 signoff/pending; it does not reach a row, since the amp bench's outputs
 stay within VCM +- 0.18 V.
 
-8. Charge left on the summing nodes (``make charge``)
+9. Charge left on the summing nodes (``make charge``)
 -----------------------------------------------------
 
 The charge run uses the whole amplifier on its board, with the next

@@ -83,8 +83,9 @@ The following table lists the findings of the first review.
      - CI time was budgeted on the offset runs alone.
      - A frame-time bound and three-frame offset runs from typed initial
        conditions.
-     - One frame takes 3.6 s at tt against 10 s; the whole sign-off run
-       takes 2.5 min on 8 cores. Met.
+     - One frame takes 4.9 s at tt with the network and the OTA extracted
+       (``make frame-time``), against 20 s extracted. The CI wall time is
+       in the README. Met.
    * - DR9
      - low
      - The reset noise lacked its (C_X/Cs)^2 factor.
@@ -197,7 +198,8 @@ configuration that made them.
      - ``make crossings`` runs the block decks and the amp, settle,
        startup, loop and noise benches at the four crossings through
        ``signoff sim benches/crossings.toml``.
-     - Results in doc/block_runs.rst, section 7.
+     - doc/block_runs.rst, section 8, with the network and the OTA
+       extracted: every row is met at every crossing. Fixed.
    * - R3-5
      - low
      - The noise and charge benches typed capacitances.
