@@ -125,4 +125,5 @@ The project also needs ngspice, Magic, the IHP SG13G2 kit under
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`, which took 229 s on 8 cores on a fresh clone.
+`make test`, which took 309 s on 8 cores on a fresh clone with an empty
+HOME.
