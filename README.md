@@ -3,8 +3,8 @@
 Dalia is a dual-range, fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
 samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at typical
-(power bench, extracted network and OTA). Its offset is kept low without trim by one
-technique: the reset switch, the only switch that opens onto a summing
+(power bench, network and OTA extracted). Its offset is kept low without
+trim by one technique: the reset switch, the only switch that opens onto a summing
 node, sees equal hard-wired capacitance on both terminals, so its channel
 charge splits evenly whatever the edge rate, and a half-width dummy of the
 same length on the complementary phase absorbs the half that lands on the
@@ -32,7 +32,7 @@ sg13_lv_pmos and cap_cmim. The following table lists them.
 | Cell | Function |
 |---|---|
 | `dalia` | top cell: INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS, parameter fall |
-| `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes |
+| `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes; drawn in `layout/ota.tcl` |
 | `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu |
 | `network` | Cs, Cf, Cf2, C_bo, switches and dummies; drawn in `layout/network.tcl` |
 | `rangectl` | RANGE latch and Cf2 gating |
