@@ -25,19 +25,19 @@ class FrameError(Exception):
     pass
 
 
-def read_frames(path):
+def read_frames(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise FrameError(f"no frame table at {path}")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise FrameError(f"{path}: the first line must name the columns {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0]) != tuple(columns):
+        raise FrameError(f"{path}: the first line must name the columns {' '.join(columns)}")
     try:
         table = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise FrameError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != len(COLUMNS):
-        raise FrameError(f"{path}: each row needs {len(COLUMNS)} numbers")
+    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != len(columns):
+        raise FrameError(f"{path}: each row needs {len(columns)} numbers")
     if not np.all(np.isfinite(table)):
         raise FrameError(f"{path}: a value is not a number")
     return table

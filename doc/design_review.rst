@@ -225,8 +225,16 @@ configuration that made them.
    * - R3-8
      - medium
      - The controller never runs with the transistors.
-     - A whole-circuit bench with dalia_ctrl through d_cosim.
-     - Not built yet. Open.
+     - A whole-circuit bench with dalia_ctrl through d_cosim
+       (benches/cosim.sp): 19 frames with a reset pulse and RANGE_REQ
+       moved in mid-reset, mid-amplify, 1 us before and 2 us after a CLK
+       rise, and 1 us after and before a CLK fall.
+     - Rows cosim_function, cosim_valid and cosim_range of
+       signoff/dalia.toml at every corner, network and OTA extracted:
+       frame error 0.11 % tt, 0.11 % ss_cold, 0.25 % ff_hot, no VALID or
+       RANGE error (``signoff sim signoff/dalia.toml cosim``). Its first
+       run found double clock edges in the bench's bridge
+       (doc/notes/cosim-bridge.rst).
 
 4. Open items
 -------------
