@@ -8,7 +8,7 @@ PYTHON  ?= python3
 
 deps_ok := $(shell $(PYTHON) -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null && echo yes)
 
-.PHONY: deps sim test pytest signoff offset-tt charge ron clock ota vcm noise-island crossings frame-time layout layout-png rules clean
+.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock ota vcm noise-island crossings frame-time layout layout-png rules datasheet-deps datasheet clean
 
 # Python packages of the measurement scripts and tests
 deps:
@@ -20,17 +20,44 @@ endif
 sim: deps
 	signoff sim $(CONFIG) amp --corner $(CORNER)
 
+# Block runs, model in Icarus and transistor gain at one corner
+.PHONY: model
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Controller bench around the model and its reset test, in Icarus
+logic:
+	sh benches/logic.sh
+
+# Controller and model over the bench's 245 frames, one line a CLK rise,
+# for the datasheet's range-change plot
+build/logic/range_record.txt: tb/dalia_ctrl_tb.sv rtl/dalia_ctrl.sv model/dalia_model.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/range_record.vvp $^
+	vvp -n build/logic/range_record.vvp +noise=0 +record=$@ > build/logic/range_record.log
+	grep -q '^failures = 0$$' build/logic/range_record.log
+
+# Controller through the stock OpenROAD flow, under build/flow
+flow:
+	sh flow/run.sh build/flow
+
 test: pytest rules signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole; the drawn cells are built first
-signoff: layout
+# Every configuration in signoff/, whole; the drawn cells and the
+# controller that the cosim bench loads are built first
+signoff: layout build/logic/ctrl_cosim.vvp
 	status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== $$config"; signoff run $$config || status=1; \
 	done; exit $$status
+
+# dalia_ctrl compiled for d_cosim
+build/logic/ctrl_cosim.vvp: benches/ctrl_cosim.sv rtl/dalia_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 # Offset at typical with mismatch, both fall settings
 offset-tt:
@@ -51,7 +78,7 @@ noise-island:
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_wcs ss_cold_bcs
 space := $(subst ,, )
 comma := ,
-CROSSING_BENCHES := ota ron vcm clock charge amp settle startup loop noise
+CROSSING_BENCHES := ota ron vcm clock charge amp cosim model settle startup loop noise
 
 crossings:
 	mkdir -p build/crossings
@@ -114,6 +141,16 @@ rules: deps layout
 	  $(PYTHON) scripts/rule_lub.py $$gds || status=1; \
 	  $(PYTHON) scripts/rule_widespace.py $$gds || status=1; \
 	done; exit $$status
+
+# Plotting package of the datasheet script, outside CI
+datasheet-deps: deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+		$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
+# Datasheet plots in doc/plots from the last whole sign-off run and the
+# script's own sweeps under build/datasheet
+datasheet: datasheet-deps
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -73,6 +73,9 @@ foreach case 0 1 2
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
   let loopdb = db(loopgain)
   let loopdeg = 180/pi*cph(loopgain)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$case}.txt loopdb loopdeg
   meas ac fcross_diff when loopdb=0
   meas ac phase_diff find loopdeg at=fcross_diff
   let pmd = 180 + phase_diff - 360*ceil(phase_diff/360)

@@ -55,4 +55,16 @@ let error10_pct = abs(v10_end - (v10_final - rate10*749.95u))/abs(v10_final)*100
 let drift40_pct = abs(rate40*250u)/abs(v40_final)*100
 let drift10_pct = abs(rate10*250u)/abs(v10_final)*100
 print error40_pct error10_pct drift40_pct drift10_pct
+
+* ---------------------------------------------------------------------------
+* Waveform every 1 us, for the datasheet
+* ---------------------------------------------------------------------------
+set tranplot = $curplot
+setplot new
+compose time start=0 stop=3.5m step=1u
+setscale time
+let vout = interpolate({$tranplot}.vdiffout)
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt vout
 .endc

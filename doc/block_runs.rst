@@ -179,3 +179,29 @@ by at most 0.02 fC from fall 1 to fall 4. The steps are tens of uV, read
 with the benches' tolerance (reltol 1e-4); a run at reltol 1e-5 over a
 whole 500 us frame did not finish in 30 minutes and was stopped, so the
 figures were not checked at a tighter tolerance.
+
+10. Controller and model at the crossings
+-----------------------------------------
+
+``make crossings`` also runs the cosim bench (the whole circuit with
+dalia_ctrl through d_cosim) and the model bench at each crossing, with
+the network and the OTA extracted. The following table gives their
+figures.
+
+=====================================  ==========  ==========  ===========  ===========
+Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
+=====================================  ==========  ==========  ===========  ===========
+Frame error with dalia_ctrl (%)        0.20        0.28        0.17         0.11
+VALID and RANGE errors                 0, 0        0, 0        0, 0         0, 0
+Gain at range 40, transistors          39.835      39.753      39.853       39.913
+Gain at range 40, model                39.835      39.759      39.856       39.914
+Model gain error (%, +-0.5)            -0.001      +0.015      +0.006       +0.004
+THD on the model (dB, stretch -60)     -58.5       -72.5       -86.9        -80.9
+=====================================  ==========  ==========  ===========  ===========
+
+At ss_hot_low the model's THD of -58.5 dB misses the stretch limit by
+1.5 dB. It is the 3rd harmonic (-60.0 dB) of the OTA gain's fall at an
+output of VCM + 0.2 V, where the block run reads 62.5 dB (section 8).
+The model bench first stopped at ss_hot_low on a failed measure in the
+charge run, since mended (doc/notes/bench-measures.rst).
+

@@ -220,8 +220,16 @@ configuration that made them.
    * - R3-7
      - high
      - A model on a block-run gain that the loop does not see.
-     - The block run now agrees with the in-loop gain (R3-1).
-     - model_gain: the model is not built yet. Open.
+     - The block run now agrees with the in-loop gain (R3-1). The model
+       bench reads Cs, Cf, Cf2, the coupling and capacitance of X and the
+       OTA input from the extracted netlist in use, and carries the
+       conductance of X, mostly the gate tunnelling of D_R in amplify
+       (0.51 nS at ff_hot), without which the model reads 0.19 % high
+       at ff_hot.
+     - model_gain at every corner (``signoff sim signoff/dalia.toml
+       model``, network and OTA extracted): +0.0006 % tt, +0.0006 %
+       ss_cold, +0.012 % ff_hot. Block-run secant against in-loop gain
+       within 0.04 dB (doc/notes/model.rst).
    * - R3-8
      - medium
      - The controller never runs with the transistors.

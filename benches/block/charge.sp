@@ -43,7 +43,8 @@ foreach f 1 4
     quit 1
   end
   meas tran t_p1 when v(xh.xdut.p1)=0.1 fall=2
-  meas tran t_p1d when v(xh.xdut.p1d)=0.6 fall=2
+  meas tran p1d_after find v(xh.xdut.p1d) at=60.045u
+  let p1d_high = 0.9*v(vdd)[0]
   let t_before = t_p1 - 20n
   let t_open = 60.025u
   let t_known = 60.04u
@@ -52,7 +53,9 @@ foreach f 1 4
   meas tran xp_before find v(xh.xdut.xp) at=$&t_before
   meas tran xp_open find v(xh.xdut.xp) at=$&t_open
   meas tran xp_known find v(xh.xdut.xp) at=$&t_known
-  if t_p1 > 60.02u or t_p1d < 60.045u
+  * P1D may fall after the end of the run at ss and 1.08 V, which is
+  * fine: it must only still be high when the known charge is read.
+  if t_p1 > 60.02u or p1d_after < p1d_high
     echo "the P1 fall or the P1D fall is outside the measuring window"
     quit 1
   end

@@ -2,7 +2,8 @@ Measurement errors in the first benches
 =======================================
 
 Four measurements of the first benches read wrong, each for a reason of
-ngspice's control language.
+ngspice's control language, and a later check of the charge run let a
+failed measure through.
 
 - The amp bench's frame table came out as the frame index in every column.
   A vector made with vector() in the transient plot takes that plot's time
@@ -17,3 +18,11 @@ ngspice's control language.
 - The loop bench read a phase margin of 450 deg at one corner, where the
   phase came out unwrapped by a full turn. The phase at the crossing is
   now brought into (-360, 0] before the margin is taken.
+
+The charge run's window check read the second P1D fall with a measure.
+At ss, 1.08 V and 70 C, P1D falls after the end of the 60.1 us run, so
+the measure failed, and the model bench, which stops on any ngspice
+error, stopped there. The block run had printed its charges all the same,
+since the check of the failed measure did not stop it. The check now reads
+P1D 5 ns after the known charge is read and asks that it still be high.
+The charges at ss, 1.08 V and 70 C and at tt are unchanged.

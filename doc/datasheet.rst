@@ -1,0 +1,327 @@
+=================================================
+Dalia dual-range CDS amplifier for ECG electrodes
+=================================================
+
+1. Design
+=========
+
+Dalia is a fully differential switched-capacitor amplifier with
+correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
+samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at
+typical. Its offset is held below 1 mV at gain 40 without trim.
+
+Each 500 us frame has a reset phase and an amplify phase. In the reset
+phase each summing node (XP, XN) is tied to the opposite output by the
+reset switch S_R, so the OTA sits at unity gain with its offset on the
+summing nodes while the sampling capacitors Cs (40 Cu, 6.0 pF) take the
+input. In the amplify phase the input plates are shorted, and the
+differential charge moves onto the feedback capacitor Cf (1 Cu), or Cf
+and Cf2 (4 Cu) at range 10. The stored offset cancels.
+
+S_R is the only switch that opens onto a summing node. Its two terminals
+see equal hard-wired capacitance at the time scale of its turn-off (C_bo,
+a capacitor on each output, balances what is wired to X), so its channel
+charge splits evenly whatever the edge rate. A half-width dummy D_R of
+the same length on the complementary phase absorbs the half that lands
+on X. Figure 1 shows the balance on the extracted network and the charge
+that is left.
+
+.. figure:: plots/technique.png
+
+   Figure 1. Capacitance at each terminal of S_R at its turn-off time
+   scale, and charge left on each summing node, against the fall-time
+   factor of the P1 driver (extracted network, tt).
+
+The cells are hand-written SPICE subcircuits in spice/ on sg13_lv_nmos,
+sg13_lv_pmos and cap_cmim, and the controller is synthesisable
+SystemVerilog. They are listed in the following table.
+
+============  =============================================================
+Cell          Function
+============  =============================================================
+dalia         top cell of the amplifier
+ota           NMOS-input folded cascode in weak inversion, boosted NMOS
+              cascodes, drawn
+cmfb          switched-capacitor common-mode feedback, two sense pairs
+network       Cs, Cf, Cf2, C_bo, switches and dummies, drawn
+rangectl      RANGE latch, transparent while P1D is high, and Cf2 gating
+clockgen      non-overlapping and delayed phases from CLK
+bias          cascode mirror of IBIAS, VCM follower and decoupling
+dalia_ctrl    RANGE_REQ synchroniser and VALID, placed and routed
+============  =============================================================
+
+2. Pins
+=======
+
+The amplifier's pins are listed in the following table.
+
+==========  =========  =====================================================
+Pin         Direction  Function
+==========  =========  =====================================================
+INP, INN    input      electrode inputs, AC-coupled off chip, biased to VCM
+                       through 10 MOhm on the board
+OUTP, OUTN  output     differential output, valid at the CLK rise
+VCM         output     common-mode level, 0.61 V at tt (0.57 V to 0.66 V
+                       over the corners)
+CLK         input      2 kHz, 50 % duty; high is the reset phase
+RANGE       input      0 for gain 40, 1 for gain 10; latched in each reset
+IBIAS       input      50 nA bias current into the pin
+VDD, VSS    supply     1.08 V to 1.32 V
+==========  =========  =====================================================
+
+The controller's ports are listed in the following table.
+
+=========  =========  =====================================================
+Port       Direction  Function
+=========  =========  =====================================================
+clk        input      the amplifier's CLK
+rst_n      input      asynchronous reset, active low
+range_req  input      asynchronous range request, 0 for gain 40
+range      output     to RANGE; follows range_req through two flip-flops
+                      on the CLK rise
+valid      output     high when the frame that starts at this CLK rise
+                      gives a valid sample
+=========  =========  =====================================================
+
+3. Operation and timing
+=======================
+
+CLK is high in the reset phase and low in the amplify phase. The phases
+follow in the order of the following table. The gaps are those of the
+clock generator at fall 1 (``make clock``, schematic): 70.5 to 73.2 ns at
+tt, 85.2 to 89.6 ns at ss_cold and 68.7 to 70.8 ns at ff_hot.
+
+====  ====================  =================================================
+Edge  Event                 Effect
+====  ====================  =================================================
+1     CLK falls, P1 falls   S_R opens and D_R takes its charge; the input is
+                            sampled
+2     P1D falls             S_I and the Cf far-plate switches open; the RANGE
+                            latch closes
+3     P2 rises              amplify: Cf (and Cf2 at range 10) onto the
+                            outputs, input plates shorted
+4     CLK rises, P2 falls   the next stage has taken the output
+5     P1 and P1D rise       reset: far plates to VCM; the RANGE latch opens
+====  ====================  =================================================
+
+RANGE is latched while P1D is high, so a RANGE edge anywhere in a frame
+acts from the next reset. dalia_ctrl moves RANGE only at a CLK rise,
+exactly two rises after a change of RANGE_REQ, and holds VALID low in the
+frame at whose start RANGE changed and in the eight frames after reset.
+The receiver samples VALID with the output at the CLK rise that ends the
+frame. A reset released within a flip-flop's recovery time of a CLK rise
+may start the count of eight frames at that rise or at the next one.
+
+Figure 2 shows RANGE_REQ moved in mid-reset, mid-amplify, 1 us before
+and 2 us after a CLK rise, and 1 us after and before a CLK fall, with
+the whole circuit on transistors and dalia_ctrl in Icarus through
+d_cosim. Figure 3 shows the controller around the model over the 245
+frames of its testbench.
+
+.. figure:: plots/range_change_transistors.png
+
+   Figure 2. Range changes on transistors at tt (cosim bench, network and
+   OTA extracted).
+
+.. figure:: plots/range_change_model.png
+
+   Figure 3. Range changes on the model (controller testbench, 245
+   frames, model with its noise off).
+
+4. Results
+==========
+
+The following table gives every row of the specification at tt (1.2 V,
+27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the worst
+corner named. The extracted column comes from ``signoff run
+signoff/dalia.toml`` with the network and the OTA extracted (Magic,
+capacitance only) and the other blocks as schematics with junction areas
+and estimated wire loads. The schematic column comes from ``signoff sim
+signoff/dalia.toml BENCH --schematic``. The model column comes from the
+model bench and the controller's testbench, and the flow rows from the
+routed layout of dalia_ctrl. Noise is an estimate from .noise plus kT/C, since ngspice
+has no periodic noise analysis.
+
+==============================  ===========  =====================  =====================  ==================  ===========
+Row                             Limit        Schematic              Extracted              Model               Run
+==============================  ===========  =====================  =====================  ==================  ===========
+Frame error, both ranges        <= 2 %       0.26 % ff_hot          0.25 % ff_hot                              amp
+Gain, range 40                  39.2 - 40.8  39.77 ff_hot           39.78 ff_hot           39.78 ff_hot        amp, model
+Gain, range 10                  9.8 - 10.2   9.98 ff_hot            9.98 ff_hot                                amp
+Offset, gain 40, 3 sigma        <= 1000 uV   689 uV ff_hot          638 uV ff_hot                              offset
+Offset, stretch                 <= 300 uV    missed at ff_hot       missed at ff_hot                           offset
+Settling, range 40 / 10         <= 0.1 %     0.005 / 0.001 %        0.004 / 0.002 %                            settle
+Phase margin, differential      >= 60 deg    88.3 deg               88.2 deg                                   loop
+Phase margin, common mode       >= 55 deg    88.4 deg ff_hot        88.3 deg ff_hot                            loop
+Start-up common-mode error      <= 20 mV     4.3 mV ff_hot          4.2 mV ff_hot                              startup
+Noise at gain 40, estimate      <= 120 uV    79.7 uV ff_hot         76.1 uV ff_hot                             noise
+Power at tt                     <= 1.5 uW    0.88 uW                0.88 uW                                    power
+Model gain against transistors  +-0.5 %                             +0.012 % ff_hot                            model
+THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -81.1 dB ss_cold    model
+Frame error with dalia_ctrl     <= 2 %                              0.25 % ff_hot                              cosim
+VALID and RANGE errors          0                                   0                                          cosim
+Controller testbench failures   0                                                          0                   logic
+Unknown outputs after reset     0                                                          0                   logic
+Flow violations                 0                                   0                                          flow
+Slack, slow / fast, 5 % derate  >= 0 ns                             0.32 / 0.14 ns                             flow
+==============================  ===========  =====================  =====================  ==================  ===========
+
+Figure 4 gives the gain and the frame error of each range at each corner,
+figure 5 the settling of the amplify phase and figure 6 the loop gain.
+
+.. figure:: plots/gain_error.png
+
+   Figure 4. Gain and frame error per range (amp bench, extracted).
+
+.. figure:: plots/settling.png
+
+   Figure 5. Output error against its final value in the amplify phase
+   (settle bench, tt, extracted).
+
+.. figure:: plots/loop.png
+
+   Figure 6. Differential loop gain and phase at range 40, range 10 and
+   in reset (loop bench, tt, extracted). The notch near 13 Hz at range 40
+   is the bench's own: its 1 GH DC path across S_R resonates there with
+   Cf.
+
+The noise estimate sums the reset-phase term, taken coherently as one
+.noise output, the amplify-phase OTA noise and kT/C. Figure 7 gives its
+terms at each corner.
+
+.. figure:: plots/noise.png
+
+   Figure 7. Terms of the noise estimate (noise bench, extracted).
+
+5. Model
+========
+
+The real-number model (model/dalia_model.sv, Icarus Verilog) works frame
+by frame on the charge of the summing nodes. It takes its parameters at
+each corner from block runs on the netlist in use: the OTA gain against
+output swing and its unity-gain frequency from the OTA run, whose secant
+gain agrees with the in-loop gain within 0.04 dB; Cs, Cf, Cf2, the
+capacitance and conductance of X and the coupling to the outputs from a
+capacitance run of the extracted network; the charge left by S_R and D_R
+from the charge run at fall 1; and kT/C of the held charge. The following
+table compares it with the transistors (``signoff sim signoff/dalia.toml
+model``, network and OTA extracted).
+
+================================  ========  ========  ========
+Figure                            tt        ss_cold   ff_hot
+================================  ========  ========  ========
+Gain at range 40, model           39.9127   39.9118   39.7849
+Gain at range 40, transistors     39.9125   39.9115   39.7802
+Gain error (%, limit +-0.5)       +0.0006   +0.0006   +0.012
+THD, model (dB, stretch -60)      -85.4     -81.1     -84.5
+================================  ========  ========  ========
+
+At ff_hot the gate tunnelling of D_R into X in the amplify phase takes
+0.19 % of the gain, and the model carries it as a conductance of X. THD
+is that of the OTA gain's fall towards the swing edge, from a record of
+500,000 frames with the model's noise on.
+
+6. Corners and crossings
+========================
+
+The specification's corners are listed in the following table.
+
+=========  =======  ======  =====  ===================
+Corner     Process  Supply  Temp   Passives and HBT
+=========  =======  ======  =====  ===================
+tt         tt       1.2 V   27 C   typical
+ss_cold    ss       1.08 V  0 C    wcs
+ff_hot     ff       1.32 V  70 C   bcs
+=========  =======  ======  =====  ===================
+
+The crossings that the ranges allow are run by ``make crossings``
+(benches/crossings.toml, network and OTA extracted) outside CI: ss at
+1.08 V and 70 C (ss_hot_low), ff at 1.08 V and 70 C (ff_hot_low), ff at
+1.32 V and 0 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and 0 C
+with bcs passives (ss_cold_bcs). The following table gives the main
+figures there.
+
+===============================  ==========  ==========  ===========  ===========
+Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
+===============================  ==========  ==========  ===========  ===========
+Frame error (%)                  0.20        0.28        0.17         0.11
+Gain, range 40                   39.827      39.751      39.853       39.911
+Gain, range 10                   9.989       9.984       9.990        9.995
+Phase margin, worst (deg)        87.5        88.0        88.6         89.8
+Noise estimate (uV)              70.5        75.7        60.8         67.9
+Frame error with dalia_ctrl (%)  0.20        0.28        0.17         0.11
+Model gain error (%)             -0.001      +0.015      +0.006       +0.004
+THD on the model (dB)            -58.5       -72.5       -86.9        -80.9
+===============================  ==========  ==========  ===========  ===========
+
+Every binding row is met at every crossing. At ss_hot_low the OTA gain
+at an output of VCM + 0.2 V is 62.5 dB, against 78 dB in the plan. The
+outputs of a full-scale frame stay within VCM +- 0.18 V, where the gain
+is 80 dB, but the 40 Hz sine of the THD row reaches VCM + 0.2 V, and
+the model's THD there is -58.5 dB against the stretch limit of -60 dB.
+
+7. Mismatch
+===========
+
+The offset at gain 40 is judged as the absolute mean plus three sigma of
+20 fixed-seed mismatch samples at tt and at ff_hot, each at fall 1 and at
+fall 4 (the P1 driver's fall time slowed fourfold). Figure 8 gives the
+samples.
+
+.. figure:: plots/offset.png
+
+   Figure 8. Input-referred offset at gain 40 over 20 mismatch samples
+   (offset bench, extracted).
+
+At tt the offset is 98 uV. At ff_hot it is 638 uV, set by leakage into
+the summing nodes over the 250 us of the amplify phase, which the
+0.3 mV stretch row does not allow.
+
+8. Next stage
+=============
+
+The balance at S_R counts only capacitance that is hard-wired to each
+terminal, read by the balance bench at the frequency 10 / (2 pi t_f),
+where t_f is the P1 fall time on the extracted network: 0.94 ns at
+fall 1 and 3.3 ns at fall 4 at tt (1.7 GHz and 0.48 GHz), and at most
+3.8 ns at ss_cold. When CLK falls the next stage must either hold, or
+reach each output through a switch no stronger than a minimum-size
+transmission gate (0.15 um / 0.13 um NMOS with a 0.3 um PMOS) into its
+own capacitance, as the benches' 1 pF sampler does. A stronger switch
+lets that capacitance count on the output side and upsets the balance.
+The same minimum gate is needed because gate tunnelling at 70 C loads
+the output and lowers the OTA gain. The benches' sampler holds from the
+CLK rise for 100 us and then tracks.
+
+9. Layout
+=========
+
+The network and the OTA are drawn in Magic from the kit's device
+generators by one short script each. Each passes the kit's DRC and LVS
+and its own row in a configuration of its own (``signoff run
+signoff/network.toml`` and ``signoff/ota.toml``), as the following table
+shows.
+
+=======  ================  ===========================================  ==================
+Cell     Size              Row                                          Extracted
+=======  ================  ===========================================  ==================
+network  169 um x 167 um   capacitance on X against the output, +-10 %  -9.6 % to +8.1 %
+ota      46 um x 46 um     lowest gain over VCM +- 0.2 V, >= 78 dB      80.3 dB ff_hot
+=======  ================  ===========================================  ==================
+
+The capacitor array is common-centroid in a ring of dummy units, with
+both Cs interleaved about the centre. S_R and D_R sit side by side with
+mirrored connections, and X is shielded. The OTA's input pair is
+common-centroid with end dummies, and its two halves are mirrored.
+
+.. figure:: layout_network.png
+
+   Figure 9. Network layout.
+
+.. figure:: layout_ota.png
+
+   Figure 10. OTA layout.
+
+dalia_ctrl is placed and routed by the stock OpenROAD flow for
+ihp-sg13g2 (``sh flow/run.sh``). It holds 26 cells in 543 um2, seven of
+them flip-flops, and has no routing, DRC or antenna violation.

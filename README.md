@@ -43,14 +43,32 @@ sg13_lv_pmos and cap_cmim. The following table lists them.
 RANGE low selects gain 40 and RANGE high gain 10. RANGE is latched during
 each reset, so a change anywhere in a frame acts from the next reset.
 
-When CLK falls the next stage must either hold, or reach each output only
-through a series resistance whose R C with its own capacitance is at least
-ten times the fall time of P1 (0.8 ns at fall 1 and 3.1 ns at fall 4 at
-tt, so 31 ns for the slowest edge). Only capacitance hard-wired to the
-output counts in the balance of the reset switch. Its switch gate must be
-of minimum area (0.15 um / 0.13 um NMOS with a 0.3 um PMOS, as in the
-testbed), because gate tunnelling at 70 C loads the output and lowers the
-OTA gain.
+The controller `dalia_ctrl` (`rtl/dalia_ctrl.sv`, synthesisable
+SystemVerilog) drives RANGE from an asynchronous request and tells the
+receiver which output samples to use. Its ports are listed in the
+following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | the amplifier's CLK, 2 kHz; a rise starts each frame and its reset phase |
+| `rst_n` | input | asynchronous reset, active low; range 0 and valid 0 while low |
+| `range_req` | input | asynchronous range request: 0 for gain 40, 1 for gain 10 |
+| `range` | output | to the RANGE pin; it follows `range_req` through two flip-flops on the CLK rise, so it changes only at the start of a reset phase, two rises after the request |
+| `valid` | output | high when the frame that starts at this CLK rise gives a valid sample; low in the eight frames after reset and in any frame at whose start `range` changed |
+
+The receiver samples `valid` together with the output at the CLK rise
+that ends the frame. A reset released within a flip-flop's recovery time
+of a CLK rise may start the count of eight frames at that rise or at the
+next one.
+
+When CLK falls the next stage must either hold, or reach each output
+through a switch no stronger than a minimum-size transmission gate
+(0.15 um / 0.13 um NMOS with a 0.3 um PMOS, as in the testbed) into its
+own capacitance. Only capacitance hard-wired to the output counts in the
+balance of the reset switch, read at 10 / (2 pi t_f) with the P1 fall
+time t_f of 0.94 ns at fall 1 and 3.3 ns at fall 4 at tt (balance bench,
+extracted network). The minimum gate is needed too because gate
+tunnelling at 70 C loads the output and lowers the OTA gain.
 
 The network is drawn as a 10 x 13 array of unit capacitors in a ring of
 dummies, with both Cs interleaved about the centre and the switches to its
@@ -66,24 +84,31 @@ signoff/dalia.toml`, in which the network and the OTA are their extracted
 layouts (Magic, capacitance only) and the CMFB, clock generator, bias and
 range logic are schematics with junction areas and estimated wire loads.
 The schematic column comes from `signoff sim signoff/dalia.toml BENCH
---schematic`, with every block a schematic. No figure comes from the
-model yet.
+--schematic`, with every block a schematic. The model column comes from
+the model bench and the controller's testbench, and the flow rows from
+the routed layout of `dalia_ctrl`. The datasheet, `doc/datasheet.rst`,
+gives the same figures with plots.
 
-| Row | Limit | Schematic | Extracted | Run | Status |
-|---|---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.11 % tt, 0.26 % ff_hot | 0.10 % tt, 0.25 % ff_hot | amp | met |
-| Gain, range 40 | 39.2 to 40.8 | 39.90 tt, 39.77 ff_hot | 39.91 tt, 39.78 ff_hot | amp | met |
-| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.98 ff_hot | 9.99 tt, 9.98 ff_hot | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 96 uV tt, 689 uV ff_hot | 98 uV tt, 638 uV ff_hot | offset, 20 samples | met |
-| Offset, stretch | <= 300 uV | as above | as above | offset, 20 samples | missed at ff_hot |
-| Settling, range 40 / 10 | <= 0.1 % | 0.005 % / 0.001 % | 0.004 % / 0.002 % | settle | met |
-| Phase margin, range 40 / 10 / reset | >= 60 deg | 88.3 deg worst | 88.2 deg worst | loop | met |
-| Phase margin, common mode | >= 55 deg | 88.4 deg ff_hot | 88.3 deg ff_hot | loop | met |
-| Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | 4.2 mV ff_hot | startup | met |
-| Noise at gain 40, estimate | <= 120 uV | 72.6 uV tt, 79.7 uV ff_hot | 66.8 uV tt, 76.1 uV ff_hot | noise | met |
-| Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | power | met |
-| Model gain against transistors | +-0.5 % | | not built | model | open |
-| Controller bench, reset, flow | 0 | | not built | logic, flow | open |
+| Row | Limit | Schematic | Extracted | Model | Run | Status |
+|---|---|---|---|---|---|---|
+| Frame error, both ranges | <= 2 % | 0.11 % tt, 0.26 % ff_hot | 0.10 % tt, 0.25 % ff_hot | | amp | met |
+| Gain, range 40 | 39.2 to 40.8 | 39.90 tt, 39.77 ff_hot | 39.91 tt, 39.78 ff_hot | 39.91 tt, 39.78 ff_hot | amp, model | met |
+| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.98 ff_hot | 9.99 tt, 9.98 ff_hot | | amp | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 96 uV tt, 689 uV ff_hot | 98 uV tt, 638 uV ff_hot | | offset, 20 samples | met |
+| Offset, stretch | <= 300 uV | as above | as above | | offset, 20 samples | missed at ff_hot |
+| Settling, range 40 / 10 | <= 0.1 % | 0.005 % / 0.001 % | 0.004 % / 0.002 % | | settle | met |
+| Phase margin, range 40 / 10 / reset | >= 60 deg | 88.3 deg worst | 88.2 deg worst | | loop | met |
+| Phase margin, common mode | >= 55 deg | 88.4 deg ff_hot | 88.3 deg ff_hot | | loop | met |
+| Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | 4.2 mV ff_hot | | startup | met |
+| Noise at gain 40, estimate | <= 120 uV | 72.6 uV tt, 79.7 uV ff_hot | 66.8 uV tt, 76.1 uV ff_hot | | noise | met |
+| Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | | power | met |
+| Model gain against transistors | +-0.5 % | | | +0.0006 % tt, +0.012 % ff_hot | model | met |
+| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -85.4 dB tt, -81.1 dB ss_cold | model | met; -58.5 dB at the ss, 1.08 V, 70 C crossing |
+| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.11 % tt, 0.25 % ff_hot | | cosim | met |
+| VALID and RANGE errors with `dalia_ctrl` | 0 | | 0 | | cosim | met |
+| Controller testbench failures, unknown outputs after reset | 0 | | | 0, 0 | logic | met |
+| Flow violations | 0 | | 0, routed | | flow | met |
+| Slack at slow / fast with 5 % derate | >= 0 ns | | 0.32 / 0.14 ns, routed | | flow | met |
 
 Each drawn cell has a configuration of its own, which requires zero DRC
 errors, an LVS match and one row on that cell, as the following table
@@ -96,8 +121,18 @@ shows. Both pass.
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
 
-Each open row stands in `signoff/pending` with its reason, together with
-every part not built yet (model, controller, two planted faults). The
+Four planted faults, each a patch in `tests/faults/` that sign-off
+applies to a copy of the project, must each turn a passing row into a
+failing one. They are listed in the following table.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` |
+| `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
+| `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.91 to 38.51 at tt |
+| `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
+
+Each row still open stands in `signoff/pending` with its reason. The
 crossings of the ranges (ss and ff at 1.08 V and 70 C, and passives
 against transistors) are run by `make crossings` outside CI and recorded
 in `doc/block_runs.rst`. The design review is in `doc/design_review.rst`,
@@ -109,8 +144,11 @@ and each design failure met so far in `doc/notes/`.
 and judges each figure against the locked limits in
 `signoff/dalia.limits.toml`. Only a last line of SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that fails is on the pending list.
-The project also needs ngspice, Magic, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and klayout.
+The project also needs ngspice with its d_cosim code model and Icarus
+library, Magic, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts
+under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
+with numpy, scipy, pytest and klayout (matplotlib for the datasheet's
+plots only).
 
 | Command | What it does |
 |---|---|
@@ -122,6 +160,10 @@ The project also needs ngspice, Magic, the IHP SG13G2 kit under
 | `make offset-tt` | offset at tt over 20 mismatch samples, fall 1 and 4 |
 | `make charge`, `make ron`, `make ota`, `make vcm`, `make clock`, `make noise-island` | block runs on schematics, `CORNER=tt` by default |
 | `make frame-time` | CPU time of ten frames of the whole circuit |
+| `make model` | the model bench at one corner: block runs, model against the transistor gain, THD |
+| `make logic` | the controller's testbench around the model and its reset test, in Icarus |
+| `make flow` | `dalia_ctrl` through the stock OpenROAD flow under `build/flow`, with its violations and slack |
+| `make datasheet` | the datasheet's plots in `doc/plots/`, from the last `make signoff` and a few sweeps of its own |
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
