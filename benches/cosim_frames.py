@@ -12,14 +12,14 @@ from frame 9 on, except in a frame whose RANGE differs from the frame
 before. The frame error is judged on the frames that VALID marks.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from frames import FULL_SCALE_V, NOMINAL_GAIN, FrameError, fit, range_of, read_frames  # noqa: E402
+import frames  # noqa: E402
+from frames import FULL_SCALE_V, NOMINAL_GAIN, FrameError, fit, range_of  # noqa: E402
 
 COLUMNS = ("frame", "vin", "vout", "range", "valid", "request")
 SETTLE_FRAMES = 8
@@ -65,17 +65,7 @@ def figures(table, vdd):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "frames.txt"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    try:
-        values = figures(read_frames(path, COLUMNS), vdd)
-    except FrameError as error:
-        print(f"Error: cosim_frames.py: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return frames.main(argv, COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -72,14 +72,15 @@ def figures(table, vdd):
     return result
 
 
-def main(argv):
+def main(argv, columns=COLUMNS, measure=figures):
+    """Prints the figures of the frame table named in argv, or of the run's."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(argv[1]) if len(argv) > 1 else folder / "frames.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        values = figures(read_frames(path), vdd)
+        values = measure(read_frames(path, columns), vdd)
     except FrameError as error:
-        print(f"Error: frames.py: {error}")
+        print(f"Error: {Path(argv[0]).name}: {error}")
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

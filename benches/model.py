@@ -195,45 +195,12 @@ alter vvcm dc = $level
 * ---------------------------------------------------------------------------
 * Sample: input pins, outputs and X itself
 * ---------------------------------------------------------------------------
-alter vinp ac = 0.5
-alter vinn ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set cs = "$&c_mean"
-let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100
-set spread = "$&c_spread"
-if $spread > 1
-  echo "cs is not flat from 1 kHz to 20 kHz ($spread %)"
-  quit 1
-end
-alter vinp ac = 0
-alter vinn ac = 0
+{cs}
 
 * only a fraction of a fF, so its flatness is not checked
-alter voutp ac = 0.5
-alter voutn ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set couple = "$&c_mean"
-alter voutp ac = 0
-alter voutn ac = 0
+{couple}
 
-alter vxp ac = 0.5
-alter vxn ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set cx_sample = "$&c_mean"
-let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100
-set spread = "$&c_spread"
-if $spread > 1
-  echo "cx_sample is not flat from 1 kHz to 20 kHz ($spread %)"
-  quit 1
-end
-alter vxp ac = 0
-alter vxn ac = 0
+{cx_sample}
 
 * ---------------------------------------------------------------------------
 * Amplify at range 40: Cf on the outputs, input plates shorted
@@ -243,33 +210,9 @@ alter vp1db dc = $high
 alter vp2 dc = $high
 alter vp2b dc = 0
 
-alter voutp ac = 0.5
-alter voutn ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set cfb40 = "$&c_mean"
-let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100
-set spread = "$&c_spread"
-if $spread > 1
-  echo "cfb40 is not flat from 1 kHz to 20 kHz ($spread %)"
-  quit 1
-end
-alter voutp ac = 0
-alter voutn ac = 0
+{cfb40}
 
-alter vxp ac = 0.5
-alter vxn ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set cx_amplify = "$&c_mean"
-let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100
-set spread = "$&c_spread"
-if $spread > 1
-  echo "cx_amplify is not flat from 1 kHz to 20 kHz ($spread %)"
-  quit 1
-end
+{cx_amplify}
 
 * Re(Y) = G + R (w C)^2 through the switches, so G is taken at f -> 0
 ac lin 4 100 400
@@ -286,18 +229,7 @@ alter vgo dc = $high
 alter vgob dc = 0
 alter vgv dc = 0
 alter vgvb dc = $high
-alter voutp ac = 0.5
-alter voutn ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set cfb10 = "$&c_mean"
-let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100
-set spread = "$&c_spread"
-if $spread > 1
-  echo "cfb10 is not flat from 1 kHz to 20 kHz ($spread %)"
-  quit 1
-end
+{cfb10}
 
 echo "vcm_v = $level"
 echo "cs_ff = $cs"
@@ -310,6 +242,42 @@ echo "gx_network_ns = $gx_network"
 .endc
 .end
 """
+
+
+def capacitance(name, plus, minus, flat=True, release=True):
+    """Control lines that read one differential capacitance into a variable."""
+    lines = [
+        f"alter {plus} ac = 0.5",
+        f"alter {minus} ac = -0.5",
+        "ac dec 10 1k 20k",
+        "let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))",
+        "let c_mean = mean(c_each)*1e15",
+        f'set {name} = "$&c_mean"',
+    ]
+    if flat:
+        lines += [
+            "let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100",
+            'set spread = "$&c_spread"',
+            "if $spread > 1",
+            f'  echo "{name} is not flat from 1 kHz to 20 kHz ($spread %)"',
+            "  quit 1",
+            "end",
+        ]
+    if release:
+        lines += [f"alter {plus} ac = 0", f"alter {minus} ac = 0"]
+    return "\n".join(lines)
+
+
+def network_deck(includes):
+    return NETWORK_DECK.format(
+        includes=includes,
+        cs=capacitance("cs", "vinp", "vinn"),
+        couple=capacitance("couple", "voutp", "voutn", flat=False),
+        cx_sample=capacitance("cx_sample", "vxp", "vxn"),
+        cfb40=capacitance("cfb40", "voutp", "voutn"),
+        cx_amplify=capacitance("cx_amplify", "vxp", "vxn", release=False),
+        cfb10=capacitance("cfb10", "voutp", "voutn", release=False),
+    )
 
 
 def charge_deck(includes, falls):
@@ -491,7 +459,7 @@ def main():
 
         # block runs and the transistor frames
         ngspice(folder, "ota", ota_deck(includes))
-        ngspice(folder, "network", NETWORK_DECK.format(includes=includes))
+        ngspice(folder, "network", network_deck(includes))
         ngspice(folder, "charge", charge_deck(includes, CHARGE_FALLS))
         transistor = ngspice(folder, "transistor", transistor_deck(includes))
         gain_transistor, vin = transistor_gain(folder)

@@ -166,6 +166,9 @@ Flow violations                 0                                   0           
 Slack, slow / fast, 5 % derate  >= 0 ns                             0.32 / 0.14 ns                             flow
 ==============================  ===========  =====================  =====================  ==================  ===========
 
+The plots are made by scripts/datasheet_plots.py (``make datasheet``)
+from the runs of the last ``make signoff`` and from two sweeps of its own
+(the balance against fall and the charge run), each named in its title.
 Figure 4 gives the gain and the frame error of each range at each corner,
 figure 5 the settling of the amplify phase and figure 6 the loop gain.
 
