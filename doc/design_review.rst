@@ -250,7 +250,9 @@ configuration that made them.
 At ss, 1.08 V, 70 C the OTA gain at an output of VCM + 0.2 V is 63 dB,
 against the plan's 78 dB over VCM +- 0.2 V. The amp bench's outputs
 (VCM +- 0.18 V) keep 80 dB there. It is printed by the OTA block run,
-listed in signoff/pending, and bears on the THD row of the model.
+listed in signoff/pending, and bears on the THD row of the model: at that
+crossing the model reads -58.5 dB against the stretch limit of -60 dB
+(doc/block_runs.rst, section 10).
 
 5. Changes to the plan
 ----------------------
