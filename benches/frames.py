@@ -26,21 +26,26 @@ class FrameError(Exception):
 
 
 def read_frames(path, columns=COLUMNS):
+    """A wrdata table whose first line names its columns, one row of numbers a line."""
     path = Path(path)
     if not path.is_file():
-        raise FrameError(f"no frame table at {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != tuple(columns):
+        raise FrameError(f"{path} is missing")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
+             if line.strip()]
+    if not lines or tuple(lines[0][1]) != tuple(columns):
         raise FrameError(f"{path}: the first line must name the columns {' '.join(columns)}")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise FrameError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != len(columns):
-        raise FrameError(f"{path}: each row needs {len(columns)} numbers")
-    if not np.all(np.isfinite(table)):
-        raise FrameError(f"{path}: a value is not a number")
-    return table
+    rows = []
+    for number, words in lines[1:]:
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = []
+        if len(row) != len(columns) or not np.all(np.isfinite(row)):
+            raise FrameError(f"{path}:{number}: expected {len(columns)} numbers, read: {' '.join(words)}")
+        rows.append(row)
+    if not rows:
+        raise FrameError(f"{path} holds no rows")
+    return np.array(rows)
 
 
 def range_of(level, vdd):

@@ -70,21 +70,12 @@ proc clock {x y net s} {
 # the cell, the x of its contacts from the centre, the y of its contacts
 # and of its gate contact from the origin
 proc shape {instance} {
-    global size shapes
+    global size
     lassign $size($instance) kind w l
-    if {![info exists shapes($kind-$w-$l)]} {
-        set cell [generated $kind-$w-$l $kind w $w l $l nf 1 doports 0 \
-            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-        load $cell
-        select top cell
-        select area [string index $kind end-3]diffc
-        lassign [select bbox] - y1 x2 y2
-        select area polycont
-        lassign [select bbox] - g1 - g2
-        load network
-        set shapes($kind-$w-$l) [list $cell [expr {$x2 - 0.08}] [expr {($y1 + $y2)/2}] [expr {($g1 + $g2)/2}]]
-    }
-    return $shapes($kind-$w-$l)
+    lassign [mos_cell $kind-$w-$l $kind network w $w l $l nf 1 doports 0 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0] cell reach contacts gates
+    list $cell $reach [expr {([lindex $contacts 0] + [lindex $contacts 1])/2}] \
+        [expr {([lindex $gates 0] + [lindex $gates 1])/2}]
 }
 proc reach {instance} {
     expr {[lindex [shape $instance] 1] + 0.15}

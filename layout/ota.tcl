@@ -37,21 +37,8 @@ proc hline {layer y x1 x2 {half 0.15}} {
 # contacts from the centre, and the y spans of its contacts and of its
 # gate contacts.
 proc shape {kind w l rows args} {
-    global shapes
-    set key $kind-$w-$l-$rows-$args
-    if {![info exists shapes($key)]} {
-        set cell [generated $key $kind w $w l $l nf 1 m $rows {*}$args \
-            poverlap 0 polycov 50 doports 0 viasrc 0 viadrn 0 viagate 0]
-        load $cell
-        select top cell
-        select area [string index $kind end-3]diffc
-        lassign [select bbox] - c1 x2 c2
-        select area polycont
-        lassign [select bbox] - g1 - g2
-        load ota
-        set shapes($key) [list $cell [expr {$x2 - 0.08}] [list $c1 $c2] [list $g1 $g2]]
-    }
-    return $shapes($key)
+    mos_cell $kind-$w-$l-$rows-$args $kind ota w $w l $l nf 1 m $rows {*}$args \
+        poverlap 0 polycov 50 doports 0 viasrc 0 viadrn 0 viagate 0
 }
 
 # Places a schematic MOS centred on (x, y), its fingers stacked as rows

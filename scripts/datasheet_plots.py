@@ -18,7 +18,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import frames  # noqa: E402
+import model_params  # noqa: E402
 
 WHOLE_RUN = Path("build/signoff/dalia/spec")
 SWEEP_FOLDER = Path("build/datasheet")
@@ -66,10 +68,8 @@ NOISE_TERMS = {
     "noise_uv":       "total",
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = model_params.NUMBER
 RUN_NAME = re.compile(r"(?P<corner>.+?)(?:_fall_(?P<fall>\d+)(?:\.0+)?)?(?:_sample_(?P<sample>\d+))?$")
-CHARGE_LINE = re.compile(rf"fall (?P<fall>\d+): cx_pf (?P<cx>{NUMBER}) q_xn_fc (?P<xn>{NUMBER}) "
-                         rf"q_xp_fc (?P<xp>{NUMBER})\s*$")
 OFFSET_WHERE = re.compile(r"(?P<corner>\S+) fall=(?P<fall>\d+)(?:\.0+)?, 3sigma of (?P<samples>\d+) samples$")
 
 
@@ -104,30 +104,8 @@ def read_figures(path, names):
     return found
 
 
-def read_table(path, columns):
+def read_table(path, columns=frames.COLUMNS):
     """A wrdata table with its vector names on the first line."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-             if line.strip()]
-    if not lines or tuple(lines[0][1]) != tuple(columns):
-        raise DataError(f"{path}: the first line must name the columns {' '.join(columns)}")
-    rows = []
-    for number, words in lines[1:]:
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            row = []
-        if len(row) != len(columns) or not np.all(np.isfinite(row)):
-            raise DataError(f"{path}:{number}: expected {len(columns)} numbers, read: {' '.join(words)}")
-        rows.append(row)
-    if not rows:
-        raise DataError(f"{path} holds no rows")
-    return np.array(rows)
-
-
-def read_frame_table(path, columns=frames.COLUMNS):
     try:
         return frames.read_frames(path, columns)
     except frames.FrameError as error:
@@ -139,20 +117,10 @@ def read_charge(path):
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path} is missing")
-    result = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.startswith("fall "):
-            continue
-        match = CHARGE_LINE.fullmatch(line)
-        if not match:
-            raise DataError(f"{path}:{number}: expected 'fall F: cx_pf C q_xn_fc Q q_xp_fc Q', read: {line.strip()}")
-        fall = int(match["fall"])
-        if fall in result:
-            raise DataError(f"{path}:{number}: fall {fall} is printed twice")
-        result[fall] = {"cx_pf": float(match["cx"]), "q_xn_fc": float(match["xn"]), "q_xp_fc": float(match["xp"])}
-    if not result:
-        raise DataError(f"{path} holds no 'fall F:' line")
-    return result
+    try:
+        return model_params.charge_lines(path.read_text(errors="replace"), str(path))
+    except model_params.ParameterError as error:
+        raise DataError(str(error)) from None
 
 
 def read_values(path):
@@ -412,7 +380,7 @@ def gain_data(runs, corners, rows):
     for corner in CORNERS:
         path = amp.file(corner, "frames.txt")
         try:
-            result[corner] = range_figures(read_frame_table(path), corners[corner]["vdd"])
+            result[corner] = range_figures(read_table(path), corners[corner]["vdd"])
         except DataError as error:
             raise DataError(f"{path}: {error}") from None
     return {
@@ -498,7 +466,7 @@ def cosim_data(runs, corners):
     cosim = runs.bench("cosim")
     vdd = corners["tt"]["vdd"]
     waves = read_table(cosim.file("tt", "waves.txt"), ("time", "vout", "clk", "request", "range", "valid"))
-    table = read_frame_table(cosim.file("tt", "frames.txt"), COSIM_COLUMNS)
+    table = read_table(cosim.file("tt", "frames.txt"), COSIM_COLUMNS)
     starts = np.concatenate([[waves[0, 0]], clock_rises(waves[:, 0], waves[:, 2], vdd)])
     if len(starts) < len(table):
         raise DataError(f"{cosim.folder('tt') / 'waves.txt'} holds {len(starts)} frame starts for "

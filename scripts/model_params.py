@@ -81,20 +81,29 @@ def gain_profile(text, source):
     return output, gain_db
 
 
-def injected_charges(text, source):
-    """{fall: Q(XP) - Q(XN) in C} from the charge run's 'fall F: ...' lines."""
+def charge_lines(text, source):
+    """{fall: {cx_pf, q_xn_fc, q_xp_fc}} from the charge run's 'fall F: ...' lines."""
     pattern = re.compile(rf"\s*fall (\d+): cx_pf ({NUMBER}) q_xn_fc ({NUMBER}) q_xp_fc ({NUMBER})\s*$")
-    charges = {}
-    for line in text.splitlines():
+    result = {}
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip().startswith("fall "):
             continue
         match = pattern.match(line)
         if not match:
-            raise ParameterError(f"{source}: unreadable charge line: {line.strip()}")
-        charges[int(match[1])] = (float(match[4]) - float(match[3])) * 1e-15
-    if not charges:
-        raise ParameterError(f"{source}: no 'fall F: cx_pf ... q_xn_fc ... q_xp_fc ...' line")
-    return charges
+            raise ParameterError(f"{source}:{number}: unreadable charge line, expected "
+                                 f"'fall F: cx_pf C q_xn_fc Q q_xp_fc Q', read: {line.strip()}")
+        fall = int(match[1])
+        if fall in result:
+            raise ParameterError(f"{source}:{number}: fall {fall} is printed twice")
+        result[fall] = {"cx_pf": float(match[2]), "q_xn_fc": float(match[3]), "q_xp_fc": float(match[4])}
+    if not result:
+        raise ParameterError(f"{source} holds no 'fall F: cx_pf ... q_xn_fc ... q_xp_fc ...' line")
+    return result
+
+
+def injected_charges(text, source):
+    """{fall: Q(XP) - Q(XN) in C} from the charge run's 'fall F: ...' lines."""
+    return {fall: (row["q_xp_fc"] - row["q_xn_fc"]) * 1e-15 for fall, row in charge_lines(text, source).items()}
 
 
 # ---------------------------------------------------------------------------

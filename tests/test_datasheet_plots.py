@@ -87,7 +87,7 @@ def test_a_missing_table_fails():
 # ---------------------------------------------------------------------------
 
 def test_gain_and_frame_error_of_each_range():
-    result = plots.range_figures(plots.read_frame_table(CASES / "frames.txt"), VDD)
+    result = plots.range_figures(plots.read_table(CASES / "frames.txt"), VDD)
     assert result[40]["gain"] == pytest.approx(0.006444 / 1.62e-4)
     assert result[40]["error_pct"] == pytest.approx(0.5)
     assert result[10]["gain"] == pytest.approx(10.1)
@@ -110,8 +110,8 @@ def test_a_range_without_frames_of_both_signs_fails():
 
 
 def test_a_missing_frame_table_fails():
-    with pytest.raises(DataError, match="no frame table"):
-        plots.read_frame_table(CASES / "nothing.txt")
+    with pytest.raises(DataError, match="nothing.txt is missing"):
+        plots.read_table(CASES / "nothing.txt")
 
 
 # ---------------------------------------------------------------------------
@@ -125,12 +125,12 @@ def test_charge_left_on_each_summing_node():
 
 
 def test_a_garbled_charge_line_fails():
-    with pytest.raises(DataError, match=r"charge_garbled.log:2: expected 'fall F:"):
+    with pytest.raises(DataError, match=r"charge_garbled.log:2: unreadable charge line, expected 'fall F:"):
         plots.read_charge(CASES / "charge_garbled.log")
 
 
 def test_a_log_without_charge_lines_fails():
-    with pytest.raises(DataError, match="holds no 'fall F:' line"):
+    with pytest.raises(DataError, match="noise_run.log holds no 'fall F:"):
         plots.read_charge(CASES / "noise_run.log")
 
 

@@ -23,6 +23,24 @@ proc generated {key generator args} {
     }
     return $made($key)
 }
+# Generated MOS, measured once in its own cell: the cell, the x of its
+# contacts from the centre, and the y spans of its diffusion contacts and
+# of its gate contacts. parent is the cell being drawn.
+proc mos_cell {key kind parent args} {
+    global measured
+    if {![info exists measured($key)]} {
+        set cell [generated $key $kind {*}$args]
+        load $cell
+        select top cell
+        select area [string index $kind end-3]diffc
+        lassign [select bbox] - c1 x2 c2
+        select area polycont
+        lassign [select bbox] - g1 - g2
+        load $parent
+        set measured($key) [list $cell [expr {$x2 - 0.08}] [list $c1 $c2] [list $g1 $g2]]
+    }
+    return $measured($key)
+}
 proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent ${x}um ${y}um

@@ -129,7 +129,7 @@ failing one. They are listed in the following table.
 |---|---|---|
 | `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` |
 | `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
-| `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.91 to 38.51 at tt |
+| `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.91 to 38.51 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
 | `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
 
 Each row still open stands in `signoff/pending` with its reason. The
