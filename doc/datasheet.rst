@@ -8,7 +8,8 @@ Dalia dual-range CDS amplifier for ECG electrodes
 Dalia is a fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
 samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at
-typical. Its offset is held below 1 mV at gain 40 without trim.
+typical (power bench, network and OTA extracted). Its offset is held
+below 1 mV at gain 40 without trim.
 
 Each 500 us frame has a reset phase and an amplify phase. In the reset
 phase each summing node (XP, XN) is tied to the opposite output by the
@@ -276,9 +277,10 @@ samples.
    Figure 8. Input-referred offset at gain 40 over 20 mismatch samples
    (offset bench, extracted).
 
-At tt the offset is 98 uV. At ff_hot it is 638 uV, set by leakage into
-the summing nodes over the 250 us of the amplify phase, which the
-0.3 mV stretch row does not allow.
+At tt the offset is 98 uV and at ff_hot 638 uV (offset bench, network
+and OTA extracted). At ff_hot it is set by leakage into the summing
+nodes over the 250 us of the amplify phase, which the 0.3 mV stretch row
+does not allow.
 
 8. Next stage
 =============
@@ -326,5 +328,5 @@ common-centroid with end dummies, and its two halves are mirrored.
    Figure 10. OTA layout.
 
 dalia_ctrl is placed and routed by the stock OpenROAD flow for
-ihp-sg13g2 (``sh flow/run.sh``). It holds 26 cells in 543 um2, seven of
+ihp-sg13g2 (``sh flow/run.sh``, the flow bench). It holds 26 cells in 543 um2, seven of
 them flip-flops, and has no routing, DRC or antenna violation.
