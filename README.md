@@ -167,6 +167,6 @@ plots only).
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`, which took 476 s on 8 cores on a fresh clone with an empty
+`make test`, which took 428 s on 8 cores on a fresh clone with an empty
 HOME: 178 pytest cases passed, and each of the three configurations
 ended in SIGNOFF PASS.
