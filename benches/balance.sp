@@ -1,12 +1,12 @@
 * Dalia balance: capacitance at the two terminals of the reset switch
 * ---------------------------------------------------------------------------
-* The P1 driver's fall time is measured first on the clock generator. The
-* amplifier is then held as just after the P1 fall (S_R open, S_I and the
-* far-plate switches to VCM closed, the next stage tracking), and an .ac
-* current into each terminal of S_R reads its capacitance at the frequency
-* whose time constant is a tenth of that fall time. Only paths with an
-* R C below about a tenth of the turn-off time count there, as they do
-* when S_R lets go of its channel charge.
+* The rise time of P1B, the edge that opens S_R, is measured first on the
+* clock generator. The amplifier is then held as just after edge 1 (S_R
+* open, S_I and the far-plate switches to VCM closed, the next stage
+* tracking), and an .ac current into each terminal of S_R reads its
+* capacitance at the frequency whose time constant is a tenth of that rise
+* time. Only paths with an R C below about a tenth of the turn-off time
+* count there, as they do when S_R lets go of its channel charge.
 * ---------------------------------------------------------------------------
 .include spice/dalia.sp
 .include benches/fixture.sp
@@ -16,14 +16,17 @@
 vdd     vdd   0 {vdd}
 vss     vss   0 0
 
-* clock generator loaded by a network, for the fall time of P1
-xclock  clk cp1 cp1b cp1d cp1db cp2 cp2b vdd vss clockgen fall={fall}
+* clock generator loaded by a network, for the rise time of P1B; fall 1
+* ties EDGE high, fall 4 low, any other fall stops the run
+xclock  clk edge cp1 cp1b cp1d cp1db cp2 cp2b vdd vss clockgen
 vclk    clks  0 pulse({vdd} 0 200n 5n 5n 1u 2u)
 rclk    clks  clk 1k
+vedge   edges 0 {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
+redge   edges edge 1k
 vmid    mid   0 0.6
 xload   mid mid mid mid mid mid mid 0 vdd vdd 0 cp1 cp1b cp1d cp1db cp2 cp2b vdd vss network
 
-* amplifier as just after the P1 fall
+* amplifier as just after edge 1
 vp1     p1    0 0
 vp1b    p1b   0 {vdd}
 vp1d    p1d   0 {vdd}
@@ -43,15 +46,15 @@ iout    0 xdut.outp dc 0 ac 0
 
 .control
 set num_threads=1
-save cp1 vdd xdut.xn xdut.outp
+save cp1b vdd xdut.xn xdut.outp
 tran 20p 400n 150n uic
 let high = v(vdd)[0]
-meas tran t_hi when v(cp1)=$&high*0.9 fall=1
-meas tran t_lo when v(cp1)=$&high*0.1 fall=1
-let fall_ns = (t_lo - t_hi)*1e9
-let freq = 10/(2*pi*(t_lo - t_hi))
+meas tran t_lo when v(cp1b)=$&high*0.1 rise=1
+meas tran t_hi when v(cp1b)=$&high*0.9 rise=1
+let rise_ns = (t_hi - t_lo)*1e9
+let freq = 10/(2*pi*(t_hi - t_lo))
 let freq_mhz = freq/1e6
-print fall_ns freq_mhz
+print rise_ns freq_mhz
 set fstart = "$&freq"
 set fstop = "$&freq"
 

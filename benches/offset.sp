@@ -1,7 +1,10 @@
 * Dalia offset: three frames at zero input, gain 40
 * ---------------------------------------------------------------------------
 * The offset is the differential output at the end of the third amplify
-* phase over the gain of 40, referred to the input. fall slows the edge
+* phase over the gain of 40, referred to the input. It is read 10 us into
+* that phase as well, where the charge split of the reset switch has
+* settled and the summing nodes have not yet drifted, and each summing
+* node's drift over the rest of the phase is printed. fall slows the edge
 * that opens the reset switch.
 * ---------------------------------------------------------------------------
 .include spice/dalia.sp
@@ -28,12 +31,25 @@ vrange  ranges 0 0
 
 .control
 set num_threads=1
-save outp outn xh.inp xh.inn
+save outp outn xh.inp xh.inn xh.xdut.xp xh.xdut.xn
 tran 20n 1.5m 0 1u
 let vdiffin = v(xh.inp) - v(xh.inn)
 let vdiffout = v(outp) - v(outn)
 meas tran vout_end find vdiffout at=1499.95u
+meas tran vout_early find vdiffout at=1260u
 meas tran vin_end find vdiffin at=1250u
-let offset_uv = (vout_end/40 - vin_end)*1e6
-print offset_uv
+meas tran xp_early find v(xh.xdut.xp) at=1260u
+meas tran xp_end find v(xh.xdut.xp) at=1499.95u
+meas tran xn_early find v(xh.xdut.xn) at=1260u
+meas tran xn_end find v(xh.xdut.xn) at=1499.95u
+
+* ---------------------------------------------------------------------------
+* figures
+* ---------------------------------------------------------------------------
+let offset_uv       = (vout_end/40 - vin_end)*1e6
+let offset_early_uv = (vout_early/40 - vin_end)*1e6
+let drift_uv        = offset_uv - offset_early_uv
+let xp_drift_mv     = (xp_end - xp_early)*1e3
+let xn_drift_mv     = (xn_end - xn_early)*1e3
+print offset_uv offset_early_uv drift_uv xp_drift_mv xn_drift_mv
 .endc

@@ -2,12 +2,14 @@
 * clockgen.sp   non-overlapping reset and amplify phases
 * ---------------------------------------------------------------------------
 
-.subckt clockgen CLK P1 P1B P1D P1DB P2 P2B VDD VSS fall=1
+.subckt clockgen CLK EDGE P1 P1B P1D P1DB P2 P2B VDD VSS
 
 * junction areas: computed by the kit model (as=ad=0)
 
-* Every hold-off stage senses a phase output rather than its gate drive, so a
-* slow P1 edge (fall=4) delays the next event instead of eating the gap.
+* EDGE is static. High, the P1B rise that opens the reset switch takes its
+* nominal time; low, it takes four to five times as long. Every hold-off
+* stage senses a phase output rather than its gate drive, so a slow edge
+* delays the next event instead of eating the gap.
 
 * ---------------------------------------------------------------------------
 * CLK input
@@ -26,17 +28,28 @@ xrsten_na   reset_en   clock_bar  VSS        VSS  sg13_lv_nmos  w=0.3u       l=0
 xrsten_nb   reset_en   p2_held    VSS        VSS  sg13_lv_nmos  w=0.3u       l=0.5u   ; logic size
 
 * ---------------------------------------------------------------------------
-* P1 and P1B drivers
+* edge-rate input
 * ---------------------------------------------------------------------------
-xp1pre_n    p1_gate    reset_en   VSS        VSS  sg13_lv_nmos  w=0.3u       l=0.5u   ; logic size
-xp1pre_p    p1_gate    reset_en   VDD        VDD  sg13_lv_pmos  w=0.6u       l=0.5u   ; logic size
-xp1_n       P1         p1_gate    VSS        VSS  sg13_lv_nmos  w={0.6u/fall} l=1u    ; P1 fall 2.8 ns at fall=1, 0.15u minimum width at fall=4
-xp1_p       P1         p1_gate    VDD        VDD  sg13_lv_pmos  w=0.6u       l=0.25u  ; P1 rise about 3 ns, not critical
+xedgein_n   edge_bar   EDGE       VSS        VSS  sg13_lv_nmos w=0.3u       l=0.5u   ; logic size
+xedgein_p   edge_bar   EDGE       VDD        VDD  sg13_lv_pmos w=0.6u       l=0.5u   ; logic size
 
-* P1B is driven from P1 itself, so its rise sits inside the P1 fall at every
-* fall setting and the dummy takes the charge the reset switch lets go.
-xp1b_n      P1B        P1         VSS        VSS  sg13_lv_nmos  w=0.3u       l=0.25u  ; P1B fall not critical
-xp1b_p      P1B        P1         VDD        VDD  sg13_lv_pmos  w=0.6u       l=0.13u  ; P1B rise 1.5 ns into 80 fF, inside the P1 fall
+* ---------------------------------------------------------------------------
+* P1B driver, the edge that opens the reset switch
+* ---------------------------------------------------------------------------
+* Five equal pull-up legs, four of them behind the EDGE enable, so the slow
+* setting keeps the shape of the nominal edge at a fifth of its drive.
+xp1b_n      P1B        reset_en   VSS        VSS  sg13_lv_nmos w=0.3u       l=0.25u  ; P1B fall closes the reset switch, not critical
+xp1b_leg0   P1B        reset_en   VDD        VDD  sg13_lv_pmos w=0.15u      l=1u     ; always-on leg, the slow edge alone
+xp1b_leg1   P1B        reset_en   p1b_fast   VDD  sg13_lv_pmos w=0.15u      l=1u     ; as xp1b_leg0, enabled by EDGE
+xp1b_leg2   P1B        reset_en   p1b_fast   VDD  sg13_lv_pmos w=0.15u      l=1u     ; as xp1b_leg1
+xp1b_leg3   P1B        reset_en   p1b_fast   VDD  sg13_lv_pmos w=0.15u      l=1u     ; as xp1b_leg1
+xp1b_leg4   P1B        reset_en   p1b_fast   VDD  sg13_lv_pmos w=0.15u      l=1u     ; as xp1b_leg1
+xp1b_en     p1b_fast   edge_bar   VDD        VDD  sg13_lv_pmos w=2u         l=0.13u  ; enable, a small share of the legs' resistance
+
+* P1 follows P1B, so the dummy turns on only once the reset switch has let
+* go of its channel, at either edge setting.
+xp1_n       P1         P1B        VSS        VSS  sg13_lv_nmos w=0.3u       l=0.25u  ; P1 fall a few ns into the dummies
+xp1_p       P1         P1B        VDD        VDD  sg13_lv_pmos w=0.6u       l=0.25u  ; P1 rise not critical
 
 * ---------------------------------------------------------------------------
 * P1D, rises with P1 and falls one delay after it

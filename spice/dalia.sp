@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * dalia.sp   top cell of the CDS amplifier
 * ---------------------------------------------------------------------------
-* RANGE low is gain 40, RANGE high gain 10. fall slows the driver edge
-* that opens the reset switch (1 is nominal).
+* RANGE low is gain 40, RANGE high gain 10. EDGE high gives the nominal
+* edge that opens the reset switch, EDGE low one four to five times slower.
 
 .include ota.sp
 .include cmfb.sp
@@ -12,9 +12,9 @@
 .include clockgen.sp
 .include bias.sp
 
-.subckt dalia INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS params: fall=1
+.subckt dalia INP INN OUTP OUTN VCM CLK EDGE RANGE IBIAS VDD VSS
 
-xclock  CLK P1 P1B P1D P1DB P2 P2B VDD VSS clockgen fall={fall}
+xclock  CLK EDGE P1 P1B P1D P1DB P2 P2B VDD VSS clockgen
 xbias   IBIAS VBP VBPC VBN VBT VCM VDD VSS bias
 xota    XP XN OUTP OUTN CMC VBP VBPC VBT VDD VSS ota
 xcmfb   OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS cmfb

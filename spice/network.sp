@@ -32,11 +32,13 @@ xssp    AP    P2B   AN    VDD sg13_lv_pmos w=2u    l=0.5u  $ twice the NMOS
 * S_R ties each summing node to the opposite output. Both of its terminals
 * see the same hard-wired capacitance when it opens, so its channel charge
 * splits evenly; the dummy, W/2 at the same L and shorted onto X, takes the
-* half that lands on X when P1B rises.
-xsrn    XN    P1    OUTP  VSS sg13_lv_nmos w=0.3u  l=2u    $ L >= 2 um; twice the dummy, whose gate leaks into X at 70 C
-xdrn    XN    P1B   XN    VSS sg13_lv_nmos w=0.15u l=2u    $ dummy: half width, same length, minimum width
-xsrp    XP    P1    OUTN  VSS sg13_lv_nmos w=0.3u  l=2u    $ as xsrn
-xdrp    XP    P1B   XP    VSS sg13_lv_nmos w=0.15u l=2u    $ as xdrn
+* half that lands on X when P1 falls. The pair is PMOS because the dummy is
+* on through the amplify phase, and a PMOS gate tunnels about fifteen times
+* less into X at 70 C than an NMOS one.
+xsrn    XN    P1B   OUTP  VDD sg13_lv_pmos w=0.8u  l=1u    $ R_on 150 kOhm at ss_cold and its VCM, that of the NMOS it replaced
+xdrn    XN    P1    XN    VDD sg13_lv_pmos w=0.4u  l=1u    $ dummy: half width, same length
+xsrp    XP    P1B   OUTN  VDD sg13_lv_pmos w=0.8u  l=1u    $ as xsrn
+xdrp    XP    P1    XP    VDD sg13_lv_pmos w=0.4u  l=1u    $ as xdrn
 
 * ---------------------------------------------------------------------------
 * Output balance capacitors C_bo, hard-wired to VSS

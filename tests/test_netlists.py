@@ -13,9 +13,9 @@ PORTS = {
     "cmfb": "OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS",
     "network": "INP INN XP XN OUTP OUTN VCM GO GOB GV GVB P1 P1B P1D P1DB P2 P2B VDD VSS",
     "rangectl": "RANGE P1D P1DB P2 GO GOB GV GVB VDD VSS",
-    "clockgen": "CLK P1 P1B P1D P1DB P2 P2B VDD VSS",
+    "clockgen": "CLK EDGE P1 P1B P1D P1DB P2 P2B VDD VSS",
     "bias": "IBIAS VBP VBPC VBN VBT VCM VDD VSS",
-    "dalia": "INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS",
+    "dalia": "INP INN OUTP OUTN VCM CLK EDGE RANGE IBIAS VDD VSS",
 }
 
 
@@ -33,7 +33,8 @@ def subcircuits():
             if words[0].lower() == ".subckt":
                 name, body = words[1], []
                 ports = " ".join(word for word in re.split(r"\s+params:", line)[0].split()[2:] if "=" not in word)
-                found[name] = {"ports": ports, "body": body, "file": path.name}
+                found[name] = {"ports": ports, "body": body, "file": path.name,
+                               "params": [word for word in words[2:] if "=" in word]}
             elif words[0].lower() == ".ends":
                 name = None
             elif name:
@@ -47,6 +48,12 @@ CELLS = subcircuits()
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_cell_has_the_planned_ports(cell):
     assert CELLS[cell]["ports"] == PORTS[cell]
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_cell_has_no_parameters(cell):
+    # an extracted cell is a subcircuit without parameters
+    assert CELLS[cell]["params"] == [], f"{cell} takes {CELLS[cell]['params']}"
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
@@ -77,10 +84,11 @@ WHOLE = ["amp", "offset", "settle", "power", "startup"]
 def test_testbed_holds_the_top_cell_electrodes_next_stage_and_pin_resistors():
     text = (ROOT / "benches" / "fixture.sp").read_text()
     testbed = text[text.index(".subckt testbed"):text.index(".ends testbed")]
-    assert re.search(r"(?m)^xdut\s+inp\s+inn\s+OUTP OUTN VCM clk range IBIAS VDD VSS dalia\b", testbed)
+    assert re.search(r"(?m)^xdut\s+inp\s+inn\s+OUTP OUTN VCM clk edge range IBIAS VDD VSS dalia\s*$", testbed)
     assert len(re.findall(r"(?m)^xe[pn]\s+SIG[PN] in[pn]\s+VCM electrode\b", testbed)) == 2
     assert len(re.findall(r"(?m)^xns[pn]\s+OUT[PN] HOLD HOLDB VDD VSS nextstage", testbed)) == 2
     assert re.search(r"(?m)^rclk\s+CLKS clk\s+1k", testbed)
+    assert re.search(r"(?m)^redge\s+edges edge\s+1k", testbed)
 
 
 @pytest.mark.parametrize("bench", WHOLE)

@@ -1,28 +1,37 @@
-* Dalia clock_phases: phase order, gaps and current of clockgen
+* Dalia clock_phases: phase order, gaps, edges and current of clockgen
 * ---------------------------------------------------------------------------
-
-.include $ROOT/spice/clockgen.sp
+* The clock generator drives every gate of the amplifier on its phases: the
+* network, the CMFB and the range latch, with their signal nodes held at
+* the reset level. It runs two frames at each edge setting, EDGE high for
+* fall 1 and low for fall 4.
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/dalia.sp
 .options method=gear reltol=1e-4
 .param fall=1
 
 * ---------------------------------------------------------------------------
-* supply and CLK
+* supplies, CLK and EDGE
 * ---------------------------------------------------------------------------
 vsupply  vdd         0    {vdd}
+vrest    vdd_rest    0    {vdd}
 vclk     clk_source  0    pulse({vdd} 0 250u 5n 5n {250u-5n} 500u)
 rclk     clk_source  clk  1k
+* fall 1 or 4; any other value stops the run
+vedge    edge_source 0    {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
+redge    edge_source edge 1k
 
 * ---------------------------------------------------------------------------
-* generator and phase loads
+* generator and the amplifier's phase loads
 * ---------------------------------------------------------------------------
-xclock  clk p1 p1b p1d p1db p2 p2b vdd 0 clockgen fall={fall}
+xclock  clk edge p1 p1b p1d p1db p2 p2b vdd 0 clockgen
 
-xload_p1    p1    0  cap_cmim w=9.3u  l=9.3u
-xload_p1b   p1b   0  cap_cmim w=6.8u  l=6.8u
-xload_p1d   p1d   0  cap_cmim w=14.1u l=14.1u
-xload_p1db  p1db  0  cap_cmim w=14.1u l=14.1u
-xload_p2    p2    0  cap_cmim w=14.1u l=14.1u
-xload_p2b   p2b   0  cap_cmim w=14.1u l=14.1u
+vmid     mid   0  0.6
+vcmc     cmc   0  0.25
+vvbn     vbn   0  0.25
+vrange   range 0  0
+xnet     mid mid mid mid mid mid mid go gob gv gvb p1 p1b p1d p1db p2 p2b vdd_rest 0 network
+xcmfb    mid mid cmc mid vbn p1d p1db p2 p2b vdd_rest 0 cmfb
+xrange   range p1d p1db p2 go gob gv gvb vdd_rest 0 rangectl
 
 * Start in the reset phase. Without these the operating point falls back
 * to source stepping at some corners.
@@ -32,68 +41,108 @@ xload_p2b   p2b   0  cap_cmim w=14.1u l=14.1u
 
 .control
 set num_threads=1
-tran 1n 1m 0 100n
+* Vectors made inside the loop belong to that run's plot, so every figure
+* is made here first.
+let rise_ns    = vector(2)
+let gap_ns     = vector(2)
+let i_na       = vector(2)
+let gap12_ns   = 0
+let gap23_ns   = 0
+let gap45_ns   = 0
+let p1_fall_ns = 0
+let p1_lag_ns  = 0
+let overlap_v  = 0
+let k = 0
+foreach f 1 4
+  alterparam fall = $f
+  reset
+  tran 1n 1m 0 100n
 
-* ---------------------------------------------------------------------------
-* edge thresholds
-* ---------------------------------------------------------------------------
-let supply = v(vdd)[0]
-let low    = 0.1*supply
-let half   = 0.5*supply
-let high   = 0.9*supply
+  * edge thresholds
+  let supply = v(vdd)[0]
+  let low    = 0.1*supply
+  let half   = 0.5*supply
+  let high   = 0.9*supply
 
-* Measures are sent to /dev/null, so only the figures print as name = number.
-* Gaps run from the end of one edge (10% or 90% of the supply, reached
-* by both signals of the pair) to the start of the next (90% or 10%,
-* left by either signal), so a slow edge shortens its own gap.
+  * Measures are sent to /dev/null, so only the figures print as name =
+  * number. Gaps run from the end of one edge (10% or 90% of the supply,
+  * reached by both signals of the pair) to the start of the next (90% or
+  * 10%, left by either signal), so a slow edge shortens its own gap.
 
-* ---------------------------------------------------------------------------
-* edges 4 and 5, CLK rise at 500 us
-* ---------------------------------------------------------------------------
-meas tran p2_off     trig at=500u  targ v(p2)    val=low   fall=1  td=490u  > /dev/null
-meas tran p2b_off    trig at=500u  targ v(p2b)   val=high  rise=1  td=490u  > /dev/null
-meas tran p1_on      trig at=500u  targ v(p1)    val=low   rise=1  td=490u  > /dev/null
-meas tran p1b_on     trig at=500u  targ v(p1b)   val=high  fall=1  td=490u  > /dev/null
-meas tran p1d_on     trig at=500u  targ v(p1d)   val=low   rise=1  td=490u  > /dev/null
-meas tran p1db_on    trig at=500u  targ v(p1db)  val=high  fall=1  td=490u  > /dev/null
+  * edges 4 and 5, CLK rise at 500 us
+  meas tran p2_off     trig at=500u  targ v(p2)    val=low   fall=1  td=490u  > /dev/null
+  meas tran p2b_off    trig at=500u  targ v(p2b)   val=high  rise=1  td=490u  > /dev/null
+  meas tran p1_on      trig at=500u  targ v(p1)    val=low   rise=1  td=490u  > /dev/null
+  meas tran p1b_on     trig at=500u  targ v(p1b)   val=high  fall=1  td=490u  > /dev/null
+  meas tran p1d_on     trig at=500u  targ v(p1d)   val=low   rise=1  td=490u  > /dev/null
+  meas tran p1db_on    trig at=500u  targ v(p1db)  val=high  fall=1  td=490u  > /dev/null
 
-* ---------------------------------------------------------------------------
-* edges 1 to 3, CLK fall at 750 us
-* ---------------------------------------------------------------------------
-meas tran p1_off     trig at=750u  targ v(p1)    val=low   fall=1  td=740u  > /dev/null
-meas tran p1b_off    trig at=750u  targ v(p1b)   val=high  rise=1  td=740u  > /dev/null
-meas tran p1d_start  trig at=750u  targ v(p1d)   val=high  fall=1  td=740u  > /dev/null
-meas tran p1db_start trig at=750u  targ v(p1db)  val=low   rise=1  td=740u  > /dev/null
-meas tran p1d_off    trig at=750u  targ v(p1d)   val=low   fall=1  td=740u  > /dev/null
-meas tran p1db_off   trig at=750u  targ v(p1db)  val=high  rise=1  td=740u  > /dev/null
-meas tran p2_on      trig at=750u  targ v(p2)    val=low   rise=1  td=740u  > /dev/null
-meas tran p2b_on     trig at=750u  targ v(p2b)   val=high  fall=1  td=740u  > /dev/null
-meas tran p1_top     trig at=750u  targ v(p1)    val=high  fall=1  td=740u  > /dev/null
-meas tran p1_mid     trig at=750u  targ v(p1)    val=half  fall=1  td=740u  > /dev/null
-meas tran p1b_mid    trig at=750u  targ v(p1b)   val=half  rise=1  td=740u  > /dev/null
-meas tran p1b_bottom trig at=750u  targ v(p1b)   val=low   rise=1  td=740u  > /dev/null
+  * edges 1 to 3, CLK fall at 750 us
+  meas tran p1_off     trig at=750u  targ v(p1)    val=low   fall=1  td=740u  > /dev/null
+  meas tran p1b_off    trig at=750u  targ v(p1b)   val=high  rise=1  td=740u  > /dev/null
+  meas tran p1d_start  trig at=750u  targ v(p1d)   val=high  fall=1  td=740u  > /dev/null
+  meas tran p1db_start trig at=750u  targ v(p1db)  val=low   rise=1  td=740u  > /dev/null
+  meas tran p1d_off    trig at=750u  targ v(p1d)   val=low   fall=1  td=740u  > /dev/null
+  meas tran p1db_off   trig at=750u  targ v(p1db)  val=high  rise=1  td=740u  > /dev/null
+  meas tran p2_on      trig at=750u  targ v(p2)    val=low   rise=1  td=740u  > /dev/null
+  meas tran p2b_on     trig at=750u  targ v(p2b)   val=high  fall=1  td=740u  > /dev/null
+  meas tran p1b_bottom trig at=750u  targ v(p1b)   val=low   rise=1  td=740u  > /dev/null
+  meas tran p1b_mid    trig at=750u  targ v(p1b)   val=half  rise=1  td=740u  > /dev/null
+  meas tran p1_mid     trig at=750u  targ v(p1)    val=half  fall=1  td=740u  > /dev/null
+  meas tran p1_top     trig at=750u  targ v(p1)    val=high  fall=1  td=740u  > /dev/null
 
-* ---------------------------------------------------------------------------
-* supply current over the second frame
-* ---------------------------------------------------------------------------
-meas tran charge integ i(vsupply) from=500u to=1m > /dev/null
+  * supply current of the generator over the second frame
+  meas tran charge integ i(vsupply) from=500u to=1m > /dev/null
+
+  let gap12 = min(p1d_start, p1db_start) - max(p1_off, p1b_off)
+  let gap23 = min(p2_on, p2b_on) - max(p1d_off, p1db_off)
+  let gap45 = min(min(p1_on, p1b_on), min(p1d_on, p1db_on)) - max(p2_off, p2b_off)
+  let rise_ns[k] = (p1b_off - p1b_bottom)*1e9
+  let gap_ns[k]  = min(gap12, min(gap23, gap45))*1e9
+  let i_na[k]    = -charge/500u*1e9
+
+  * P1 and P2, and P1D and P2, must never be high together
+  let lower_p1p2  = v(p1)*(v(p1) le v(p2)) + v(p2)*(v(p1) gt v(p2))
+  let lower_p1dp2 = v(p1d)*(v(p1d) le v(p2)) + v(p2)*(v(p1d) gt v(p2))
+  let overlap = vecmax(lower_p1p2)
+  if vecmax(lower_p1dp2) > overlap
+    let overlap = vecmax(lower_p1dp2)
+  end
+  if k eq 0
+    let gap12_ns[0]   = gap12*1e9
+    let gap23_ns[0]   = gap23*1e9
+    let gap45_ns[0]   = gap45*1e9
+    let p1_fall_ns[0] = (p1_off - p1_top)*1e9
+    let p1_lag_ns[0]  = (p1_mid - p1b_mid)*1e9
+  end
+  if overlap > overlap_v
+    let overlap_v[0] = overlap
+  end
+  let k = k + 1
+end
 
 * ---------------------------------------------------------------------------
 * figures
 * ---------------------------------------------------------------------------
-let gap12_ns        = (min(p1d_start, p1db_start) - max(p1_off, p1b_off))*1e9
-let gap23_ns        = (min(p2_on, p2b_on) - max(p1d_off, p1db_off))*1e9
-let gap45_ns        = (min(min(p1_on, p1b_on), min(p1d_on, p1db_on)) - max(p2_off, p2b_off))*1e9
-let p1_fall_ns      = (p1_off - p1_top)*1e9
-let p1b_rise_ns     = (p1b_off - p1b_bottom)*1e9
-let p1b_lag_ns      = (p1b_mid - p1_mid)*1e9
-let i_avg_na        = -charge/500u*1e9
-let lower_p1p2      = v(p1)*(v(p1) le v(p2)) + v(p2)*(v(p1) gt v(p2))
-let lower_p1dp2     = v(p1d)*(v(p1d) le v(p2)) + v(p2)*(v(p1d) gt v(p2))
-let overlap_p1p2_v  = vecmax(lower_p1p2)
-let overlap_p1dp2_v = vecmax(lower_p1dp2)
-
-print gap12_ns gap23_ns gap45_ns p1_fall_ns p1b_rise_ns p1b_lag_ns i_avg_na overlap_p1p2_v overlap_p1dp2_v
+* p1b_rise is the edge that opens the reset switch; edge_ratio is its
+* slow setting over its nominal one.
+* The figures live in two plots, so they are echoed by name.
+let rise_fall1 = rise_ns[0]
+let rise_fall4 = rise_ns[1]
+let edge_ratio = rise_ns[1]/rise_ns[0]
+let gap_min    = vecmin(gap_ns)
+let i_avg      = i_na[0]
+echo "gap12_ns = $&gap12_ns"
+echo "gap23_ns = $&gap23_ns"
+echo "gap45_ns = $&gap45_ns"
+echo "gap_min_ns = $&gap_min"
+echo "p1b_rise_fall1_ns = $&rise_fall1"
+echo "p1b_rise_fall4_ns = $&rise_fall4"
+echo "edge_ratio = $&edge_ratio"
+echo "p1_fall_ns = $&p1_fall_ns"
+echo "p1_lag_ns = $&p1_lag_ns"
+echo "i_avg_na = $&i_avg"
+echo "overlap_v = $&overlap_v"
 .endc
 
 .end
