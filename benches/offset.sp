@@ -1,11 +1,13 @@
 * Dalia offset: three frames at zero input, gain 40
 * ---------------------------------------------------------------------------
 * The offset is the differential output at the end of the third amplify
-* phase over the gain of 40, referred to the input. It is read 10 us into
-* that phase as well, where the charge split of the reset switch has
-* settled and the summing nodes have not yet drifted, and each summing
-* node's drift over the rest of the phase is printed. fall slows the edge
-* that opens the reset switch.
+* phase over the gain of 40, referred to the input. It is also read 10 us
+* and 125 us into that phase. Leakage into the summing nodes makes the
+* output drift in a straight line, so the second half of the phase gives
+* the drift over the whole phase (leak_uv) and, taken back to the start of
+* the phase, what the charge split and the OTA leave (split_uv). The
+* 10 us reading still holds part of the settling step. fall 1 ties EDGE
+* high, fall 4 slows the P1B rise that opens the reset switch.
 * ---------------------------------------------------------------------------
 .include spice/dalia.sp
 .include benches/fixture.sp
@@ -37,6 +39,7 @@ let vdiffin = v(xh.inp) - v(xh.inn)
 let vdiffout = v(outp) - v(outn)
 meas tran vout_end find vdiffout at=1499.95u
 meas tran vout_early find vdiffout at=1260u
+meas tran vout_mid find vdiffout at=1375u
 meas tran vin_end find vdiffin at=1250u
 meas tran xp_early find v(xh.xdut.xp) at=1260u
 meas tran xp_end find v(xh.xdut.xp) at=1499.95u
@@ -49,7 +52,9 @@ meas tran xn_end find v(xh.xdut.xn) at=1499.95u
 let offset_uv       = (vout_end/40 - vin_end)*1e6
 let offset_early_uv = (vout_early/40 - vin_end)*1e6
 let drift_uv        = offset_uv - offset_early_uv
+let leak_uv         = 2*(vout_end - vout_mid)/40*1e6
+let split_uv        = offset_uv - leak_uv
 let xp_drift_mv     = (xp_end - xp_early)*1e3
 let xn_drift_mv     = (xn_end - xn_early)*1e3
-print offset_uv offset_early_uv drift_uv xp_drift_mv xn_drift_mv
+print offset_uv offset_early_uv drift_uv leak_uv split_uv xp_drift_mv xn_drift_mv
 .endc

@@ -33,7 +33,7 @@ MODEL_RECORD_COMMAND = f"make {MODEL_RECORD}"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 OFFSET_CORNERS = ("tt", "ff_hot")
-FALLS = (1, 2, 3, 4)
+FALLS = (1, 4)
 COSIM_COLUMNS = ("frame", "vin", "vout", "range", "valid", "request")
 RECORD_COLUMNS = ("time_us", "range_req", "range", "valid", "vin", "vout")
 
@@ -49,7 +49,7 @@ BENCHES = {
 
 # sweeps that sign-off does not make, each into build/datasheet/NAME
 SWEEPS = {
-    "balance": ("signoff/network.toml", "balance", "--corner", "tt", "--at", "fall=1,2,3,4", "-j", "2"),
+    "balance": ("signoff/network.toml", "balance", "--corner", "tt", "--at", "fall=1,4", "-j", "2"),
     "charge":  ("benches/crossings.toml", "charge", "--corner", "tt", "-j", "1"),
 }
 
@@ -510,7 +510,7 @@ def balance_data(folder, rows):
     balance = sweep_runs("balance", folder, "balance")
     capacitance = {}
     for fall in FALLS:
-        capacitance[fall] = read_figures(balance.file("tt", "run.log", fall), ["cx_ff", "cout_ff", "fall_ns"])
+        capacitance[fall] = read_figures(balance.file("tt", "run.log", fall), ["cx_ff", "cout_ff", "rise_ns"])
     charge = sweep_runs("charge", folder, "charge")
     charges = read_charge(charge.file("tt", "run.log"))
     return {
@@ -754,14 +754,14 @@ def plot_balance(data, path):
     for axes in (left, right):
         axes.set_xticks(FALLS)
         axes.set_xlim(0.7, 4.3)
-        axes.set_xlabel("fall setting of the P1 driver")
+        axes.set_xlabel("edge setting of the P1B driver")
         axes.legend(loc="lower right")
-    left.set_xticks(falls, [f"{fall}\n{data['capacitance'][fall]['fall_ns']:.2g} ns" for fall in falls])
-    left.set_xlabel("fall setting and P1 fall time")
+    left.set_xticks(falls, [f"{fall}\n{data['capacitance'][fall]['rise_ns']:.2g} ns" for fall in falls])
+    left.set_xlabel("edge setting and P1B rise time")
     left.set_ylim(0, 1.3 * max(cx + cout))
     charges = [values[name] for values in data["charge"].values() for name in ("q_xn_fc", "q_xp_fc")]
     right.set_ylim(1.3 * min(0, *charges), 1.3 * max(0, *charges))
-    figure.suptitle("Reset switch S_R: terminal capacitance and charge left against fall")
+    figure.suptitle("Reset switch S_R: terminal capacitance and charge left against the edge setting")
     figure.tight_layout()
     save(plt, figure, path)
 

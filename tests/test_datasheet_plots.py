@@ -277,7 +277,7 @@ def test_a_missing_corner_or_file_fails(tmp_path):
 
 
 def test_a_missing_sweep_names_its_command(tmp_path):
-    with pytest.raises(DataError, match="signoff sim signoff/network.toml balance --corner tt --at fall=1,2,3,4"):
+    with pytest.raises(DataError, match="signoff sim signoff/network.toml balance --corner tt --at fall=1,4"):
         plots.sweep_runs("balance", tmp_path, "balance")
 
 

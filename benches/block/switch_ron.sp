@@ -2,17 +2,24 @@
 * ---------------------------------------------------------------------------
 * Each switch carries 10 mV at a common level swept across the supply.
 * The sizes are those of spice/network.sp.
-* S_R is read at VCM (0.58 V, the lowest VCM over the corners is 0.54 V and
-* the highest 0.65 V), the transmission gates at their worst level between
-* 0.1 V and vdd - 0.1 V.
+* S_R is read at the corner's own VCM, which the bias cell makes first,
+* the transmission gates at their worst level between 0.1 V and
+* vdd - 0.1 V.
 * ---------------------------------------------------------------------------
+.include $ROOT/spice/bias.sp
 .param level=0.58
 
 vdd     vdd  0 {vdd}
 vlev    a    0 {level}
-* S_R, gate high
+
+* bias cell for the corner's VCM
+vdd_bias vdd_bias 0 {vdd}
+ibias   vdd_bias ibias 50n
+xbias   ibias vbp vbpc vbn vbt vcm vdd_bias 0 bias
+
+* S_R, PMOS, gate low
 vsr     a1   a 0.01
-xsr     a1   vdd  a   0   sg13_lv_nmos w=0.3u l=2u
+xsr     a1   0    a   vdd sg13_lv_pmos w=0.8u l=1u
 * S_I transmission gate
 vsi     a2   a 0.01
 xsin    a2   vdd  a   0   sg13_lv_nmos w=0.5u l=0.5u
@@ -29,8 +36,12 @@ xssp    a3   0    a   vdd sg13_lv_pmos w=2u   l=0.5u
 .control
 set num_threads=1
 op
+set vcm_level = "$&v(vcm)"
+alter vlev dc = $vcm_level
+op
+let vcm_v = $vcm_level
 let ron_sr_kohm = 0.01/abs(i(vsr))/1e3
-print ron_sr_kohm
+print vcm_v ron_sr_kohm
 let top = v(vdd) - 0.1
 dc vlev 0.1 $&top 0.01
 let rsi = 0.01/abs(i(vsi))/1e3

@@ -8,21 +8,22 @@ trim by one technique: the reset switch, the only switch that opens onto a summi
 node, sees equal hard-wired capacitance on both terminals, so its channel
 charge splits evenly whatever the edge rate, and a half-width dummy of the
 same length on the complementary phase absorbs the half that lands on the
-summing node.
+summing node. The switch and its dummy are PMOS, whose gate tunnels far
+less into the summing node at 70 C than an NMOS gate.
 
 ## 1. Block diagram
 
 One side is drawn; the other mirrors it.
 
 ```
-             S_I (P1D)      Cs = 40 Cu         S_R (P1) + dummy D_R (P1B)
+             S_I (P1D)      Cs = 40 Cu         S_R (P1B) + dummy D_R (P1)
   INP ---o/ o---+-----------||-----------+ XN ----o/ o-------+---- OUTP --> next stage (1 pF)
                 |                        |                   |
   S_S (P2) to the INN plate              +--||-- Cf  = 1 Cu --+  far plate: VCM in P1D, OUTP in P2
                                          +--||-- Cf2 = 3 Cu --+  far plate: OUTP in P2 at range 10
                                      [OTA -in]               +--||-- C_bo to VSS, hard-wired
   IBIAS --> [bias] --> VBP VBPC VBN VBT, VCM (follower, 2.1 pF)
-  CLK   --> [clockgen] --> P1 P1B P1D P1DB P2 P2B
+  CLK, EDGE --> [clockgen] --> P1 P1B P1D P1DB P2 P2B
   [CMFB, two sense pairs in turn] senses OUTP and OUTN, drives CMC of the OTA
 ```
 
@@ -31,17 +32,33 @@ sg13_lv_pmos and cap_cmim. The following table lists them.
 
 | Cell | Function |
 |---|---|
-| `dalia` | top cell: INP INN OUTP OUTN VCM CLK RANGE IBIAS VDD VSS, parameter fall |
+| `dalia` | top cell, ports in the table below |
 | `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes; drawn in `layout/ota.tcl` |
 | `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu |
 | `network` | Cs, Cf, Cf2, C_bo, switches and dummies; drawn in `layout/network.tcl` |
 | `rangectl` | RANGE latch and Cf2 gating |
-| `clockgen` | non-overlapping and delayed phases from CLK |
+| `clockgen` | non-overlapping and delayed phases from CLK, with the edge-rate input |
 | `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling |
 | `cap_arrays` | unit-capacitor arrays, written by `scripts/cap_arrays.py` |
 
-RANGE low selects gain 40 and RANGE high gain 10. RANGE is latched during
-each reset, so a change anywhere in a frame acts from the next reset.
+The ports of the top cell `dalia` are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `INP`, `INN` | input | electrode inputs, AC-coupled off chip and biased to VCM |
+| `OUTP`, `OUTN` | output | differential output, valid at the end of each amplify phase |
+| `VCM` | output | common-mode level, about two fifths of the supply, for the electrode bias resistors |
+| `CLK` | input | 2 kHz, 50 % duty; high for the reset phase, low for the amplify phase |
+| `EDGE` | input | static edge rate of the P1B rise that opens the reset switch: tied high in the product (nominal edge); low slows that edge four to five times, for characterisation |
+| `RANGE` | input | low for gain 40, high for gain 10; latched in each reset |
+| `IBIAS` | input | 50 nA bias current into the pin |
+| `VDD`, `VSS` | supply | 1.08 V to 1.32 V |
+
+RANGE is latched during each reset, so a change anywhere in a frame acts
+from the next reset. The benches name the two EDGE settings by the fall
+parameter of the specification's offset row: fall 1 ties EDGE high and
+fall 4 ties it low. With the PMOS reset switch the edge that opens it is a
+rise of P1B, and P1 falls after it to turn the dummy on.
 
 The controller `dalia_ctrl` (`rtl/dalia_ctrl.sv`, synthesisable
 SystemVerilog) drives RANGE from an asynchronous request and tells the
