@@ -4,10 +4,13 @@
 * stage tracking through its own switch, runs a short frame of 40 us and
 * a half, so the CMFB has set the common mode before the second CLK fall
 * is measured.
-* Each summing node is isolated once P1 has fallen, and its step across
-* the fall, times C_X, is the charge that S_R and its dummy leave there.
+* Each summing node is isolated once P1B has risen and P1 has fallen, and
+* its step across the two edges, times C_X, is the charge that S_R and its
+* dummy leave there.
 * C_X is measured on the same node from the step that a known 2 fC pulse
-* into XP makes before P1D falls.
+* into XP makes before P1D falls. Both steps are read 20 ns after their
+* cause, because the charge on X spreads into Cs through S_I for tens of
+* ns, and at ss_cold its step passes near zero about 9 ns after the pulse.
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/dalia.sp
 .include $ROOT/benches/fixture.sp
@@ -32,7 +35,7 @@ iknown  0 xh.xdut.xp pwl(0 0  60.028u 0  60.0281u 2u  60.0291u 2u  60.0292u 0)
 
 .control
 set num_threads=1
-save xh.xdut.xn xh.xdut.xp xh.xdut.p1 xh.xdut.p1d
+save xh.xdut.xn xh.xdut.xp xh.xdut.p1 xh.xdut.p1b xh.xdut.p1d
 foreach f 1 4
   alterparam fall = $f
   reset
@@ -42,12 +45,13 @@ foreach f 1 4
     echo "the transient stopped early"
     quit 1
   end
+  meas tran t_p1b when v(xh.xdut.p1b)=0.1 rise=2
   meas tran t_p1 when v(xh.xdut.p1)=0.1 fall=2
-  meas tran p1d_after find v(xh.xdut.p1d) at=60.045u
+  meas tran p1d_after find v(xh.xdut.p1d) at=60.05u
   let p1d_high = 0.9*v(vdd)[0]
-  let t_before = t_p1 - 20n
+  let t_before = t_p1b - 20n
   let t_open = 60.025u
-  let t_known = 60.04u
+  let t_known = 60.048u
   meas tran xn_before find v(xh.xdut.xn) at=$&t_before
   meas tran xn_open find v(xh.xdut.xn) at=$&t_open
   meas tran xp_before find v(xh.xdut.xp) at=$&t_before
