@@ -38,6 +38,7 @@ array set track {A 4.0  OUT 3.0  G 2.0  F 1.0  VCM 0.0}
 # rows, y on the XN side
 set xbus      2.5                   ;# TopMetal2 summing-node line
 set reset_y   8.0                   ;# S_R and D_R contacts
+set well_y   10.8                   ;# S_R and D_R well tap
 set nrow_y    8.6                   ;# transmission-gate NMOS contacts
 set zone_y   10.1                   ;# straps between the rows
 set prow_y   11.6                   ;# PMOS contacts
@@ -159,10 +160,13 @@ for {set i 1} {$i <= 8} {incr i} {
 # ---------------------------------------------------------------------------
 # Reset switch S_R and dummy D_R
 # ---------------------------------------------------------------------------
-# D_R and S_R share their X contacts, which are joined under them; the P1
-# lines run above, behind a VSS line on Metal2.
+# Both are PMOS. The X contacts of D_R and S_R are joined by a bar under
+# them, and the P1 and P1B lines run above, behind a VSS line on Metal2.
+# Each side's pair sits in its own n-well, tapped to VDD in a row above
+# the clock lines. Magic writes nBuLay over a tapped well, so the
+# substrate ties on either side stand 0.5 um clear of it (NBL.f).
 set srx    [expr {$drx + [reach xdrn] + 0.8 + [reach xsrn]}]
-set xtap   [expr {$drx - [reach xdrn] - 0.8}]
+set xtap   [expr {$drx - [reach xdrn] - 1.05}]
 foreach {s dummy switch} {1 xdrn xsrn -1 xdrp xsrp} {
     set y      [expr {$s*$reset_y}]
     set bar    [expr {$s*($reset_y - 1.0)}]
@@ -190,8 +194,20 @@ foreach {s dummy switch} {1 xdrn xsrn -1 xdrp xsrp} {
     set yv [expr {$s*8.6}]
     rect metal2 $xtap [expr {$yv - 0.1}] [expr {$xout - 0.6}] [expr {$yv + 0.1}]
     via metal1 metal2 $xtap $yv
+
+    # n-well and its tap
+    set left  [expr {$drx - [reach $dummy] - 0.31}]
+    set right [expr {$srx + [reach $switch] + 0.31}]
+    set low   [expr {$s*($reset_y - [lindex $size($switch) 1]/2 - 0.31)}]
+    set ytap  [expr {$s*$well_y}]
+    rect nwell  $left $low $right [expr {$ytap + $s*0.6}]
+    rect ntap   [expr {$left + 0.31}] [expr {$ytap - 0.2}] [expr {$right - 0.31}] [expr {$ytap + 0.2}]
+    rect ntapc  [expr {$left + 0.41}] [expr {$ytap - 0.1}] [expr {$right - 0.41}] [expr {$ytap + 0.1}]
+    rect metal1 [expr {$left + 0.36}] [expr {$ytap - 0.15}] [expr {$right - 0.36}] [expr {$ytap + 0.15}]
+    set well_via [expr {$right - 0.8}]
+    via metal1 metal2 $well_via $ytap
 }
-set shield [expr {$xout + 1.1}]
+set shield [expr {$xout + 1.25}]
 foreach s {1 -1} {
     rect metal1 $tie [expr {$s*$pitch/2 - 0.15}] $xtap [expr {$s*$pitch/2 + 0.15}]
 }
@@ -370,6 +386,12 @@ foreach s {1 -1} {
     rect ntapc [expr {$chain_start + 0.2}] [expr {$y - 0.1}] [expr {$vddx + 0.2}] [expr {$y + 0.1}]
     rect metal1 [expr {$chain_start + 0.15}] [expr {$y - 0.15}] [expr {$vddx + 0.25}] [expr {$y + 0.15}]
     via metal1 metal3 $vddx $y
+
+    # S_R well tap over the VSS shield to this row
+    set x [expr {$chain_start + 0.5}]
+    rect metal2 [expr {$well_via - 0.15}] [expr {$s*$well_y}] [expr {$well_via + 0.15}] [expr {$y + $s*0.15}]
+    rect metal2 [expr {$well_via - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via metal1 metal2 $x $y
 }
 
 # ---------------------------------------------------------------------------

@@ -44,26 +44,27 @@ xdrp    XP    P1    XP    VDD sg13_lv_pmos w=0.4u  l=1u    $ as xdrn
 * Output balance capacitors C_bo, hard-wired to VSS
 * ---------------------------------------------------------------------------
 * At the turn-off time scale of S_R only hard-wired capacitance counts: the
-* next stage and the CMFB sense pair sit behind switches whose R C is many
-* turn-off times. C_bo brings the output up to what X carries then (the
-* OTA gate, the Cs top plates in series with their floating input plates,
-* wiring and junctions). In the layout each output also spreads into metal
-* plates over VSS under its C_bo (about 50 fF), which do not follow the
-* cap corner as C_bo does, so C_bo is sized together with them.
-xcbon   OUTP  VSS cap_cmim  w=10.4u l=10.4u          $ C_bo, centred by the balance bench on the extracted cell
-xcbop   OUTN  VSS cap_cmim  w=10.4u l=10.4u          $ as xcbon
+* next stage and the CMFB sense pair sit behind switches whose R C is some
+* turn-off times, and count in part only at the slow edge. C_bo brings the
+* output up to what X carries then (the OTA gate, the Cs top plates in
+* series with their floating input plates, wiring and junctions). In the
+* layout each output also spreads into metal plates over VSS under its C_bo
+* (about 50 fF), which do not follow the cap corner as C_bo does, so C_bo
+* is sized together with them.
+xcbon   OUTP  VSS cap_cmim  w=10.24u l=10.24u        $ C_bo, centred by the balance bench on the extracted cell
+xcbop   OUTN  VSS cap_cmim  w=10.24u l=10.24u        $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F
 * ---------------------------------------------------------------------------
 xcfn    XN   FN  cap_cmim  w=10u l=10u                  $ Cf, 1 Cu
 xcfp    XP   FP  cap_cmim  w=10u l=10u                    $ as xcfn
-xsfvn1  FN    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=0.13u  $ far plate to VCM in reset; minimum gate area, since gate tunnelling at 70 C loads the output
-xsfvp1  FN    P1DB  VCM   VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
-xsfon1  FN    P2    OUTP  VSS sg13_lv_nmos w=0.15u l=0.13u  $ far plate to the output in amplify
+xsfvn1  FN    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ far plate to VCM in reset; 1 um long, so Cf behind it stays below the turn-off band of S_R
+xsfvp1  FN    P1DB  VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ twice the NMOS
+xsfon1  FN    P2    OUTP  VSS sg13_lv_nmos w=0.15u l=0.13u  $ far plate to the output in amplify; minimum gate area, since gate tunnelling at 70 C loads the output
 xsfop1  FN    P2B   OUTP  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
-xsfvn2  FP    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=0.13u  $ as xsfvn1
-xsfvp2  FP    P1DB  VCM   VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsfvp1
+xsfvn2  FP    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ as xsfvn1
+xsfvp2  FP    P1DB  VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ as xsfvp1
 xsfon2  FP    P2    OUTN  VSS sg13_lv_nmos w=0.15u l=0.13u  $ as xsfon1
 xsfop2  FP    P2B   OUTN  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsfop1
 
@@ -72,12 +73,12 @@ xsfop2  FP    P2B   OUTN  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsfop1
 * ---------------------------------------------------------------------------
 xcgn    XN   GN  cf2_array                              $ Cf2, 3 Cu
 xcgp    XP   GP  cf2_array                                $ as xcgn
-xsgvn1  GN    GV    VCM   VSS sg13_lv_nmos w=0.15u l=0.13u  $ to VCM unless amplifying at range 10
-xsgvp1  GN    GVB   VCM   VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
+xsgvn1  GN    GV    VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ to VCM unless amplifying at range 10; as long as xsfvn1
+xsgvp1  GN    GVB   VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ twice the NMOS
 xsgon1  GN    GO    OUTP  VSS sg13_lv_nmos w=0.15u l=0.13u  $ to the output in amplify at range 10
 xsgop1  GN    GOB   OUTP  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
-xsgvn2  GP    GV    VCM   VSS sg13_lv_nmos w=0.15u l=0.13u  $ as xsgvn1
-xsgvp2  GP    GVB   VCM   VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsgvp1
+xsgvn2  GP    GV    VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ as xsgvn1
+xsgvp2  GP    GVB   VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ as xsgvp1
 xsgon2  GP    GO    OUTN  VSS sg13_lv_nmos w=0.15u l=0.13u  $ as xsgon1
 xsgop2  GP    GOB   OUTN  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsgop1
 

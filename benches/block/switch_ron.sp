@@ -24,10 +24,14 @@ xsr     a1   0    a   vdd sg13_lv_pmos w=0.8u l=1u
 vsi     a2   a 0.01
 xsin    a2   vdd  a   0   sg13_lv_nmos w=0.5u l=0.5u
 xsip    a2   0    a   vdd sg13_lv_pmos w=1u   l=0.5u
-* S_F and S_G transmission gate, minimum area
+* S_F and S_G transmission gate to the output, minimum area
 vsf     a4   a 0.01
 xsfn    a4   vdd  a   0   sg13_lv_nmos w=0.15u l=0.13u
 xsfp    a4   0    a   vdd sg13_lv_pmos w=0.3u  l=0.13u
+* S_F and S_G transmission gate to VCM, 1 um long
+vsfv    a5   a 0.01
+xsfvn   a5   vdd  a   0   sg13_lv_nmos w=0.15u l=1u
+xsfvp   a5   0    a   vdd sg13_lv_pmos w=0.3u  l=1u
 * S_S transmission gate
 vss2    a3   a 0.01
 xssn    a3   vdd  a   0   sg13_lv_nmos w=1u   l=0.5u
@@ -47,8 +51,10 @@ dc vlev 0.1 $&top 0.01
 let rsi = 0.01/abs(i(vsi))/1e3
 let rsf = 0.01/abs(i(vsf))/1e3
 let rss = 0.01/abs(i(vss2))/1e3
+let rsfv = 0.01/abs(i(vsfv))/1e3
 let ron_si_kohm = maximum(rsi)
 let ron_sf_kohm = maximum(rsf)
 let ron_ss_kohm = maximum(rss)
-print ron_si_kohm ron_sf_kohm ron_ss_kohm
+let ron_sfv_kohm = maximum(rsfv)
+print ron_si_kohm ron_sf_kohm ron_ss_kohm ron_sfv_kohm
 .endc

@@ -3,9 +3,10 @@ Network layout
 
 The network is drawn by layout/network.tcl: a 10 by 13 array of 10 um
 cap_cmim units at a 13 um pitch inside a ring of dummies, with S_R, D_R,
-the transmission gates and C_bo to its right. The cell is 168.7 um by
+the transmission gates and C_bo to its right. The cell is 168.9 um by
 167.2 um. It is clean in DRC, matches in LVS and meets the balance row
-after the third attempt described below.
+after the third attempt described below, and again with the PMOS reset
+switch of the last section.
 
 Devices drawn at the origin
 ---------------------------
@@ -115,3 +116,78 @@ The margin is 0.4 % to 0.8 % at the ends. The spread (18 % between
 ss_cold and ff_hot at fall 4) comes from C_bo following the MIM corner and
 from X reading 8 % more at ff_hot with the slower edge; more of the
 output's capacitance as plates and less as C_bo would narrow it.
+
+PMOS reset switch
+-----------------
+
+S_R (0.8 um / 1 um) and its dummy D_R (0.4 um / 1 um) are now PMOS, with
+their bulk on VDD. On each side the pair sits in an n-well of its own,
+which carries a VDD tap row 10.8 um from the centre line, above the P1
+and P1B lines. A Metal2 line takes the tap over the VSS shield to the
+tap row of the transmission gates' well. The XP side is the XN side
+mirrored, which an XOR of the two halves of the GDS about y = 0 confirms
+for the pair, its well and its tap. Magic writes nBuLay under every
+tapped n-well, and the kit's deck then found four NBL.f violations (0.5
+um from nBuLay to unrelated P+ active) at the substrate ties left and
+right of the pair. Both ties now stand 0.25 um and 0.15 um further out.
+
+The PMOS switch opens on the rise of P1B. At fall 4 (EDGE low) that rise
+takes 7.6 ns to 9.7 ns against 1.5 ns to 1.9 ns at fall 1, so the
+balance bench reads at 163 MHz to 210 MHz at fall 4, where the NMOS
+switch was read near 480 MHz at tt. With the far-plate switches at
+minimum size and C_bo at 10.4 um the row missed at ff_hot with fall 4,
+where X read 301.5 fF against 261.6 fF on the output (+15.3 %), while
+ss_cold read -9.7 %. That spread is wider than the row, so C_bo alone
+could not close it. An .ac sweep of the extracted network at ff_hot
+showed X falling from 387 fF at 108 MHz to 235 fF at 1.2 GHz. With the
+switches that tie the Cf and Cf2 far plates to VCM removed from a copy
+of the netlist, X at 210 MHz fell to 235 fF. These paths (Cf and Cf2
+behind about 10 kOhm at ff_hot) had their corners inside the band of the
+slower edge. Removing S_I instead moved X by only 8 fF.
+
+The switches from the far plates to VCM (xsfv*, xsgv*) are therefore 1
+um long, at the same widths. Their worst on-resistance over the supply
+is 60 kOhm at tt, 132 kOhm at ss_cold and 44 kOhm at ff_hot (switch
+bench on the schematic, ``make ron``), which puts the corner of Cf2 near
+8 MHz at ff_hot and settles a far plate in about 0.1 us at ss_cold. The
+minimum switch read 515 kOhm at ss_cold, since the longer channel has
+the lower threshold. The switches from the far plates to the output stay
+at minimum size, since their gate tunnelling at 70 C loads the output.
+With the longer switches and C_bo at 10.4 um the row read -9.1 % at
+ss_cold to +4.0 % at ff_hot, and C_bo is now 10.24 um on each output,
+which centres the spread.
+
+The following table gives the balance bench on the extracted network
+with C_bo at 10.24 um, from ``signoff run signoff/network.toml`` (OTA as
+its schematic). The frequency is 10 / (2 pi t_r), with t_r the 10 to 90
+% rise of P1B.
+
+=========  ====  ==========  =========  ==========  =========
+corner     fall  freq (MHz)  C_X (fF)   C_out (fF)  balance
+=========  ====  ==========  =========  ==========  =========
+tt         1     1013        233.6      233.4       +0.1 %
+tt         4     200         239.0      238.9       +0.0 %
+ss_cold    1     835         232.1      248.9       -6.7 %
+ss_cold    4     163         233.5      249.0       -6.2 %
+ff_hot     1     1091        234.3      219.7       +6.6 %
+ff_hot     4     210         244.5      256.1       -4.5 %
+=========  ====  ==========  =========  ==========  =========
+
+The row holds with 3.3 % to spare at both ends. The output still has
+paths inside the band, the CMFB sense capacitors behind their switches
+and the next stage behind its minimum gate, so it reads 17 % more at
+ff_hot with fall 4 than with fall 1. Without those two paths, in a copy
+of the bench with C_bo at 10.4 um, the output reads a flat 221 fF from
+100 MHz to 500 MHz at ff_hot.
+
+With the PMOS pair, the longer far-plate switches and C_bo at 10.24 um,
+``signoff run signoff/dalia.toml --only spec`` (network and OTA
+extracted) met every row but the three cosim rows, which could not run
+because the controller for d_cosim had not been built. A separate
+``signoff sim`` of the cosim bench at the three corners then met them.
+The offset at gain 40 (mean plus and minus 3 sigma of 20 samples) spans
+-24.5 uV to +20.2 uV at tt and -57.6 uV to +52.6 uV at ff_hot, at both
+fall settings, so the stretch row of 300 uV is met too. The planted
+fault that puts the XP dummy's gate on P1B takes the frame error of
+``function_tt`` to 2.10 % against 2 %, so it is caught, though by a
+small margin.
