@@ -6,47 +6,61 @@ Dalia block runs
 
 The block runs are make targets outside CI. Each deck runs through
 ``scripts/ngspice_corner`` with the kit's models at one corner, on the
-schematics. Sections 2 to 6 were run before the review of the first
-circuit and the network layout, on the design of that time. Sections 7
-to 9 hold the runs since, with the network and the OTA extracted. None comes from
-the model.
+schematics. Sections 2 to 6 hold the runs on the design as built, with
+the PMOS reset pair and the edge-rate input, and sections 7 to 10 those
+with the network and the OTA extracted. None comes from the model.
 
 2. Charge left on the summing node (``make charge``)
 ----------------------------------------------------
 
-The network sits in reset with its next stage connected (1 pF tracking),
-and only P1 and P1B switch. The charge that S_R and its dummy leave on X
-and the charge sent to the output are read from the voltage steps, at tt.
-The following table gives them against the fall setting of the P1 driver.
+The whole amplifier on its board runs a short frame with its next stage
+tracking through its own switch, on schematics. The charge that S_R and
+its dummy leave on each summing node is its step across the P1B rise and
+the P1 fall, read 20 ns after S_R opens, times C_X, which the deck
+measures from the step of a known 2 fC pulse into XP read 20 ns after
+the pulse. The following table gives it against the setting of EDGE. XN
+and XP agree to the last digit on the schematic.
 
-====  ==============  =================
-fall  charge on X     charge on output
-====  ==============  =================
-1     +0.113 fC       -3.479 fC
-2     +0.113 fC       -3.479 fC
-3     +0.112 fC       -3.478 fC
-4     +0.112 fC       -3.477 fC
-====  ==============  =================
+=======  ====  ========  ============
+corner   fall  C_X (pF)  charge on X
+=======  ====  ========  ============
+tt       1     4.95      -0.044 fC
+tt       4     4.89      -0.071 fC
+ss_cold  1     3.92      +0.104 fC
+ss_cold  4     3.88      +0.076 fC
+ff_hot   1     5.02      -0.196 fC
+ff_hot   4     4.98      -0.216 fC
+=======  ====  ========  ============
 
-The charge left on X is 3 % of the half that the dummy absorbs, and it
-does not move with the edge rate, which is what the balance capacitor is
-for. With S_R at 2 um / 2 um (before the ff_hot leakage fix) the same run
-gave +0.008 fC at fall 1 and -0.009 fC at fall 4.
+The charge left on X is common to both nodes and moves by at most
+0.03 fC between the settings, about 5 uV at the input over Cs. The
+pulse was first read 12 ns after it, which at ss_cold fell where the
+step on X passes near zero as the charge spreads into Cs through S_I, and
+gave 22 pF. Both steps are now read at the same delay after their cause.
 
 3. Switch on-resistance (``make ron``)
 --------------------------------------
 
-Each switch carries 10 mV. S_R is read at 0.58 V, the transmission gates at
-their worst level between 0.1 V and vdd - 0.1 V. The following table gives
-the results.
+Each switch carries 10 mV. S_R is read at the VCM of its corner, which
+the deck takes from the bias cell's operating point, and the transmission
+gates at their worst level between 0.1 V and vdd - 0.1 V. The following
+table gives the results on the design as built.
 
-=======================  ========  ========  ========  ===========
-Switch                   tt        ss_cold   ff_hot    Bound
-=======================  ========  ========  ========  ===========
-S_R, NMOS 1 um / 2 um    17.8 k    42.1 k    13.4 k    300 kOhm
-S_I and S_F gates        12.8 k    29.9 k    8.7 k     3 MOhm
-S_S gate                 6.7 k     14.9 k    4.6 k     300 kOhm
-=======================  ========  ========  ========  ===========
+===================================  ========  ========  ========  ===========
+Switch                               tt        ss_cold   ff_hot    Bound
+===================================  ========  ========  ========  ===========
+S_R, PMOS 0.8 um / 1 um, gate low    72.8 k    145.8 k   50.9 k    300 kOhm
+VCM (V)                              0.617     0.567     0.660
+S_I gate                             12.8 k    29.9 k    8.7 k     3 MOhm
+S_F and S_G gates to the output      29.1 k    514.7 k   9.4 k
+S_F and S_G gates to VCM, 1 um long  60.5 k    132.0 k   44.0 k
+S_S gate                             6.7 k     14.9 k    4.6 k     300 kOhm
+===================================  ========  ========  ========  ===========
+
+The gates to VCM are 1 um long so that Cf and Cf2 stay hidden below the
+turn-off band of S_R (doc/notes/network-layout.rst). Their lower
+threshold makes them stronger than the minimum gates to the output at
+ss_cold.
 
 4. OTA and bias (``make ota``, ``make vcm``)
 --------------------------------------------
@@ -70,21 +84,31 @@ VCM sourcing 140 nA (V)             0.576     0.546     0.605
 5. Clock phases (``make clock``)
 --------------------------------
 
-Gaps run from the end of one edge (10 % or 90 % of the supply) to the start
-of the next. The following table gives them at fall 1.
+The clock generator drives the loads that the network, CMFB and range
+logic put on its phases, with the network's nodes held at 0.6 V. Gaps run
+from the end of one edge (10 % or 90 % of the supply) to the start of the
+next, and the P1B rise, which opens S_R, from 10 % to 90 %. The following
+table gives the figures at fall 1 (EDGE high) unless named.
 
-==================  ========  ========  ========
-Figure              tt        ss_cold   ff_hot
-==================  ========  ========  ========
-Gap P1 to P1D (ns)  73.2      89.6      70.8
-Gap P1D to P2 (ns)  70.1      85.2      68.7
-Gap P2 to P1 (ns)   70.5      85.8      69.0
-P1 fall time (ns)   2.78      3.41      2.61
-Supply (nA)         10.0      4.8       75.2
-==================  ========  ========  ========
+=============================  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+Gap P1 to P1D (ns)             74.5      92.5      71.4
+Gap P1D to P2 (ns)             74.8      92.9      71.6
+Gap P2 to P1 (ns)              75.2      93.6      71.9
+Shortest gap, fall 1 and 4     71.8      89.3      68.6
+P1B rise, fall 1 (ns)          0.98      1.18      0.93
+P1B rise, fall 4 (ns)          5.66      6.70      5.46
+Ratio of the two               5.77      5.66      5.84
+P1 fall (ns)                   0.70      0.86      0.67
+P1 behind P1B at 50 % (ns)     0.43      0.62      0.36
+Supply (nA)                    6.4       1.5       66.6
+=============================  ========  ========  ========
 
-At fall 4 the P1 fall time is 10.9 ns at tt, 14.5 ns at ss_cold and 9.75 ns
-at ff_hot, and every gap stays within 2.4 ns of its fall 1 value.
+P1 follows P1B through one inverter, so the dummy turns on after S_R has
+opened at either setting. The balance bench reads a slower P1B rise on
+the extracted network (1.57 ns and 7.98 ns at tt), since the extracted
+P1B line carries more than the schematic loads of this deck.
 
 6. CPU time
 -----------

@@ -33,6 +33,6 @@ schematic) gives the P1B rise (10 % to 90 %) in the following table.
 corner   fall 1 (ns)  fall 4 (ns)  ratio
 =======  ===========  ===========  =====
 tt       0.98         5.66         5.77
-ss_cold  1.19         6.70         5.64
+ss_cold  1.18         6.70         5.66
 ff_hot   0.93         5.46         5.84
 =======  ===========  ===========  =====

@@ -19,15 +19,16 @@ Mechanisms
 
 The following table gives the budget for the reset pair as first built
 (NMOS S_R 0.3 um / 2 um with a 0.15 um / 2 um dummy) and as built now
-(PMOS S_R 0.8 um / 1 um with a 0.4 um / 1 um dummy), at fall 1.
+(PMOS S_R 0.8 um / 1 um with a 0.4 um / 1 um dummy, and the far-plate
+switches to VCM 1 um long), at fall 1.
 
 ==============  =======  ===========  ===========  ==========  ===============
 design          corner   offset (uV)  split (uV)   leak (uV)   X drift (mV)
 ==============  =======  ===========  ===========  ==========  ===============
 NMOS 0.3/2      tt       95.7         26.6         91.8        3.87 / 3.87
 NMOS 0.3/2      ff_hot   689.3        42.4         700.1       34.57 / 34.56
-PMOS 0.8/1      tt       28.3         15.0         19.0        0.23 / 0.23
-PMOS 0.8/1      ff_hot   61.0         19.4         42.8        6.43 / 6.43
+PMOS 0.8/1      tt       27.8         15.5         18.7        0.23 / 0.23
+PMOS 0.8/1      ff_hot   60.7         18.6         43.8        6.39 / 6.40
 ==============  =======  ===========  ===========  ==========  ===============
 
 The drift was the offset of the first design: the leak term alone reached
@@ -35,9 +36,9 @@ The drift was the offset of the first design: the leak term alone reached
 43 uV. Its sigma tracks the common drift of the summing nodes, about
 7 uV of input offset for each mV of X drift in the NMOS design at both
 corners, and 2.2 uV/mV in the PMOS one. The reading 10 us into the
-phase still holds part of the settling step (sigma 22.6 uV at ff_hot for
-the PMOS pair) and is anti-correlated with the drift (r = -0.66 at ff_hot,
--0.76 at tt), so it is not a term of the final offset.
+phase still holds part of the settling step (sigma 22.5 uV at ff_hot for
+the PMOS pair) and is anti-correlated with the drift (r = -0.61 at ff_hot,
+-0.77 at tt), so it is not a term of the final offset.
 
 Currents into X
 ---------------
@@ -57,7 +58,7 @@ PMOS S_R 0.8 um / 1 um, off, into X    1.8 pA    0.15 pA
 
 The NMOS dummy's gate tunnelling dominated. The PMOS dummy, with a
 larger gate, draws about a seventh of it at ff_hot, and the common drift
-of the summing nodes fell from 34.6 mV to 6.4 mV over the phase.
+of the summing nodes fell from 34.6 mV to 6.4 mV over the phase at ff_hot.
 
 Attempts
 --------
@@ -70,7 +71,9 @@ R_on bound of 0.3 MOhm, and was run at ff_hot at fall 1 and 4.
    fall 4, leak 487 uV, split 26 uV, X drift 21.2 mV. Misses 300 uV.
 2. PMOS pair, S_R 0.8 um / 1 um on P1B and D_R 0.4 um / 1 um on P1, with
    the P1B rise slowed by EDGE: 61.0 uV at fall 1 and 60.7 uV at fall 4,
-   28.3 and 28.4 uV at tt. Kept. R_on of S_R at its VCM is 72.8 kOhm at
+   28.3 and 28.4 uV at tt. Kept. With the far-plate switches to VCM then
+   made 1 um long for the balance (doc/notes/network-layout.rst) it reads
+   60.7 and 60.4 uV at ff_hot and 27.8 and 27.6 uV at tt. R_on of S_R at its VCM is 72.8 kOhm at
    tt, 145.8 kOhm at ss_cold and 50.9 kOhm at ff_hot (``make ron``).
 
 Side runs on the earlier clock generator, which slowed the P1 fall only,
