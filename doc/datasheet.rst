@@ -30,8 +30,8 @@ that is left.
 .. figure:: plots/technique.png
 
    Figure 1. Capacitance at each terminal of S_R at its turn-off time
-   scale, and charge left on each summing node, against the fall-time
-   factor of the P1 driver (extracted network, tt).
+   scale, and charge left on each summing node, against the edge setting
+   of the P1B driver (extracted network, tt).
 
 The cells are hand-written SPICE subcircuits in spice/ on sg13_lv_nmos,
 sg13_lv_pmos and cap_cmim, and the controller is synthesisable
@@ -65,6 +65,9 @@ OUTP, OUTN  output     differential output, valid at the CLK rise
 VCM         output     common-mode level, 0.61 V at tt (0.57 V to 0.66 V
                        over the corners)
 CLK         input      2 kHz, 50 % duty; high is the reset phase
+EDGE        input      static edge rate of the P1B rise that opens S_R:
+                       tied high in the product; low slows that edge
+                       about five times, for characterisation
 RANGE       input      0 for gain 40, 1 for gain 10; latched in each reset
 IBIAS       input      50 nA bias current into the pin
 VDD, VSS    supply     1.08 V to 1.32 V
@@ -95,8 +98,8 @@ tt, 85.2 to 89.6 ns at ss_cold and 68.7 to 70.8 ns at ff_hot.
 ====  ====================  =================================================
 Edge  Event                 Effect
 ====  ====================  =================================================
-1     CLK falls, P1 falls   S_R opens and D_R takes its charge; the input is
-                            sampled
+1     CLK falls, P1B rises  S_R opens; P1 then falls and D_R takes its
+                            charge; the input is sampled
 2     P1D falls             S_I and the Cf far-plate switches open; the RANGE
                             latch closes
 3     P2 rises              amplify: Cf (and Cf2 at range 10) onto the
@@ -268,9 +271,11 @@ the model's THD there is -58.5 dB against the stretch limit of -60 dB.
 ===========
 
 The offset at gain 40 is judged as the absolute mean plus three sigma of
-20 fixed-seed mismatch samples at tt and at ff_hot, each at fall 1 and at
-fall 4 (the P1 driver's fall time slowed fourfold). Figure 8 gives the
-samples.
+20 fixed-seed mismatch samples at tt and at ff_hot, each at fall 1 (EDGE
+high) and at fall 4 (EDGE low). The edge that the offset row sweeps is
+the rise of P1B, which opens the PMOS reset switch: 0.98 ns against
+5.66 ns at tt with the whole amplifier's load (``make clock``,
+schematic). Figure 8 gives the samples.
 
 .. figure:: plots/offset.png
 
@@ -285,11 +290,12 @@ does not allow.
 8. Next stage
 =============
 
-The balance at S_R counts only capacitance that is hard-wired to each
-terminal, read by the balance bench at the frequency 10 / (2 pi t_f),
-where t_f is the P1 fall time on the extracted network: 0.94 ns at
-fall 1 and 3.3 ns at fall 4 at tt (1.7 GHz and 0.48 GHz), and at most
-3.8 ns at ss_cold. When CLK falls the next stage must either hold, or
+The balance at S_R counts capacitance that is hard-wired to each
+terminal, read by the balance bench at the frequency 10 / (2 pi t_r),
+where t_r is the P1B rise time on the extracted network: 1.57 ns at
+fall 1 and 7.98 ns at fall 4 at tt (1.0 GHz and 0.20 GHz), and at most
+9.7 ns at ss_cold. At the slow edge the CMFB sense capacitors and the
+next stage count in part. When CLK falls the next stage must either hold, or
 reach each output through a switch no stronger than a minimum-size
 transmission gate (0.15 um / 0.13 um NMOS with a 0.3 um PMOS) into its
 own capacitance, as the benches' 1 pF sampler does. A stronger switch
@@ -310,13 +316,14 @@ shows.
 =======  ================  ===========================================  ==================
 Cell     Size              Row                                          Extracted
 =======  ================  ===========================================  ==================
-network  169 um x 167 um   capacitance on X against the output, +-10 %  -9.6 % to +8.1 %
+network  169 um x 167 um   capacitance on X against the output, +-10 %  -6.7 % to +6.6 %
 ota      46 um x 46 um     lowest gain over VCM +- 0.2 V, >= 78 dB      80.3 dB ff_hot
 =======  ================  ===========================================  ==================
 
 The capacitor array is common-centroid in a ring of dummy units, with
-both Cs interleaved about the centre. S_R and D_R sit side by side with
-mirrored connections, and X is shielded. The OTA's input pair is
+both Cs interleaved about the centre. S_R and D_R are PMOS and sit side
+by side in a tapped n-well with mirrored connections, and X is
+shielded. The OTA's input pair is
 common-centroid with end dummies, and its two halves are mirrored.
 
 .. figure:: layout_network.png

@@ -7,7 +7,7 @@
 * junction areas: computed by the kit model (as=ad=0)
 
 * EDGE is static. High, the P1B rise that opens the reset switch takes its
-* nominal time; low, it takes four to five times as long. Every hold-off
+* nominal time; low, it takes about five times as long. Every hold-off
 * stage senses a phase output rather than its gate drive, so a slow edge
 * delays the next event instead of eating the gap.
 

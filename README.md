@@ -49,7 +49,7 @@ The ports of the top cell `dalia` are listed in the following table.
 | `OUTP`, `OUTN` | output | differential output, valid at the end of each amplify phase |
 | `VCM` | output | common-mode level, about two fifths of the supply, for the electrode bias resistors |
 | `CLK` | input | 2 kHz, 50 % duty; high for the reset phase, low for the amplify phase |
-| `EDGE` | input | static edge rate of the P1B rise that opens the reset switch: tied high in the product (nominal edge); low slows that edge four to five times, for characterisation |
+| `EDGE` | input | static edge rate of the P1B rise that opens the reset switch: tied high in the product (nominal edge); low slows that edge about five times, for characterisation |
 | `RANGE` | input | low for gain 40, high for gain 10; latched in each reset |
 | `IBIAS` | input | 50 nA bias current into the pin |
 | `VDD`, `VSS` | supply | 1.08 V to 1.32 V |
@@ -82,10 +82,12 @@ When CLK falls the next stage must either hold, or reach each output
 through a switch no stronger than a minimum-size transmission gate
 (0.15 um / 0.13 um NMOS with a 0.3 um PMOS, as in the testbed) into its
 own capacitance. Only capacitance hard-wired to the output counts in the
-balance of the reset switch, read at 10 / (2 pi t_f) with the P1 fall
-time t_f of 0.94 ns at fall 1 and 3.3 ns at fall 4 at tt (balance bench,
-extracted network). The minimum gate is needed too because gate
-tunnelling at 70 C loads the output and lowers the OTA gain.
+balance of the reset switch, read at 10 / (2 pi t_r) with the rise time
+t_r of P1B, which opens it: 1.57 ns at fall 1 and 7.98 ns at fall 4 at
+tt, and at most 9.7 ns at ss_cold (balance bench, extracted network).
+The CMFB sense capacitors and the next stage count in part at the slow
+edge. The minimum gate is needed too because gate tunnelling at 70 C
+loads the output and lowers the OTA gain.
 
 The network is drawn as a 10 x 13 array of unit capacitors in a ring of
 dummies, with both Cs interleaved about the centre and the switches to its
@@ -133,7 +135,7 @@ shows. Both pass.
 
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
-| `network` | `signoff/network.toml` | capacitance on X against the output when S_R opens, fall 1 and 4 | +-10 % | -9.6 % ss_cold to +8.1 % ff_hot | 169 um x 167 um |
+| `network` | `signoff/network.toml` | capacitance on X against the output when S_R opens, fall 1 and 4 | +-10 % | -6.7 % ss_cold to +6.6 % ff_hot | 169 um x 167 um |
 | `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 84.6 dB tt, 80.3 dB ff_hot | 46 um x 46 um |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
@@ -144,7 +146,7 @@ failing one. They are listed in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` |
+| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.10 % against 2 %) |
 | `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
 | `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.91 to 38.51 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
 | `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
