@@ -64,6 +64,18 @@ proc mos {instance x y {v 1} {parts 1}} {
     return [list $near $far $x [list $g1 $g2]]
 }
 
+# y span of a schematic MOS as drawn by mos with v = 1, from its centre
+proc extent {instance} {
+    global size
+    lassign $size($instance) kind w l fingers
+    set cell [lindex [shape $kind [expr {double($w)/$fingers}] $l $fingers topc 1 botc 0] 0]
+    load $cell
+    select top cell
+    lassign [box values] - y1 - y2
+    load ota
+    return [list $y1 $y2]
+}
+
 file delete -force ota.mag ota.gds
 load ota
 
@@ -92,27 +104,34 @@ set pitch     [expr {2*$half(in)}]                         ;# input pair contact
 set dummy_x   6.6
 set tail_x    [expr {0.45 + $half(tail)}]
 
-# rows, y of the device centres and lines
+# rows, y of the device centres and lines: the booster load hangs from the
+# top tie, the centre rows from the load, the PMOS stacks follow each other
+# down the column and the NMOS rows follow its bottom
+lassign [extent xbloadn] load_low load_high
+lassign [extent xsrcn]   src_low  src_high
+lassign [extent xpcasn]  pcas_low pcas_high
+
 set ntap_y      0.0
-set load_y     -1.4
-set vbp_y      -1.9
-set foldp_y    -3.0
-set foldn_y    -3.6
-set src_y      -8.6
-set in_y       -9.4
-set inp_y     -15.3
-set inn_y     -15.9
-set tail_y    -16.5
-set tailmos_y -19.8
-set pcas_y    -20.4
-set well_y    -26.3                                        ;# bottom of the PMOS columns
-set vbpc_y    -26.9
-set ncas_y    -31.35
-set cmc_y     -35.7
-set sink_y    -39.05
-set link_y    -42.5
-set bamp_y    -43.5
-set ptap_y    -44.8
+set load_y     [expr {$ntap_y - 0.795 + $load_low}]        ;# drawn flipped
+set under_y    [expr {$load_y - $load_high}]               ;# bottom of the load
+set vbp_y      [expr {$under_y - 0.025}]
+set foldp_y    [expr {$under_y - 1.125}]
+set foldn_y    [expr {$under_y - 1.725}]
+set in_y       [expr {$under_y - 7.525}]
+set inp_y      [expr {$under_y - 13.425}]
+set inn_y      [expr {$under_y - 14.025}]
+set tail_y     [expr {$under_y - 14.625}]
+set tailmos_y  [expr {$under_y - 17.925}]
+set src_y      [expr {$under_y - 1.165 - $src_high}]
+set pcas_y     [expr {$src_y + $src_low - 0.38 - $pcas_high}]
+set well_y     [expr {$pcas_y + $pcas_low - 0.03}]         ;# bottom of the PMOS columns
+set vbpc_y     [expr {$well_y - 0.6}]
+set ncas_y     [expr {$well_y - 5.05}]
+set cmc_y      [expr {$well_y - 9.4}]
+set sink_y     [expr {$well_y - 12.75}]
+set link_y     [expr {$well_y - 16.2}]
+set bamp_y     [expr {$well_y - 17.2}]
+set ptap_y     [expr {$well_y - 18.5}]
 
 # ---------------------------------------------------------------------------
 # Input pair and dummies
@@ -226,26 +245,32 @@ hline metal2 $cmc_y  [expr {-$sink_x - $half(sink) - 0.15}] [expr {$sink_x + $ha
 # ---------------------------------------------------------------------------
 # The top tie is over 20 um from the cascodes, so each column carries a
 # well tie of its own on its outer side (LU.a).
-rect nwell  -$edge_x [expr {$load_y - 0.8}] $edge_x [expr {$ntap_y + 0.6}]
+rect nwell  -$edge_x [expr {$under_y - 0.325}] $edge_x [expr {$ntap_y + 0.6}]
 rect ntap   [expr {-$edge_x + 0.3}] [expr {$ntap_y - 0.2}] [expr {$edge_x - 0.3}] [expr {$ntap_y + 0.2}]
 rect ntapc  [expr {-$edge_x + 0.4}] [expr {$ntap_y - 0.1}] [expr {$edge_x - 0.4}] [expr {$ntap_y + 0.1}]
 hline metal1 $ntap_y [expr {-$edge_x + 0.35}] [expr {$edge_x - 0.35}]
 foreach s {1 -1} {
     set x [expr {$s*$ntie_x}]
     rect nwell [expr {$s*($fold_x - 0.46)}] $well_y [expr {$x + $s*0.6}] $ntap_y
-    rect ntap  [expr {$x - 0.2}] [expr {$well_y + 0.4}] [expr {$x + 0.2}] [expr {$load_y - 0.8}]
-    rect ntapc [expr {$x - 0.1}] [expr {$well_y + 0.5}] [expr {$x + 0.1}] [expr {$load_y - 0.9}]
+    rect ntap  [expr {$x - 0.2}] [expr {$well_y + 0.4}] [expr {$x + 0.2}] [expr {$under_y - 0.325}]
+    rect ntapc [expr {$x - 0.1}] [expr {$well_y + 0.5}] [expr {$x + 0.1}] [expr {$under_y - 0.425}]
     vline metal1 $x [expr {$well_y + 0.45}] $ntap_y 0.15
 }
 
 rect ptap   -$edge_x [expr {$ptap_y - 0.2}] $edge_x [expr {$ptap_y + 0.2}]
 rect ptapc  [expr {-$edge_x + 0.1}] [expr {$ptap_y - 0.1}] [expr {$edge_x - 0.1}] [expr {$ptap_y + 0.1}]
 hline metal1 $ptap_y [expr {-$edge_x + 0.05}] [expr {$edge_x - 0.05}]
+# The long booster inputs cross the centre ties, so each tie stops above
+# them and reaches the bottom tie on Metal2.
+set tie_y [expr {$link_y + 0.6}]
 foreach s {1 -1} {
     set x [expr {$s*$tie_x}]
-    rect ptap  [expr {$x - 0.2}] $ptap_y [expr {$x + 0.2}] [expr {$foldn_y + 0.2}]
-    rect ptapc [expr {$x - 0.1}] $ptap_y [expr {$x + 0.1}] [expr {$foldn_y + 0.1}]
-    vline metal1 $x $ptap_y [expr {$foldn_y + 0.15}] 0.15
+    rect ptap  [expr {$x - 0.2}] $tie_y [expr {$x + 0.2}] [expr {$foldn_y + 0.2}]
+    rect ptapc [expr {$x - 0.1}] [expr {$tie_y + 0.1}] [expr {$x + 0.1}] [expr {$foldn_y + 0.1}]
+    vline metal1 $x $tie_y [expr {$foldn_y + 0.15}] 0.15
+    vline metal2 $x $ptap_y [expr {$tie_y + 0.2}]
+    via metal1 metal2 $x [expr {$tie_y + 0.2}]
+    via metal1 metal2 $x $ptap_y
 }
 
 # ---------------------------------------------------------------------------

@@ -22,22 +22,22 @@ xref     VBN      VBN      VSS      VSS  sg13_lv_nmos w=0.8u l=8u ng=2   ; OTA s
 * ---------------------------------------------------------------------------
 xbpc_c   VBPC     IBIAS    bpc_sink VSS  sg13_lv_nmos w=0.8u l=2u   ; density of xref_top
 xbpc_n   bpc_sink VBN      VSS      VSS  sg13_lv_nmos w=0.4u l=8u   ; 25 nA
-xbpc_d   VBPC     VBPC     bpc_mid  VDD  sg13_lv_pmos w=1.6u l=4u   ; OTA PMOS cascode density
-xbpc_x   bpc_mid  VBPC     VDD      VDD  sg13_lv_pmos w=0.15u l=8u  ; sets the OTA source Vsd to 0.14 V at ff_hot and 0.18 V at ss, 1.08 V, 70 C
+xbpc_d   VBPC     VBPC     bpc_mid  VDD  sg13_lv_pmos w=6.4u l=4u   ; OTA PMOS cascode density
+xbpc_x   bpc_mid  VBPC     VDD      VDD  sg13_lv_pmos w=2u l=30u    ; wide to track xbpc_d over process, OTA source Vsd 0.13 V at 70 C
 
 * ---------------------------------------------------------------------------
 * VBP: cascoded PMOS diode
 * ---------------------------------------------------------------------------
 xbp_nc   VBP      IBIAS    bp_sink  VSS  sg13_lv_nmos w=0.8u l=2u   ; density of xref_top
 xbp_n    bp_sink  VBN      VSS      VSS  sg13_lv_nmos w=0.4u l=8u   ; 25 nA
-xbp_c    VBP      VBPC     bp_mid   VDD  sg13_lv_pmos w=1.6u l=4u   ; OTA PMOS cascode density
-xbp      bp_mid   VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=8u   ; OTA source density at 25 nA
+xbp_c    VBP      VBPC     bp_mid   VDD  sg13_lv_pmos w=6.4u l=4u   ; OTA PMOS cascode density
+xbp      bp_mid   VBP      VDD      VDD  sg13_lv_pmos w=2u   l=8u   ; OTA source density at 25 nA
 
 * ---------------------------------------------------------------------------
 * VBT: tail diode
 * ---------------------------------------------------------------------------
-xbt_p    bt_src   VBP      VDD      VDD  sg13_lv_pmos w=0.4u l=8u   ; 25 nA
-xbt_c    VBT      VBPC     bt_src   VDD  sg13_lv_pmos w=1.6u l=4u   ; cascode
+xbt_p    bt_src   VBP      VDD      VDD  sg13_lv_pmos w=2u   l=8u   ; 25 nA
+xbt_c    VBT      VBPC     bt_src   VDD  sg13_lv_pmos w=6.4u l=4u   ; cascode
 xbt      VBT      VBT      VSS      VSS  sg13_lv_nmos w=0.4u l=8u   ; OTA tail density at 25 nA
 
 * ---------------------------------------------------------------------------
@@ -54,7 +54,7 @@ xdiv_3    fifth2   fifth2   fifth3   fifth3  sg13_lv_pmos w=0.5u  l=4u        ; 
 xdiv_2    fifth1   fifth1   fifth2   fifth2  sg13_lv_pmos w=0.5u  l=4u        ; equal to xdiv_5
 xdiv_1    VSS      VSS      fifth1   fifth1  sg13_lv_pmos w=0.5u  l=4u        ; equal to xdiv_5
 
-xshift_b  shift    VBP      VDD      VDD     sg13_lv_pmos w=0.4u  l=8u        ; 25 nA, no room for a cascode
+xshift_b  shift    VBP      VDD      VDD     sg13_lv_pmos w=2u    l=8u        ; 25 nA, no room for a cascode
 xshift    VSS      fifth2   shift    shift   sg13_lv_pmos w=0.3u  l=2.4u      ; low W/L for a large Vsg, small gate against kicks
 xfollow   VDD      shift    VCM      VSS     sg13_lv_nmos w=1.5u  l=1u        ; weak inversion, the 140 nA load costs about 40 mV
 xfollow_c VCM      IBIAS    vcm_sink VSS     sg13_lv_nmos w=1.6u  l=2u  ng=2  ; density of xref_top

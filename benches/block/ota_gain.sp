@@ -89,18 +89,28 @@ print i_ota_na i_bias_na vcm_v cmc_v vsd_src_mv vds_sink_mv
 * DC sweeps of the differential input
 * ---------------------------------------------------------------------------
 * Each sweep starts from the operating point at zero and runs outwards, so
-* neither starts from a saturated state that it may not leave.
+* neither starts from a saturated state that it may not leave. It ends at
+* the first of its ranges that carries the output past the swing, because
+* deep in saturation the DC solution of the drawn OTA at ff, 1.32 V, 0 C
+* folds back on itself and ngspice falls back on source stepping there.
 foreach side 1 2
   if $side = 1
-    dc vdiff 0 0.6m 0.2u
-    let sign = 1
+    set sense = 1
   else
-    dc vdiff 0 -0.6m -0.2u
-    let sign = -1
+    set sense = -1
   end
-  let vod   = v(outp) - v(outn)
+  foreach range 20 40 80 160 320 600
+    let sweep_end = $sense*$range*1e-6
+    let sweep_step = $sense*0.2e-6
+    dc vdiff 0 $&sweep_end $&sweep_step
+    let sign  = $sense
+    let vod   = v(outp) - v(outn)
+    let swing = v(outp) - v(vcm)
+    if vecmax(sign*vod) >= 0.45 & vecmax(sign*swing) >= 0.22
+      break
+    end
+  end
   let gain  = deriv(vod)
-  let swing = v(outp) - v(vcm)
   let reach = sign*vecmax(sign*vod)
   if sign*reach < 0.4
     echo "sweep short of the swing, no gain figure"

@@ -9,7 +9,7 @@ across the top and the booster inputs lie under the sinks. A device with
 several fingers is drawn as a stack of single-finger rows. The input pair
 is one diffusion of four 10 um fingers in the order A B B A (A for xinn),
 with a dummy at each end whose gate, drain and source are on VSS. The cell
-is 46.2 um by 45.6 um (2109 um2). It is clean in DRC, matches in LVS and
+is 46.2 um by 87.2 um (4032 um2). It is clean in DRC, matches in LVS and
 passes the LU.b and wide-line spacing scripts. Except for the two fold
 tracks above the input pair, the cell is its own mirror image.
 
@@ -49,9 +49,9 @@ and xinp is drawn as two fingers. ngspice stopped with an error at every
 corner, so the gain row of signoff/ota.toml got no value. The bench no
 longer reads a device by name. The gain at the amp bench's levels
 (0.36 V differential, secant) compares with the schematic and its
-estimated wire loads as follows; the row of signoff/ota.toml holds the
-lowest gain over VCM +- 0.2 V, 84.6 dB at tt, 82.6 dB at ss_cold and
-80.3 dB at ff_hot.
+estimated wire loads as follows, for the cell as first drawn; the row of
+signoff/ota.toml then held the lowest gain over VCM +- 0.2 V, 84.6 dB at
+tt, 82.6 dB at ss_cold and 80.3 dB at ff_hot.
 
 =========  ==================  ==================
 corner     extracted (dB)      schematic (dB)
@@ -78,3 +78,14 @@ gain10           9.9943      9.9944
 error_pct        0.106       0.107
 inloop_gain_db   86.34       86.50
 ===============  ==========  ==========
+
+Wider PMOS devices
+------------------
+
+The sources and cascodes grew for the swing edge (see the note on the OTA
+gain at the swing edge), and the PMOS columns grew from 23 um to 63 um in
+height. The rows are now placed from the measured height of each
+generated stack, so the floor plan follows the schematic's sizes. The
+booster inputs became 16 um long and cross the substrate ties of the
+centre, so each tie now stops above them and joins the bottom tie on
+Metal2. The tie nearest any N+ area is at most 9.4 um away (LU.b script).
