@@ -51,8 +51,8 @@ xdrp    XP    P1    XP    VDD sg13_lv_pmos w=0.4u  l=1u    $ as xdrn
 * layout each output also spreads into metal plates over VSS under its C_bo
 * (about 50 fF), which do not follow the cap corner as C_bo does, so C_bo
 * is sized together with them.
-xcbon   OUTP  VSS cap_cmim  w=10.24u l=10.24u        $ C_bo, centred by the balance bench on the extracted cell
-xcbop   OUTN  VSS cap_cmim  w=10.24u l=10.24u        $ as xcbon
+xcbon   OUTP  VSS cap_cmim  w=9.9u  l=9.9u          $ C_bo, centred by the balance bench on the extracted cell
+xcbop   OUTN  VSS cap_cmim  w=9.9u  l=9.9u          $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F
