@@ -4,11 +4,12 @@ Dalia block runs
 1. Recorded runs
 ----------------
 
-The block runs are make targets outside CI. Each deck runs through
-``scripts/ngspice_corner`` with the kit's models at one corner, on the
-schematics. Sections 2 to 6 hold the runs on the design as built, with
-the PMOS reset pair and the edge-rate input, and sections 7 to 10 those
-with the network and the OTA extracted. None comes from the model.
+The block runs are make targets outside CI. Sections 2 to 5 run each
+deck through ``scripts/ngspice_corner`` with the kit's models at one
+corner, on the schematics. Sections 6 to 10 run through ``signoff sim``
+with the network and the OTA extracted. Every section holds runs on the
+design as built, with the PMOS reset pair, the edge-rate input and the
+OTA's swing-edge devices. None comes from the model.
 
 2. Charge left on the summing node (``make charge``)
 ----------------------------------------------------
@@ -65,20 +66,26 @@ ss_cold.
 4. OTA and bias (``make ota``, ``make vcm``)
 --------------------------------------------
 
-The OTA block run closes an ideal common-mode loop in the testbench and
-sweeps the differential input open loop with 1.6 pF on each output. The
-following table gives its figures and those of the bias cell.
+The OTA block run places the OTA as in the amplify phase, with the real
+CMFB holding its phases, and the outputs loaded by the network at gain 40
+and the next stage. It sweeps the differential input from zero outwards
+and reads the gain as the secant between the amp bench's output levels
+(0.36 V differential) and as its lowest value over VCM +- 0.2 V. The
+following table gives its figures and those of the bias cell on the
+design as built.
 
 ==================================  ========  ========  ========
 Figure                              tt        ss_cold   ff_hot
 ==================================  ========  ========  ========
-Gain at the centre (dB)             90.5      88.4      84.0
-Lowest gain over VCM +- 0.2 V (dB)  87.6      78.3      82.8
-Input gm (uS)                       4.49      4.66      4.19
-OTA current (nA)                    527       525       530
-Bias current with IBIAS (nA)        226       225       231
-VCM (V)                             0.612     0.579     0.647
-VCM sourcing 140 nA (V)             0.576     0.546     0.605
+Gain at +-0.18 V, secant (dB)       90.6      90.0      83.6
+Lowest gain over VCM +- 0.2 V (dB)  89.2      87.8      82.6
+PMOS source Vsd (mV)                114       106       128
+NMOS sink Vds (mV)                  206       268       133
+Unity-gain frequency (kHz)          419       691       429
+OTA current (nA)                    528       526       530
+Bias current with IBIAS (nA)        202       200       218
+VCM (V)                             0.617     0.567     0.660
+VCM sourcing 140 nA (V)             0.578     0.532     0.616
 ==================================  ========  ========  ========
 
 5. Clock phases (``make clock``)
@@ -114,17 +121,17 @@ P1B line carries more than the schematic loads of this deck.
 -----------
 
 ``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
-tt on one core: 36.1 s wall, so one frame takes 3.6 s against the 10 s of
-the plan. A whole ``signoff run`` on 8 cores took 2 min 29 s, and
-``.ci/run`` on a fresh clone with an empty HOME took 2 min 27 s (145 s for
-``make test``).
+tt on one core, with the network and the OTA extracted: 31.7 s wall, so
+one frame takes 3.2 s against the 10 s of the plan for an extracted
+frame. The CI wall time on a fresh clone is in the README.
 
-7. Frame time since the layouts
--------------------------------
+7. Offset at ss_cold
+--------------------
 
-``make frame-time`` runs the amp bench (ten frames) at tt on one core with
-the network and the OTA extracted: 49.0 s wall, 4.9 s a frame, against the
-20 s of the plan for an extracted frame.
+The offset row runs at tt and ff_hot. ``signoff sim signoff/dalia.toml
+offset --corner ss_cold --samples 20 --at fall=1,4``, with the network and
+the OTA extracted, gives 20.2 uV at fall 1 and 20.1 uV at fall 4 (absolute
+mean plus three sigma), so the goal of 100 uV holds at the three corners.
 
 8. Crossings of the ranges (``make crossings``)
 -----------------------------------------------
@@ -134,21 +141,23 @@ crossing through ``signoff sim``, with the network and the OTA extracted as
 in signoff/dalia.toml: ss at 1.08 V and 70 C (ss_hot_low), ff at 1.08 V
 and 70 C (ff_hot_low), ff at 1.32 V and 0 C with wcs passives
 (ff_cold_wcs), and ss at 1.08 V and 0 C with bcs passives (ss_cold_bcs).
-The following table gives the block runs.
+The following table gives the block runs on the design as built.
 
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-OTA gain at +-0.18 V, secant (dB)      80.1        78.4        84.1         85.9
-OTA gain, lowest to +-0.2 V (dB)       62.5        73.7        83.0         82.5
-OTA source Vsd / sink Vds (mV)         181 / 200   141 / 109   113 / 164    150 / 255
-VCM (V)                                0.590       0.569       0.638        0.567
-VCM sourcing 140 nA (V)                0.546       0.525       0.602        0.532
-S_R R_on (kOhm, bound 300)             155         81          32           154
+OTA gain at +-0.18 V, secant (dB)      84.6        82.7        91.3         89.8
+OTA gain, lowest to +-0.2 V (dB)       78.7        79.8        90.2         87.6
+OTA source Vsd / sink Vds (mV)         128 / 218   127 / 133   105 / 182    106 / 268
+VCM (V)                                0.591       0.569       0.638        0.567
+VCM sourcing 140 nA (V)                0.547       0.525       0.602        0.532
+S_R R_on (kOhm, bound 300)             106         66          52           145
 S_I gate R_on (kOhm, bound 3000)       24.7        12.2        8.1          29.9
-S_F and S_G gate R_on (kOhm)           153         18          10           515
-P1 fall time (ns)                      4.48        3.15        2.27         2.92
-Shortest phase gap (ns)                108.9       80.6        52.2         86.5
+S_F and S_G to the output (kOhm)       153         18          10           515
+S_F and S_G to VCM (kOhm)              118         57          39           132
+P1B rise, fall 1 (ns)                  2.41        1.88        1.18         1.91
+P1B rise, fall 4 (ns)                  12.28       9.78        6.11         9.79
+Shortest phase gap (ns)                110.5       79.4        52.3         87.5
 =====================================  ==========  ==========  ===========  ===========
 
 The following table gives the whole-circuit benches at the crossings,
@@ -157,52 +166,50 @@ judged against the rows of signoff/dalia.toml.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%, row 2)           0.20        0.28        0.17         0.11
-Gain, range 40 (39.2 to 40.8)    39.827      39.751      39.853       39.911
-Gain, range 10 (9.8 to 10.2)     9.989       9.984       9.990        9.995
-In-loop OTA gain (dB)            80.1        78.3        84.2         85.8
-Settling, range 40 (%, 0.1)      0.0017      0.0004      0.0046       0.0005
-Phase margin, worst (deg, 60)    87.5        88.0        88.6         89.8
-CM phase margin (deg, 55)        93.9        88.6        88.9         102.9
-Start-up CM error (mV, 20)       2.3         0.8         3.6          0.4
-Lowest VCM in start-up (V)       0.550       0.529       0.559        0.535
-Noise estimate (uV, 120)         70.5        75.7        60.8         67.9
+Frame error (%, row 2)           0.12        0.17        0.07         0.07
+Gain, range 40 (39.2 to 40.8)    39.891      39.855      39.941       39.939
+Gain, range 10 (9.8 to 10.2)     9.993       9.991       9.996        9.997
+In-loop OTA gain (dB)            84.5        82.7        91.3         89.8
+Settling, range 40 (%, 0.1)      0.0043      0.0041      0.0011       0.0004
+Phase margin, worst (deg, 60)    88.5        87.7        87.4         88.2
+CM phase margin (deg, 55)        94.6        89.5        89.5         105.2
+Start-up CM error (mV, 20)       2.8         3.2         4.5          0.3
+Lowest VCM in start-up (V)       0.551       0.529       0.564        0.536
+Noise estimate (uV, 120)         73.4        79.2        63.9         71.3
 ===============================  ==========  ==========  ===========  ===========
 
-Every row is met at every crossing. The OTA's gain at VCM + 0.2 V at
-ss_hot_low (62.5 dB) misses the plan's 78 dB and is listed in
-signoff/pending; it does not reach a row, since the amp bench's outputs
-stay within VCM +- 0.18 V.
+Every row is met at every crossing, and the OTA holds 78 dB over
+VCM +- 0.2 V at each (doc/notes/ota-swing-edge.rst). The whole run took
+about ten minutes on 8 cores.
 
 9. Charge left on the summing nodes (``make charge``)
 -----------------------------------------------------
 
 The charge run uses the whole amplifier on its board, with the next
 stage tracking through its own switch, and the network and OTA extracted
-(``signoff sim benches/crossings.toml charge``). It measures C_X in the
-deck from the step of a known 2 fC pulse about 10 ns after S_R opens, so
-C_X is that of the turn-off time scale, at which Cs is seen only partly
-through S_I; it moves with R_on of S_I over the corners. The following
-table gives the charge left on each summing node.
+(``signoff sim benches/crossings.toml charge``). Each step is read 20 ns
+after its cause, and C_X from the known 2 fC pulse, so C_X is that of
+the time scale on which the charge spreads into Cs through S_I, and it
+moves with R_on of S_I over the corners. The following table gives the
+charge left on each summing node on the design as built.
 
 ===========  ==========  ==================  ==================
 corner       C_X (pF)    fall 1, XN / XP     fall 4, XN / XP
 ===========  ==========  ==================  ==================
-tt           3.50        0.125 / 0.096 fC    0.150 / 0.118 fC
-ss_cold      1.32        0.097 / 0.064 fC    0.123 / 0.082 fC
-ff_hot       3.49        0.092 / 0.072 fC    0.100 / 0.078 fC
-ss_hot_low   2.04        0.045 / 0.012 fC    0.063 / 0.021 fC
-ff_hot_low   2.87        0.118 / 0.091 fC    0.147 / 0.116 fC
-ff_cold_wcs  4.34        0.172 / 0.153 fC    0.187 / 0.165 fC
-ss_cold_bcs  1.28        0.076 / 0.043 fC    0.100 / 0.060 fC
+tt           4.69        -0.139 / -0.166 fC  -0.188 / -0.218 fC
+ss_cold      3.00        -0.010 / -0.080 fC  -0.016 / -0.127 fC
+ff_hot       4.91        -0.276 / -0.293 fC  -0.316 / -0.336 fC
+ss_hot_low   3.43        -0.113 / -0.180 fC  -0.097 / -0.222 fC
+ff_hot_low   4.32        -0.214 / -0.237 fC  -0.255 / -0.284 fC
+ff_cold_wcs  5.91        -0.164 / -0.181 fC  -0.191 / -0.212 fC
+ss_cold_bcs  2.67        -0.055 / -0.120 fC  -0.066 / -0.168 fC
 ===========  ==========  ==================  ==================
 
 Most of the charge is common to both nodes. The difference between XN
-and XP is at most 0.042 fC, about 7 uV at the input over Cs, and it moves
-by at most 0.02 fC from fall 1 to fall 4. The steps are tens of uV, read
-with the benches' tolerance (reltol 1e-4); a run at reltol 1e-5 over a
-whole 500 us frame did not finish in 30 minutes and was stopped, so the
-figures were not checked at a tighter tolerance.
+and XP is at most 0.125 fC (ss_hot_low, fall 4), about 21 uV at the
+input over Cs, and it moves by at most 0.06 fC from fall 1 to fall 4.
+It is largest at the ss corners and crossings. The steps are tens of uV, read with the benches'
+tolerance (reltol 1e-4), and were not checked at a tighter tolerance.
 
 10. Controller and model at the crossings
 -----------------------------------------
@@ -215,17 +222,13 @@ figures.
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-Frame error with dalia_ctrl (%)        0.20        0.28        0.17         0.11
+Frame error with dalia_ctrl (%)        0.12        0.17        0.07         0.07
 VALID and RANGE errors                 0, 0        0, 0        0, 0         0, 0
-Gain at range 40, transistors          39.835      39.753      39.853       39.913
-Gain at range 40, model                39.835      39.759      39.856       39.914
-Model gain error (%, +-0.5)            -0.001      +0.015      +0.006       +0.004
-THD on the model (dB, stretch -60)     -58.5       -72.5       -86.9        -80.9
+Gain at range 40, transistors          39.893      39.856      39.942       39.939
+Gain at range 40, model                39.890      39.858      39.943       39.939
+Model gain error (%, +-0.5)            -0.007      +0.005      +0.003       -0.000
+THD on the model (dB, stretch -60)     -77.0       -79.0       -90.8        -86.6
 =====================================  ==========  ==========  ===========  ===========
 
-At ss_hot_low the model's THD of -58.5 dB misses the stretch limit by
-1.5 dB. It is the 3rd harmonic (-60.0 dB) of the OTA gain's fall at an
-output of VCM + 0.2 V, where the block run reads 62.5 dB (section 8).
-The model bench first stopped at ss_hot_low on a failed measure in the
-charge run, since mended (doc/notes/bench-measures.rst).
-
+The THD is worst at ss_hot_low, where it is the 3rd harmonic (-77.6 dB)
+of the OTA gain's fall towards the swing edge.

@@ -42,17 +42,18 @@ The following table lists the findings of the first review.
        charge split moves with the edge rate.
      - Capacitance hard-wired to each output (C_bo and VSS plates) equals
        that on X when S_R opens, counting only the fast paths (R3-6).
-     - balance bench on the extracted network: -9.6 % to +8.1 % against
-       +-10 %. offset bench at fall 1 and 4: 98 uV at tt and 638 uV at
+     - balance bench on the extracted network: -6.3 % to +6.4 % against
+       +-10 %. offset bench at fall 1 and 4: 31.8 uV at tt and 67.2 uV at
        ff_hot (3 sigma of 20 samples), within 1 uV between the settings.
        Met.
    * - DR4
      - high
      - S_R and the mid-supply gates near threshold at ss_cold.
-     - S_R is an NMOS of L = 2 um; every switch's R_on is bounded.
-     - Switch run at ss_cold: S_R 154 kOhm at 0.3 um (bound 0.3 MOhm),
-       S_I 30 kOhm (3 MOhm), minimum S_F and S_G 515 kOhm. loop bench
-       pm_reset 90.1 deg at ss_cold. Met.
+     - S_R was an NMOS of L = 2 um and is now a PMOS of 0.8 um / 1 um
+       (R4-2); every switch's R_on is bounded.
+     - Switch run at ss_cold: S_R 145.8 kOhm at its VCM (bound 0.3 MOhm),
+       S_I 30 kOhm (3 MOhm), minimum S_F and S_G to the output 515 kOhm,
+       to VCM 132 kOhm. loop bench pm_reset 88.5 deg at ss_cold. Met.
    * - DR5
      - high
      - VCM at ss_cold leaves no room for the output swing.
@@ -60,8 +61,8 @@ The following table lists the findings of the first review.
        VCM +- 0.2 V.
      - VCM 0.567 V at ss_cold; OTA run 82.5 dB at the swing edge (bound
        78 dB); amp bench at ss_cold with 0.36 V steps: frame error 0.11 %.
-       Met. At the ss, 1.08 V, 70 C crossing the edge reads 62.5 dB
-       (section 4).
+       Met. At the ss, 1.08 V, 70 C crossing the edge read 62.5 dB,
+       78.7 dB since R4-4.
    * - DR6
      - medium
      - The loop bench has no DC operating point.
@@ -174,7 +175,7 @@ configuration that made them.
        86.5/86.5 dB tt, 81.3/81.4 ff_hot, 80.4/80.4 ss 1.08 V 70 C,
        78.3/78.3 ff 1.08 V 70 C; within 0.1 dB at every corner and
        crossing. Range-40 gain 39.745 or more everywhere. Fixed. The gain
-       at VCM + 0.2 V at ss, 1.08 V, 70 C is 63 dB (listed in section 4).
+       at VCM + 0.2 V at ss, 1.08 V, 70 C was 63 dB, 78.7 dB since R4-4.
    * - R3-2
      - high
      - The noise estimate added the summing-node and plate terms in power.
@@ -210,13 +211,13 @@ configuration that made them.
      - high
      - The balance at S_R counted a next stage behind its own switch.
      - C_bal removed; C_bo hard-wired on each output, sized by the balance
-       bench, which reads both terminals' capacitance at the P1 fall
-       time scale. The next stage's switch is of minimum gate area, and
+       bench, which reads both terminals' capacitance at the time scale
+       of the edge that opens S_R (the P1B rise since R4-2). The next stage's switch is of minimum gate area, and
        the README states what it may present.
-     - balance bench, extracted network (signoff/network.toml): -9.6 %
-       at ss_cold to +8.1 % at ff_hot with fall 4, against +-10 %, after
-       three attempts (doc/notes/network-layout.rst); with the OTA
-       extracted too, -8.6 % to +9.2 %. Met.
+     - balance bench, extracted network (signoff/network.toml): -6.3 %
+       at ss_cold to +6.4 % at ff_hot, against +-10 %, with the PMOS
+       pair and C_bo re-centred (doc/notes/network-layout.rst). The
+       balance with the OTA extracted too was not rerun. Met.
    * - R3-7
      - high
      - A model on a block-run gain that the loop does not see.
@@ -244,17 +245,147 @@ configuration that made them.
        run found double clock edges in the bench's bridge
        (doc/notes/cosim-bridge.rst).
 
-4. Open items
+4. Review of the built amplifier
+--------------------------------
+
+The following table lists the findings of the review of the amplifier as
+signed off, with the network and the OTA extracted. The offset figures
+are the absolute mean plus three sigma of 20 fixed-seed mismatch samples
+at fall 1 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R4-1
+     - high
+     - The balance at S_R holds at one frequency, not over the band that
+       its turn-off spans.
+     - Not yet built. The balance over the band is the next step
+       (architecture section 8.1).
+     - Open, listed in signoff/pending.
+   * - R4-2
+     - high
+     - The offset at ff_hot was the dummy's gate tunnelling: 638 uV at
+       ff_hot against the stretch 300 uV, extracted, with the output
+       drifting in a straight line through the amplify phase.
+     - Offset budget by mechanism (doc/notes/offset-budget.rst). S_R and
+       D_R became a PMOS pair, 0.8 um / 1 um on P1B and 0.4 um / 1 um on
+       P1, after an NMOS pair at 1 um length missed (473.8 uV at ff_hot).
+       The offset bench reads the output 10 us and 125 us into the last
+       amplify phase and at its end, and prints the drift and the charge
+       split apart.
+     - Offset bench in ``signoff run signoff/dalia.toml``, network and OTA
+       extracted: 31.8 and 31.6 uV at tt, 67.2 and 66.6 uV at ff_hot at
+       fall 1 and 4, against the stretch 300 uV. At ff_hot the drift term
+       is 49.9 uV and the split term 22.7 uV. Fixed.
+   * - R4-3
+     - medium
+     - The routes between cells are not in the balance.
+     - Not yet built. The route loads go into one subcircuit that dalia
+       and the benches' static amplifier both place (architecture
+       section 8.1).
+     - Open, listed in signoff/pending.
+   * - R4-4
+     - low
+     - The OTA gain at an output of VCM + 0.2 V is 62.5 dB at ss, 1.08 V,
+       70 C, against the plan's 78 dB, and the model's THD there is
+       -58.5 dB against the stretch -60 dB.
+     - The PMOS sources (20 um / 8 um) and cascodes (32 um / 4 um) work in
+       weak inversion, the cascode bias device xbpc_x is 2 um / 30 um so
+       that it tracks over process, and the booster inputs are 16 um long
+       (doc/notes/ota-swing-edge.rst). The OTA is redrawn, 46.2 um by
+       87.2 um, and C_bo re-centred for its larger outputs. One attempt.
+     - OTA block run, lowest gain over VCM +- 0.2 V with the network and
+       the OTA extracted: 89.3 dB tt, 87.6 dB ss_cold, 83.3 dB ff_hot
+       (``signoff run signoff/ota.toml``, network as schematic), and
+       78.7 dB ss_hot_low, 79.8 dB ff_hot_low, 90.2 dB ff_cold_wcs,
+       87.6 dB ss_cold_bcs (``make crossings``). Model THD -88.2 dB tt,
+       -86.9 dB ss_cold, -87.7 dB ff_hot, and -77.0 dB at ss_hot_low,
+       the worst crossing. Fixed.
+
+5. Review of the plan beyond the specification
+----------------------------------------------
+
+The following table lists the findings of the review of architecture
+section 8 before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - DR11
+     - high
+     - The clock generator's slow edge was a parameter (fall), and an
+       extracted cell is a subcircuit without parameters, so ngspice
+       stops on "0 formal but 1 actual params" once the cell is drawn.
+     - A static edge-rate input EDGE on clockgen and dalia, tied high in
+       the product. The P1B driver, whose rise opens the PMOS reset
+       switch, has five pull-up legs of 0.15 um / 1 um, four of them
+       enabled by EDGE. Every bench drives EDGE from its fall setting
+       through a real source, and no subcircuit in spice/ has a
+       parameter (doc/notes/clock-operating-point.rst).
+     - Clock block run with the whole amplifier's load (``make clock``,
+       schematic): P1B rise 0.98 / 5.66 ns at tt, 1.18 / 6.70 ns at
+       ss_cold and 0.93 / 5.46 ns at ff_hot at fall 1 / 4, a ratio of
+       5.6 to 5.8 against at least 4. The offset row runs at fall 1 and 4
+       through EDGE. Fixed.
+   * - DR12
+     - medium
+     - Two of the three leakage fixes of the plan could not pass as
+       written (thick oxide, a PMOS pair on an edge that fall did not
+       slow), and the third (S_R and D_R at 1 um) could not reach the
+       aim alone.
+     - Thick oxide dropped. Attempt 1, the NMOS pair at 1 um: 473.8 uV at
+       ff_hot at fall 1 and 4 (schematic). Attempt 2, the PMOS pair
+       0.8 um / 1 um with its turn-off edge slowed by EDGE: 61.0 and
+       60.7 uV (schematic). Attempt 2 is kept. R_on of S_R at its VCM is
+       72.8 kOhm at tt, 145.8 kOhm at ss_cold and 50.9 kOhm at ff_hot
+       against 0.3 MOhm (``make ron``).
+     - Offset row at fall 1 and 4 through EDGE, 20 samples at ff_hot, each
+       attempt recorded in doc/notes/offset-budget.rst. The kept design
+       reads 67.2 uV at ff_hot extracted (R4-2). Fixed.
+   * - DR13
+     - medium
+     - Route loads and the real P1 load never reach the benches that
+       judge the balance.
+     - Not yet built (the balance step, architecture section 8.1). The
+       P1 and P1B edges are already measured with the whole amplifier's
+       load on the clock generator (DR11).
+     - Open, listed in signoff/pending.
+   * - DR14
+     - low
+     - The top level would be built before its leaves.
+     - Not yet built (the top-level step, architecture section 8.3).
+     - Open, listed in signoff/pending.
+   * - DR15
+     - medium
+     - Two steps of the plan were each about twice the size of one.
+     - Four steps: dummy leakage, OTA edge and edge-rate input; balance
+       over the band with the route loads; the four leaf cells drawn;
+       the top level drawn and the whole circuit extracted.
+     - The first step is the one recorded in R4-2, R4-4, DR11 and DR12.
+       The other three are open.
+
+6. Open items
 -------------
 
-At ss, 1.08 V, 70 C the OTA gain at an output of VCM + 0.2 V is 63 dB,
-against the plan's 78 dB over VCM +- 0.2 V. The amp bench's outputs
-(VCM +- 0.18 V) keep 80 dB there. It is printed by the OTA block run,
-listed in signoff/pending, and bears on the THD row of the model: at that
-crossing the model reads -58.5 dB against the stretch limit of -60 dB
-(doc/block_runs.rst, section 10).
+R4-1, R4-3, DR13 and DR14 belong to the later steps of architecture
+section 8.4 and stand in signoff/pending as balance_band, route_loads
+and top_level. The planted fault that puts the XP dummy's gate on P1B
+is caught by ``function_tt`` at 2.06 % against 2 %, a small margin.
 
-5. Changes to the plan
+7. Changes to the plan
 ----------------------
 
 The design departs from the plan in the following places, each reviewed
@@ -266,10 +397,15 @@ against the cases above.
   is gone (R3-1).
 - C_bal is replaced by C_bo on each output, since only hard-wired
   capacitance counts when S_R opens (R3-6).
-- S_R is 0.3 um / 2 um with a 0.15 um / 2 um dummy, and every CMFB, S_F
-  and S_G switch and the next stage's gate are of minimum area, because
-  gate tunnelling at ff_hot charged the summing nodes and CMC and loaded
-  the outputs (doc/notes/ff-hot-leakage.rst, R3-1, R3-3).
+- S_R and D_R are a PMOS pair, 0.8 um / 1 um on P1B and 0.4 um / 1 um
+  on P1, because the NMOS dummy's gate tunnelling set the offset at
+  ff_hot (R4-2, doc/notes/offset-budget.rst). Every CMFB, S_F and S_G
+  switch and the next stage's gate are of minimum area, because gate
+  tunnelling at ff_hot charged the summing nodes and CMC and loaded the
+  outputs (doc/notes/ff-hot-leakage.rst, R3-1, R3-3).
+- The clock generator has a static edge-rate input, EDGE, in place of
+  the parameter fall, and the edge it slows is the P1B rise that opens
+  the PMOS reset switch (DR11).
 - VCM comes from two fifths of the supply (doc/notes/vcm-divider.rst).
 - The RANGE latch and the Cf2 gating are a cell of their own (rangectl),
   so the drawn network holds capacitors, switches and dummies.

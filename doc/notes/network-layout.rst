@@ -154,40 +154,38 @@ minimum switch read 515 kOhm at ss_cold, since the longer channel has
 the lower threshold. The switches from the far plates to the output stay
 at minimum size, since their gate tunnelling at 70 C loads the output.
 With the longer switches and C_bo at 10.4 um the row read -9.1 % at
-ss_cold to +4.0 % at ff_hot, and C_bo is now 10.24 um on each output,
-which centres the spread.
+ss_cold to +4.0 % at ff_hot, and C_bo at 10.24 um centred the spread
+(-6.7 % to +6.6 %) on the OTA of that time.
 
+The OTA, redrawn with wider PMOS cascodes for its swing edge
+(doc/notes/ota-swing-edge.rst), adds about 13 fF to each output, and
+moved the row to -11.3 % at ss_cold. C_bo is now 9.9 um on each output.
 The following table gives the balance bench on the extracted network
-with C_bo at 10.24 um, from ``signoff run signoff/network.toml`` (OTA as
-its schematic). The frequency is 10 / (2 pi t_r), with t_r the 10 to 90
-% rise of P1B.
+with C_bo at 9.9 um and the new OTA as its schematic, from ``signoff sim
+signoff/network.toml balance --corner tt,ss_cold,ff_hot --at fall=1,4``.
+The frequency is 10 / (2 pi t_r), with t_r the 10 to 90 % rise of P1B.
 
 =========  ====  ==========  =========  ==========  =========
 corner     fall  freq (MHz)  C_X (fF)   C_out (fF)  balance
 =========  ====  ==========  =========  ==========  =========
-tt         1     1013        233.6      233.4       +0.1 %
-tt         4     200         239.0      238.9       +0.0 %
-ss_cold    1     835         232.1      248.9       -6.7 %
-ss_cold    4     163         233.5      249.0       -6.2 %
-ff_hot     1     1091        234.3      219.7       +6.6 %
-ff_hot     4     210         244.5      256.1       -4.5 %
+tt         1     1013        234.8      234.3       +0.2 %
+tt         4     200         240.1      239.6       +0.2 %
+ss_cold    1     835         233.3      249.1       -6.3 %
+ss_cold    4     163         234.6      249.2       -5.8 %
+ff_hot     1     1091        235.4      221.2       +6.4 %
+ff_hot     4     210         245.5      257.5       -4.6 %
 =========  ====  ==========  =========  ==========  =========
 
-The row holds with 3.3 % to spare at both ends. The output still has
+The row holds with 3.6 % to spare at both ends. The output still has
 paths inside the band, the CMFB sense capacitors behind their switches
-and the next stage behind its minimum gate, so it reads 17 % more at
+and the next stage behind its minimum gate, so it reads 16 % more at
 ff_hot with fall 4 than with fall 1. Without those two paths, in a copy
 of the bench with C_bo at 10.4 um, the output reads a flat 221 fF from
 100 MHz to 500 MHz at ff_hot.
 
-With the PMOS pair, the longer far-plate switches and C_bo at 10.24 um,
-``signoff run signoff/dalia.toml --only spec`` (network and OTA
-extracted) met every row but the three cosim rows, which could not run
-because the controller for d_cosim had not been built. A separate
-``signoff sim`` of the cosim bench at the three corners then met them.
-The offset at gain 40 (mean plus and minus 3 sigma of 20 samples) spans
--24.5 uV to +20.2 uV at tt and -57.6 uV to +52.6 uV at ff_hot, at both
-fall settings, so the stretch row of 300 uV is met too. The planted
-fault that puts the XP dummy's gate on P1B takes the frame error of
-``function_tt`` to 2.10 % against 2 %, so it is caught, though by a
-small margin.
+With the PMOS pair, the longer far-plate switches, the new OTA and C_bo
+at 9.9 um, ``signoff run signoff/dalia.toml`` (network and OTA extracted)
+meets every row, and the offset at gain 40 is 31.8 uV at tt and 67.2 uV
+at ff_hot (doc/notes/offset-budget.rst). The planted fault that puts the
+XP dummy's gate on P1B takes the frame error of ``function_tt`` to
+2.06 % against 2 %, so it is caught, though by a small margin.

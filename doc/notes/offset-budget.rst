@@ -73,7 +73,9 @@ R_on bound of 0.3 MOhm, and was run at ff_hot at fall 1 and 4.
    the P1B rise slowed by EDGE: 61.0 uV at fall 1 and 60.7 uV at fall 4,
    28.3 and 28.4 uV at tt. Kept. With the far-plate switches to VCM then
    made 1 um long for the balance (doc/notes/network-layout.rst) it reads
-   60.7 and 60.4 uV at ff_hot and 27.8 and 27.6 uV at tt. R_on of S_R at its VCM is 72.8 kOhm at
+   60.7 and 60.4 uV at ff_hot and 27.8 and 27.6 uV at tt, and with the
+   OTA's swing-edge devices and C_bo at 9.9 um, 60.1 and 59.6 uV at
+   ff_hot and 26.9 and 26.9 uV at tt. R_on of S_R at its VCM is 72.8 kOhm at
    tt, 145.8 kOhm at ss_cold and 50.9 kOhm at ff_hot (``make ron``).
 
 Side runs on the earlier clock generator, which slowed the P1 fall only,
@@ -85,5 +87,23 @@ generator slows that edge (doc/notes/clock-operating-point.rst), and the
 dummy's gate P1 is driven from P1B through one inverter so that it turns
 on after S_R opens.
 
-Every figure above is schematic. The figures with the network and the
-OTA extracted are in doc/design_review.rst (R4-2).
+Extracted
+---------
+
+The following table gives the same budget from the offset runs of
+``signoff run signoff/dalia.toml``, with the network and the OTA
+extracted, on the design as built (OTA with its swing-edge devices,
+C_bo 9.9 um).
+
+=======  ====  ===========  ===========  ==========  ============
+corner   fall  offset (uV)  split (uV)   leak (uV)   X drift (mV)
+=======  ====  ===========  ===========  ==========  ============
+tt       1     31.8         19.2         20.5        0.28
+tt       4     31.6         19.2         20.4        0.28
+ff_hot   1     67.2         22.7         49.9        5.53
+ff_hot   4     66.6         22.5         49.1        5.53
+=======  ====  ===========  ===========  ==========  ============
+
+The stretch row of 300 uV is met at both corners and both settings, and
+so is the goal of 100 uV at tt and ff_hot. Every figure before this
+section is schematic.

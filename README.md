@@ -110,20 +110,20 @@ gives the same figures with plots.
 
 | Row | Limit | Schematic | Extracted | Model | Run | Status |
 |---|---|---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.11 % tt, 0.26 % ff_hot | 0.10 % tt, 0.25 % ff_hot | | amp | met |
-| Gain, range 40 | 39.2 to 40.8 | 39.90 tt, 39.77 ff_hot | 39.91 tt, 39.78 ff_hot | 39.91 tt, 39.78 ff_hot | amp, model | met |
-| Gain, range 10 | 9.8 to 10.2 | 9.99 tt, 9.98 ff_hot | 9.99 tt, 9.98 ff_hot | | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 96 uV tt, 689 uV ff_hot | 98 uV tt, 638 uV ff_hot | | offset, 20 samples | met |
-| Offset, stretch | <= 300 uV | as above | as above | | offset, 20 samples | missed at ff_hot |
-| Settling, range 40 / 10 | <= 0.1 % | 0.005 % / 0.001 % | 0.004 % / 0.002 % | | settle | met |
-| Phase margin, range 40 / 10 / reset | >= 60 deg | 88.3 deg worst | 88.2 deg worst | | loop | met |
-| Phase margin, common mode | >= 55 deg | 88.4 deg ff_hot | 88.3 deg ff_hot | | loop | met |
-| Start-up common-mode error | <= 20 mV | 4.3 mV ff_hot | 4.2 mV ff_hot | | startup | met |
-| Noise at gain 40, estimate | <= 120 uV | 72.6 uV tt, 79.7 uV ff_hot | 66.8 uV tt, 76.1 uV ff_hot | | noise | met |
+| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.06 % tt, 0.14 % ff_hot | | amp | met |
+| Gain, range 40 | 39.2 to 40.8 | 39.94 tt, 39.86 ff_hot | 39.94 tt, 39.87 ff_hot | 39.94 tt, 39.87 ff_hot | amp, model | met |
+| Gain, range 10 | 9.8 to 10.2 | 9.996 tt, 9.991 ff_hot | 9.997 tt, 9.992 ff_hot | | amp | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 31.8 uV tt, 67.2 uV ff_hot | | offset, 20 samples | met |
+| Offset, stretch | <= 300 uV | as above | as above | | offset, 20 samples | met |
+| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.006 % / 0.001 % | | settle | met |
+| Phase margin, range 40 / 10 / reset | >= 60 deg | 87.5 deg worst | 87.4 deg worst | | loop | met |
+| Phase margin, common mode | >= 55 deg | 89.2 deg ff_hot | 89.1 deg ff_hot | | loop | met |
+| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 6.7 mV ff_hot | | startup | met |
+| Noise at gain 40, estimate | <= 120 uV | 76.5 uV tt, 83.9 uV ff_hot | 70.8 uV tt, 78.5 uV ff_hot | | noise | met |
 | Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | | power | met |
-| Model gain against transistors | +-0.5 % | | | +0.0006 % tt, +0.012 % ff_hot | model | met |
-| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -85.4 dB tt, -81.1 dB ss_cold | model | met; -58.5 dB at the ss, 1.08 V, 70 C crossing |
-| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.11 % tt, 0.25 % ff_hot | | cosim | met |
+| Model gain against transistors | +-0.5 % | | | +0.0019 % tt, -0.0068 % ss_cold | model | met |
+| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.2 dB tt, -86.9 dB ss_cold | model | met; -77.0 dB at the ss, 1.08 V, 70 C crossing |
+| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.06 % tt, 0.15 % ff_hot | | cosim | met |
 | VALID and RANGE errors with `dalia_ctrl` | 0 | | 0 | | cosim | met |
 | Controller testbench failures, unknown outputs after reset | 0 | | | 0, 0 | logic | met |
 | Flow violations | 0 | | 0, routed | | flow | met |
@@ -136,7 +136,7 @@ shows. Both pass.
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
 | `network` | `signoff/network.toml` | capacitance on X against the output when S_R opens, fall 1 and 4 | +-10 % | -6.7 % ss_cold to +6.6 % ff_hot | 169 um x 167 um |
-| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 84.6 dB tt, 80.3 dB ff_hot | 46 um x 46 um |
+| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.3 dB tt, 83.3 dB ff_hot | 46 um x 87 um |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
 
@@ -146,9 +146,9 @@ failing one. They are listed in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.10 % against 2 %) |
+| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.06 % against 2 %) |
 | `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
-| `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.91 to 38.51 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
+| `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.94 to 39.34 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
 | `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
 
 Each row still open stands in `signoff/pending` with its reason. The
