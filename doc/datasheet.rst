@@ -149,20 +149,20 @@ has no periodic noise analysis.
 ==============================  ===========  =====================  =====================  ==================  ===========
 Row                             Limit        Schematic              Extracted              Model               Run
 ==============================  ===========  =====================  =====================  ==================  ===========
-Frame error, both ranges        <= 2 %       0.26 % ff_hot          0.25 % ff_hot                              amp
-Gain, range 40                  39.2 - 40.8  39.77 ff_hot           39.78 ff_hot           39.78 ff_hot        amp, model
-Gain, range 10                  9.8 - 10.2   9.98 ff_hot            9.98 ff_hot                                amp
-Offset, gain 40, 3 sigma        <= 1000 uV   689 uV ff_hot          638 uV ff_hot                              offset
-Offset, stretch                 <= 300 uV    missed at ff_hot       missed at ff_hot                           offset
-Settling, range 40 / 10         <= 0.1 %     0.005 / 0.001 %        0.004 / 0.002 %                            settle
-Phase margin, differential      >= 60 deg    88.3 deg               88.2 deg                                   loop
-Phase margin, common mode       >= 55 deg    88.4 deg ff_hot        88.3 deg ff_hot                            loop
-Start-up common-mode error      <= 20 mV     4.3 mV ff_hot          4.2 mV ff_hot                              startup
-Noise at gain 40, estimate      <= 120 uV    79.7 uV ff_hot         76.1 uV ff_hot                             noise
+Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.14 % ff_hot                              amp
+Gain, range 40                  39.2 - 40.8  39.86 ff_hot           39.87 ff_hot           39.87 ff_hot        amp, model
+Gain, range 10                  9.8 - 10.2   9.991 ff_hot           9.992 ff_hot                               amp
+Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         67.2 uV ff_hot                             offset
+Offset, stretch                 <= 300 uV    60.1 uV ff_hot         67.2 uV ff_hot                             offset
+Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.006 / 0.001 %                            settle
+Phase margin, differential      >= 60 deg    87.5 deg               87.4 deg                                   loop
+Phase margin, common mode       >= 55 deg    89.2 deg ff_hot        89.1 deg ff_hot                            loop
+Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          6.7 mV ff_hot                              startup
+Noise at gain 40, estimate      <= 120 uV    83.9 uV ff_hot         78.5 uV ff_hot                             noise
 Power at tt                     <= 1.5 uW    0.88 uW                0.88 uW                                    power
-Model gain against transistors  +-0.5 %                             +0.012 % ff_hot                            model
-THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -81.1 dB ss_cold    model
-Frame error with dalia_ctrl     <= 2 %                              0.25 % ff_hot                              cosim
+Model gain against transistors  +-0.5 %                             -0.007 % ss_cold                           model
+THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -86.9 dB ss_cold    model
+Frame error with dalia_ctrl     <= 2 %                              0.15 % ff_hot                              cosim
 VALID and RANGE errors          0                                   0                                          cosim
 Controller testbench failures   0                                                          0                   logic
 Unknown outputs after reset     0                                                          0                   logic
@@ -217,16 +217,16 @@ model``, network and OTA extracted).
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-Gain at range 40, model           39.9127   39.9118   39.7849
-Gain at range 40, transistors     39.9125   39.9115   39.7802
-Gain error (%, limit +-0.5)       +0.0006   +0.0006   +0.012
-THD, model (dB, stretch -60)      -85.4     -81.1     -84.5
+Gain at range 40, model           39.9445   39.9382   39.8749
+Gain at range 40, transistors     39.9438   39.9409   39.8727
+Gain error (%, limit +-0.5)       +0.0019   -0.0068   +0.0054
+THD, model (dB, stretch -60)      -88.2     -86.9     -87.7
 ================================  ========  ========  ========
 
-At ff_hot the gate tunnelling of D_R into X in the amplify phase takes
-0.19 % of the gain, and the model carries it as a conductance of X. THD
-is that of the OTA gain's fall towards the swing edge, from a record of
-500,000 frames with the model's noise on.
+The model carries the conductance of X in the amplify phase, mostly the
+gate tunnelling of D_R and the OTA input at ff_hot. THD is that of the
+OTA gain's fall towards the swing edge, from a record of 500,000 frames
+with the model's noise on.
 
 6. Corners and crossings
 ========================
@@ -251,21 +251,19 @@ figures there.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%)                  0.20        0.28        0.17         0.11
-Gain, range 40                   39.827      39.751      39.853       39.911
-Gain, range 10                   9.989       9.984       9.990        9.995
-Phase margin, worst (deg)        87.5        88.0        88.6         89.8
-Noise estimate (uV)              70.5        75.7        60.8         67.9
-Frame error with dalia_ctrl (%)  0.20        0.28        0.17         0.11
-Model gain error (%)             -0.001      +0.015      +0.006       +0.004
-THD on the model (dB)            -58.5       -72.5       -86.9        -80.9
+Frame error (%)                  0.12        0.17        0.07         0.07
+Gain, range 40                   39.891      39.855      39.941       39.939
+Gain, range 10                   9.993       9.991       9.996        9.997
+Phase margin, worst (deg)        88.5        87.7        87.4         88.2
+Noise estimate (uV)              73.4        79.2        63.9         71.3
+Frame error with dalia_ctrl (%)  0.12        0.17        0.07         0.07
+Model gain error (%)             -0.007      +0.005      +0.003       -0.000
+THD on the model (dB)            -77.0       -79.0       -90.8        -86.6
 ===============================  ==========  ==========  ===========  ===========
 
-Every binding row is met at every crossing. At ss_hot_low the OTA gain
-at an output of VCM + 0.2 V is 62.5 dB, against 78 dB in the plan. The
-outputs of a full-scale frame stay within VCM +- 0.18 V, where the gain
-is 80 dB, but the 40 Hz sine of the THD row reaches VCM + 0.2 V, and
-the model's THD there is -58.5 dB against the stretch limit of -60 dB.
+Every binding row is met at every crossing. The OTA holds at least
+78.7 dB over VCM +- 0.2 V at each of them, and the THD row is worst at
+ss_hot_low (-77.0 dB), where the 40 Hz sine reaches VCM + 0.2 V.
 
 7. Mismatch
 ===========
@@ -282,10 +280,12 @@ schematic). Figure 8 gives the samples.
    Figure 8. Input-referred offset at gain 40 over 20 mismatch samples
    (offset bench, extracted).
 
-At tt the offset is 98 uV and at ff_hot 638 uV (offset bench, network
-and OTA extracted). At ff_hot it is set by leakage into the summing
-nodes over the 250 us of the amplify phase, which the 0.3 mV stretch row
-does not allow.
+At tt the offset is 31.8 uV and at ff_hot 67.2 uV, within 1 uV between
+the two settings (offset bench, network and OTA extracted), and 20.2 uV
+at ss_cold (``signoff sim signoff/dalia.toml offset --corner ss_cold``,
+extracted). At ff_hot the drift from leakage into the summing nodes over
+the 250 us of the amplify phase gives 49.9 uV on its own and the charge
+split of S_R and D_R 22.7 uV (doc/notes/offset-budget.rst).
 
 8. Next stage
 =============
@@ -317,7 +317,7 @@ shows.
 Cell     Size              Row                                          Extracted
 =======  ================  ===========================================  ==================
 network  169 um x 167 um   capacitance on X against the output, +-10 %  -6.7 % to +6.6 %
-ota      46 um x 46 um     lowest gain over VCM +- 0.2 V, >= 78 dB      80.3 dB ff_hot
+ota      46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB      83.3 dB ff_hot
 =======  ================  ===========================================  ==================
 
 The capacitor array is common-centroid in a ring of dummy units, with
