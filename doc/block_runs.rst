@@ -25,12 +25,12 @@ and XP agree to the last digit on the schematic.
 =======  ====  ========  ============
 corner   fall  C_X (pF)  charge on X
 =======  ====  ========  ============
-tt       1     4.95      -0.044 fC
-tt       4     4.89      -0.071 fC
-ss_cold  1     3.92      +0.104 fC
-ss_cold  4     3.88      +0.076 fC
-ff_hot   1     5.02      -0.196 fC
-ff_hot   4     4.98      -0.216 fC
+tt       1     4.95      -0.043 fC
+tt       4     4.90      -0.070 fC
+ss_cold  1     3.94      +0.104 fC
+ss_cold  4     3.91      +0.079 fC
+ff_hot   1     5.02      -0.190 fC
+ff_hot   4     4.98      -0.210 fC
 =======  ====  ========  ============
 
 The charge left on X is common to both nodes and moves by at most
