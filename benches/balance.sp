@@ -21,8 +21,7 @@ vss     vss   0 0
 xclock  clk edge cp1 cp1b cp1d cp1db cp2 cp2b vdd vss clockgen
 vclk    clks  0 pulse({vdd} 0 200n 5n 5n 1u 2u)
 rclk    clks  clk 1k
-vedge   edges 0 {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
-redge   edges edge 1k
+xedge   edge  0 edgepin fall={fall}
 vmid    mid   0 0.6
 xload   mid mid mid mid mid mid mid 0 vdd vdd 0 cp1 cp1b cp1d cp1db cp2 cp2b vdd vss network
 

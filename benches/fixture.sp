@@ -34,15 +34,23 @@ xcs     SAMP VSS   cap_cmim w=25.82u l=25.82u           $ 1 pF
 .ends nextstage
 
 * ---------------------------------------------------------------------------
+* EDGE pin driver
+* ---------------------------------------------------------------------------
+* The pin is tied through 1 kOhm to the supply for fall 1 and to ground
+* for fall 4. Any other fall divides by zero, which stops the run.
+.subckt edgepin EDGE VSS params: fall=1
+vedge   level VSS {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
+redge   level EDGE 1k
+.ends edgepin
+
+* ---------------------------------------------------------------------------
 * Testbed: the amplifier on its board
 * ---------------------------------------------------------------------------
 * The electrodes, the next stage on each output and the 1 kOhm series
 * resistors of the CLK, EDGE and RANGE pins, around the top cell. Each
 * bench brings its own supply, bias current and ideal waveforms: SIGP and
 * SIGN are the body potentials, CLKS and RANGES the pin drivers, HOLD and
-* HOLDB the next stage's phases. The EDGE pin is tied through its resistor
-* to the supply for fall 1 and to ground for fall 4; any other fall stops
-* the run.
+* HOLDB the next stage's phases.
 .subckt testbed SIGP SIGN CLKS RANGES HOLD HOLDB IBIAS OUTP OUTN VCM VDD VSS params: fall=1
 xdut    inp  inn  OUTP OUTN VCM clk edge range IBIAS VDD VSS dalia
 xep     SIGP inp  VCM electrode vhc=0.20
@@ -51,8 +59,7 @@ xnsp    OUTP HOLD HOLDB VDD VSS nextstage
 xnsn    OUTN HOLD HOLDB VDD VSS nextstage
 rclk    CLKS clk   1k
 rrange  RANGES range 1k
-vedge   edges VSS {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
-redge   edges edge 1k
+xedge   edge VSS edgepin fall={fall}
 .ends testbed
 
 * ---------------------------------------------------------------------------

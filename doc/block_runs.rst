@@ -107,7 +107,8 @@ Shortest gap, fall 1 and 4     71.8      89.3      68.6
 P1B rise, fall 1 (ns)          0.98      1.18      0.93
 P1B rise, fall 4 (ns)          5.66      6.70      5.46
 Ratio of the two               5.77      5.66      5.84
-P1 fall (ns)                   0.70      0.86      0.67
+P1 fall, fall 1 (ns)           0.70      0.86      0.67
+P1 fall, fall 4 (ns)           1.69      2.14      1.64
 P1 behind P1B at 50 % (ns)     0.43      0.62      0.36
 Supply (nA)                    6.4       1.5       66.6
 =============================  ========  ========  ========

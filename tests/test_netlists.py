@@ -88,7 +88,9 @@ def test_testbed_holds_the_top_cell_electrodes_next_stage_and_pin_resistors():
     assert len(re.findall(r"(?m)^xe[pn]\s+SIG[PN] in[pn]\s+VCM electrode\b", testbed)) == 2
     assert len(re.findall(r"(?m)^xns[pn]\s+OUT[PN] HOLD HOLDB VDD VSS nextstage", testbed)) == 2
     assert re.search(r"(?m)^rclk\s+CLKS clk\s+1k", testbed)
-    assert re.search(r"(?m)^redge\s+edges edge\s+1k", testbed)
+    assert re.search(r"(?m)^xedge\s+edge VSS\s+edgepin fall=\{fall\}", testbed)
+    pin = text[text.index(".subckt edgepin"):text.index(".ends edgepin")]
+    assert re.search(r"(?m)^redge\s+level EDGE\s+1k", pin)
 
 
 @pytest.mark.parametrize("bench", WHOLE)

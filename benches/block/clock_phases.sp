@@ -6,6 +6,7 @@
 * fall 1 and low for fall 4.
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/dalia.sp
+.include $ROOT/benches/fixture.sp
 .options method=gear reltol=1e-4
 .param fall=1
 
@@ -16,9 +17,7 @@ vsupply  vdd         0    {vdd}
 vrest    vdd_rest    0    {vdd}
 vclk     clk_source  0    pulse({vdd} 0 250u 5n 5n {250u-5n} 500u)
 rclk     clk_source  clk  1k
-* fall 1 or 4; any other value stops the run
-vedge    edge_source 0    {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
-redge    edge_source edge 1k
+xedge    edge        0    edgepin fall={fall}
 
 * ---------------------------------------------------------------------------
 * generator and the amplifier's phase loads
@@ -49,7 +48,7 @@ let i_na       = vector(2)
 let gap12_ns   = 0
 let gap23_ns   = 0
 let gap45_ns   = 0
-let p1_fall_ns = 0
+let p1_fall_ns = vector(2)
 let p1_lag_ns  = 0
 let overlap_v  = 0
 let k = 0
@@ -98,6 +97,7 @@ foreach f 1 4
   let gap23 = min(p2_on, p2b_on) - max(p1d_off, p1db_off)
   let gap45 = min(min(p1_on, p1b_on), min(p1d_on, p1db_on)) - max(p2_off, p2b_off)
   let rise_ns[k] = (p1b_off - p1b_bottom)*1e9
+  let p1_fall_ns[k] = (p1_off - p1_top)*1e9
   let gap_ns[k]  = min(gap12, min(gap23, gap45))*1e9
   let i_na[k]    = -charge/500u*1e9
 
@@ -112,7 +112,6 @@ foreach f 1 4
     let gap12_ns[0]   = gap12*1e9
     let gap23_ns[0]   = gap23*1e9
     let gap45_ns[0]   = gap45*1e9
-    let p1_fall_ns[0] = (p1_off - p1_top)*1e9
     let p1_lag_ns[0]  = (p1_mid - p1b_mid)*1e9
   end
   if overlap > overlap_v
@@ -139,7 +138,10 @@ echo "gap_min_ns = $&gap_min"
 echo "p1b_rise_fall1_ns = $&rise_fall1"
 echo "p1b_rise_fall4_ns = $&rise_fall4"
 echo "edge_ratio = $&edge_ratio"
-echo "p1_fall_ns = $&p1_fall_ns"
+let p1_fall1 = p1_fall_ns[0]
+let p1_fall4 = p1_fall_ns[1]
+echo "p1_fall_fall1_ns = $&p1_fall1"
+echo "p1_fall_fall4_ns = $&p1_fall4"
 echo "p1_lag_ns = $&p1_lag_ns"
 echo "i_avg_na = $&i_avg"
 echo "overlap_v = $&overlap_v"
