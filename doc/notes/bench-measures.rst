@@ -26,3 +26,13 @@ error, stopped there. The block run had printed its charges all the same,
 since the check of the failed measure did not stop it. The check now reads
 P1D 5 ns after the known charge is read and asks that it still be high.
 The charges at ss, 1.08 V and 70 C and at tt are unchanged.
+
+With the PMOS reset switch and the slower far-plate switches, the charge
+run read C_X as 22 pF at ss_cold, more than Cs, Cf and Cf2 together. It
+read the step of the known 2 fC pulse 12 ns after the pulse, and at
+ss_cold the step on X passes near zero about 9 ns after it while the
+charge spreads into Cs through S_I, then settles near 300 uV. The step
+left by S_R was read 20 ns after the switch opened. Both steps are now
+read 20 ns after their cause, from the P1B rise for S_R, and the check
+asks that P1D still be high at 60.05 us. C_X now reads 3.9 pF to 5.0 pF
+over the corners on the schematic (doc/block_runs.rst, section 2).
