@@ -2,7 +2,7 @@
 * dalia.sp   top cell of the CDS amplifier
 * ---------------------------------------------------------------------------
 * RANGE low is gain 40, RANGE high gain 10. EDGE high gives the nominal
-* edge that opens the reset switch, EDGE low one four to five times slower.
+* edge that opens the reset switch, EDGE low one about five times slower.
 
 .include ota.sp
 .include cmfb.sp
