@@ -186,7 +186,7 @@ plots only).
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`, which took 392 s on 8 cores on a fresh clone with an empty
+`make test`, which took 402 s on 8 cores on a fresh clone with an empty
 HOME: 187 pytest cases passed, and each of the three configurations
 ended in SIGNOFF PASS. It then prints `signoff/pending`, which holds the
 later steps of the plan beyond the specification (R4-1, R4-3, DR13 and
