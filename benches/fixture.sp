@@ -22,11 +22,12 @@ rb      PIN  VCM  10meg                                 $ input bias to VCM
 * ---------------------------------------------------------------------------
 * Next stage: 1 pF sampler
 * ---------------------------------------------------------------------------
-* It holds from the CLK rise (end of amplify) for its conversion and tracks
-* the output again from 100 us into reset, so it is connected when the
-* reset switch opens. Its gate is of minimum area: a larger gate leaks into
-* the output at 70 C and lowers the OTA gain, and the minimum gate's R_on
-* keeps the 1 pF more than ten turn-off times of S_R away from the output.
+* It tracks the output only inside the amplify phase, from 5 us after the
+* CLK fall to the CLK rise, where it samples. It is then disconnected when
+* the reset switch opens, and its 1 pF behind the gate's on-resistance
+* (1.7 to 20 kOhm, a corner inside the turn-off band) never reaches the
+* balance at S_R. Its gate is of minimum area: a larger gate leaks into the
+* output at 70 C and lowers the OTA gain.
 .subckt nextstage OUT HOLD HOLDB VDD VSS
 xsn     OUT  HOLDB SAMP VSS sg13_lv_nmos w=0.15u l=0.13u $ sampling gate
 xsp     OUT  HOLD  SAMP VDD sg13_lv_pmos w=0.3u  l=0.13u
@@ -42,6 +43,20 @@ xcs     SAMP VSS   cap_cmim w=25.82u l=25.82u           $ 1 pF
 vedge   level VSS {fall == 1 ? vdd : (fall == 4 ? 0 : 1/(fall - fall))}
 redge   level EDGE 1k
 .ends edgepin
+
+* ---------------------------------------------------------------------------
+* Load on the phases
+* ---------------------------------------------------------------------------
+* Every gate that the clock generator drives (the network, the CMFB and the
+* range latch) with the routes of the phases, the signal nodes held at
+* their reset levels by the bench: MID near VCM, LOW at the CMC and VBN
+* level.
+.subckt phase_load P1 P1B P1D P1DB P2 P2B RANGE MID LOW VDD VSS
+xnet    MID MID MID MID MID MID MID go gob gv gvb P1 P1B P1D P1DB P2 P2B VDD VSS network
+xcmfb   MID MID LOW MID LOW P1D P1DB P2 P2B VDD VSS cmfb
+xrange  RANGE P1D P1DB P2 go gob gv gvb VDD VSS rangectl
+xroute  MID MID MID MID MID LOW MID MID LOW MID P1 P1B P1D P1DB P2 P2B go gob gv gvb VSS routes
+.ends phase_load
 
 * ---------------------------------------------------------------------------
 * Testbed: the amplifier on its board
@@ -65,23 +80,22 @@ xedge   edge VSS edgepin fall={fall}
 * ---------------------------------------------------------------------------
 * Amplifier with its phases held, for .ac and .noise
 * ---------------------------------------------------------------------------
-* The blocks are wired as in dalia, with a probe between each OTA output
-* and its output net, and the phase nets come from the bench. Bench-only
-* DC paths define the operating point: 1 GH inductors across the reset and
-* input switches, and a DC model of the CMFB charge on CMC behind one more.
-* They are shorts at DC and open above 1 Hz; resistors of 100 GOhm would
-* leave the operating point to the pA leakage of the kit. LATCH holds the
-* range latch node at the level that RANGE sets.
-.subckt static_amp P1 P1B P1D P1DB P2 P2B RANGE LATCH SIGP SIGN VDD VSS params: vinj=0 iinj=0 sign=1
+* The blocks are wired as in dalia, with the same routes and a probe
+* between each OTA output and its output net. The phase nets and the next
+* stage's HOLD and HOLDB come from the bench. Bench-only DC paths define
+* the operating point: 1 GH inductors across the reset and input switches
+* and the next stage's gates, and a DC model of the CMFB charge on CMC
+* behind one more. They are shorts at DC and open above 1 Hz; resistors
+* of 100 GOhm would leave the operating point to the pA leakage of the
+* kit. LATCH holds the range latch node at the level that RANGE sets.
+.subckt static_amp P1 P1B P1D P1DB P2 P2B RANGE LATCH HOLD HOLDB SIGP SIGN VDD VSS params: vinj=0 iinj=0 sign=1
 ibias   VDD  ibias 50n
 xbias   ibias vbp vbpc vbn vbt vcm VDD VSS bias
 xota    xp xn oap oan cmc vbp vbpc vbt VDD VSS ota
 xcmfb   outp outn cmc vcm vbn P1D P1DB P2 P2B VDD VSS cmfb
 xrange  RANGE P1D P1DB P2 go gob gv gvb VDD VSS rangectl
 xnet    inp inn xp xn outp outn vcm go gob gv gvb P1 P1B P1D P1DB P2 P2B VDD VSS network
-cwop    outp VSS 10f
-cwon    outn VSS 10f
-cwvcm   vcm  VSS 40f
+xroute  xp xn outp outn vcm cmc vbp vbpc vbn vbt P1 P1B P1D P1DB P2 P2B go gob gv gvb VSS routes
 
 * probes: a voltage injection in series, a current injection in shunt
 vtp     outp oap  dc 0 ac {vinj}
@@ -89,11 +103,11 @@ vtn     outn oan  dc 0 ac {vinj*sign}
 itp     0    outp dc 0 ac {iinj}
 itn     0    outn dc 0 ac {iinj*sign}
 
-* electrodes and the tracking next stage
+* electrodes and the next stage
 xep     SIGP inp vcm electrode vhc=0.20
 xen     SIGN inn vcm electrode vhc=0.25
-xnsp    outp VSS VDD VDD VSS nextstage
-xnsn    outn VSS VDD VDD VSS nextstage
+xnsp    outp HOLD HOLDB VDD VSS nextstage
+xnsn    outn HOLD HOLDB VDD VSS nextstage
 
 * bench-only DC paths
 rlatch  LATCH xrange.ld 10k noisy=0
@@ -101,6 +115,8 @@ ldcxn   xn    outp 1g
 ldcxp   xp    outn 1g
 ldcap   inp   xnet.ap 1g
 ldcan   inn   xnet.an 1g
+ldcsp   outp  xnsp.samp 1g
+ldcsn   outn  xnsn.samp 1g
 ecmfb   cmdc  0 vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
 ldccm   cmdc  cmc 1g
 .ends static_amp

@@ -20,11 +20,13 @@ vp2b    p2b   0 0
 vrange  range 0 0
 vlatch  latch 0 {vdd}
 vbody   body  0 0
+vhold   hold  0 0
+vholdb  holdb 0 {vdd}
 
-xdv     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp vinj=1 sign=-1
-xdi     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp iinj=1 sign=-1
-xcv     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp vinj=1 sign=1
-xci     p1 p1b p1d p1db p2 p2b range latch body body vdd vss static_amp iinj=1 sign=1
+xdv     p1 p1b p1d p1db p2 p2b range latch hold holdb body body vdd vss static_amp vinj=1 sign=-1
+xdi     p1 p1b p1d p1db p2 p2b range latch hold holdb body body vdd vss static_amp iinj=1 sign=-1
+xcv     p1 p1b p1d p1db p2 p2b range latch hold holdb body body vdd vss static_amp vinj=1 sign=1
+xci     p1 p1b p1d p1db p2 p2b range latch hold holdb body body vdd vss static_amp iinj=1 sign=1
 
 * Operating-point hints: at ss_cold the range-10 case otherwise found a
 * state with the summing nodes near ground.
@@ -39,7 +41,8 @@ op
 let highv = v(vdd)
 set high = "$&highv"
 
-* case 0 amplify at gain 40, case 1 amplify at gain 10, case 2 reset at gain 40
+* case 0 amplify at gain 40, case 1 amplify at gain 10, both with the next
+* stage tracking; case 2 reset at gain 40, with the next stage holding
 foreach case 0 1 2
   if $case = 1
     alter vrange dc = $high
@@ -54,6 +57,8 @@ foreach case 0 1 2
     alter vp1db dc = 0
     alter vp2 dc = 0
     alter vp2b dc = $high
+    alter vhold dc = $high
+    alter vholdb dc = 0
   end
 
   op

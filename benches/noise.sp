@@ -6,7 +6,7 @@
 .include benches/fixture.sp
 .options method=gear reltol=1e-4
 
-* supplies and phases, amplify at range 40
+* supplies and phases, amplify at range 40 with the next stage tracking
 vdd     vdd   0 {vdd}
 vss     vss   0 0
 vp1     p1    0 0
@@ -17,11 +17,13 @@ vp2     p2    0 {vdd}
 vp2b    p2b   0 0
 vrange  range 0 0
 vlatch  latch 0 {vdd}
+vhold   hold  0 0
+vholdb  holdb 0 {vdd}
 
 * amplifier on its electrodes
 vsigp   sigp  0 dc 0 ac 1
 vsign   sign  0 dc 0 ac 0
-xdut    p1 p1b p1d p1db p2 p2b range latch sigp sign vdd vss static_amp
+xdut    p1 p1b p1d p1db p2 p2b range latch hold holdb sigp sign vdd vss static_amp
 
 * capacitance probes into the summing nodes
 ixp     0     xdut.xp  dc 0 ac 0
@@ -53,9 +55,13 @@ set amplify = "$&amplify"
 * ---------------------------------------------------------------------------
 * Summing-node capacitances just after the P1 fall
 * ---------------------------------------------------------------------------
-* Between 1 kHz and 20 kHz S_I and S_F hold the plates they close, and
-* the DC paths of the fixture are open. A spread above 1 % means that this
-* window has moved, and the run is stopped.
+* Between 100 Hz and 1 kHz S_I and S_F hold the plates they close (S_I
+* and Cs have their corner near 26 kHz at ss_cold), and the DC paths of the
+* fixture are open (their 1 GH resonate with the summing node near 2 Hz).
+* A spread above 1 % means that this window has moved, and the run is
+* stopped. The next stage holds from here on, as it does in reset.
+alter vhold dc = $high
+alter vholdb dc = 0
 alter vp1b dc = $high
 alter vp1d dc = $high
 alter vp1db dc = 0
@@ -65,7 +71,7 @@ alter vp2b dc = $high
 alter vsigp ac = 0
 alter ixp ac = 1
 alter ixn ac = -1
-ac dec 10 1k 20k
+ac dec 10 100 1k
 let cx_each = 2*imag(1/v(xdut.xp,xdut.xn))/(2*pi*real(frequency))
 let cx = mean(cx_each)
 let cx_spread = (vecmax(cx_each) - vecmin(cx_each))/cx*100
@@ -76,7 +82,7 @@ alter ixp ac = 0
 alter ixn ac = 0
 alter vsigp ac = 0.5
 alter vsign ac = -0.5
-ac dec 10 1k 20k
+ac dec 10 100 1k
 let ratio_each = -real(v(xdut.xnet.ap,xdut.xnet.an)/v(xdut.xp,xdut.xn))
 let ratio = mean(ratio_each)
 let ratio_spread = (vecmax(ratio_each) - vecmin(ratio_each))/ratio*100
@@ -84,7 +90,7 @@ set ratio = "$&ratio"
 set ratio_spread = "$&ratio_spread"
 
 if $cx_spread > 1 or $ratio_spread > 1
-  echo "noise: the summing-node capacitances are not flat from 1 kHz to 20 kHz (C_X $cx_spread %, C_X/Cs $ratio_spread %)"
+  echo "noise: the summing-node capacitances are not flat from 100 Hz to 1 kHz (C_X $cx_spread %, C_X/Cs $ratio_spread %)"
   quit 1
 end
 if $ratio < 1

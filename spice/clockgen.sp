@@ -103,14 +103,4 @@ xp2dly_c    VSS        p2_ramp    VSS        VSS  sg13_lv_nmos  w=2u         l=2
 xp2hld_n    p2_held    p2_ramp    VSS        VSS  sg13_lv_nmos  w=0.15u      l=1u     ; long, limits crowbar on the slow ramp
 xp2hld_p    p2_held    p2_ramp    VDD        VDD  sg13_lv_pmos  w=0.3u       l=1u     ; long, limits crowbar on the slow ramp
 
-* ---------------------------------------------------------------------------
-* wire estimate, about 50 um of Metal2 at 0.2 fF/um
-* ---------------------------------------------------------------------------
-cwire_p1    P1    VSS  10f
-cwire_p1b   P1B   VSS  10f
-cwire_p1d   P1D   VSS  10f
-cwire_p1db  P1DB  VSS  10f
-cwire_p2    P2    VSS  10f
-cwire_p2b   P2B   VSS  10f
-
 .ends clockgen

@@ -44,13 +44,13 @@ xbbvn   BB   P2   VBN  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-* Metal2 at 0.2 fF/um: 40 um to each plate, 60 um on CMC.
+* Metal2 at 0.2 fF/um, 40 um to each plate. CMC is a route between
+* cells, in routes.sp.
 cwsap   SAP  VSS  8f
 cwsan   SAN  VSS  8f
 cwsbp   SBP  VSS  8f
 cwsbn   SBN  VSS  8f
 cwba    BA   VSS  8f
 cwbb    BB   VSS  8f
-cwcmc   CMC  VSS  12f
 
 .ends cmfb

@@ -2,8 +2,9 @@
 * ---------------------------------------------------------------------------
 * The clock generator drives every gate of the amplifier on its phases: the
 * network, the CMFB and the range latch, with their signal nodes held at
-* the reset level. It runs two frames at each edge setting, EDGE high for
-* fall 1 and low for fall 4.
+* the reset level, and the routes of the phases (phase_load in the
+* fixture). It runs two frames at each edge setting, EDGE high for fall 1
+* and low for fall 4.
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/dalia.sp
 .include $ROOT/benches/fixture.sp
@@ -25,12 +26,9 @@ xedge    edge        0    edgepin fall={fall}
 xclock  clk edge p1 p1b p1d p1db p2 p2b vdd 0 clockgen
 
 vmid     mid   0  0.6
-vcmc     cmc   0  0.25
-vvbn     vbn   0  0.25
+vlow     low   0  0.25
 vrange   range 0  0
-xnet     mid mid mid mid mid mid mid go gob gv gvb p1 p1b p1d p1db p2 p2b vdd_rest 0 network
-xcmfb    mid mid cmc mid vbn p1d p1db p2 p2b vdd_rest 0 cmfb
-xrange   range p1d p1db p2 go gob gv gvb vdd_rest 0 rangectl
+xload    p1 p1b p1d p1db p2 p2b range mid low vdd_rest 0 phase_load
 
 * Start in the reset phase. Without these the operating point falls back
 * to source stepping at some corners.
