@@ -83,7 +83,7 @@ ions    0 xns.outp dc 0 ac 0
 
 .control
 set num_threads=1
-save b1 b4 vdd
+save b1 b4 vdd xd.xn xcs.xn xcf.xn xcg.xn xcm.xn xns.xn xd.outp xcs.outp xcf.outp xcg.outp xcm.outp xns.outp
 * Vectors made before the first run stay in reach of every later plot, so
 * the figures go into these: index 2 k + e for copy k (d cs cf cg cm ns)
 * at band end e (bottom, top).
@@ -115,28 +115,38 @@ echo "band_hi_mhz = $&band_hi_mhz"
 * ---------------------------------------------------------------------------
 * both band ends, XN probed, then OUTP
 * ---------------------------------------------------------------------------
-foreach side x o
-  foreach copy d cs cf cg cm ns
-    alter i{$side}{$copy} ac = 1
-  end
-  let e = 0
-  while e < 2
-    let f = band[e]
-    ac lin 1 $&f $&f
-    let k = 0
-    foreach copy d cs cf cg cm ns
-      if $side eq x
-        let c_x[2*k + e] = imag(1/v(x{$copy}.xn))/(2*pi*real(frequency))*1e15
-      else
-        let c_o[2*k + e] = imag(1/v(x{$copy}.outp))/(2*pi*real(frequency))*1e15
-      end
-      let k = k + 1
-    end
-    let e = e + 1
-  end
-  foreach copy d cs cf cg cm ns
-    alter i{$side}{$copy} ac = 0
-  end
+foreach copy d cs cf cg cm ns
+  alter ix{$copy} ac = 1
+end
+let e = 0
+while e < 2
+  let f = band[e]
+  ac lin 1 $&f $&f
+  let w = 2*pi*real(frequency)
+  let c_x[e] = imag(1/v(xd.xn))/w*1e15
+  let c_x[2 + e] = imag(1/v(xcs.xn))/w*1e15
+  let c_x[4 + e] = imag(1/v(xcf.xn))/w*1e15
+  let c_x[6 + e] = imag(1/v(xcg.xn))/w*1e15
+  let c_x[8 + e] = imag(1/v(xcm.xn))/w*1e15
+  let c_x[10 + e] = imag(1/v(xns.xn))/w*1e15
+  let e = e + 1
+end
+foreach copy d cs cf cg cm ns
+  alter ix{$copy} ac = 0
+  alter io{$copy} ac = 1
+end
+let e = 0
+while e < 2
+  let f = band[e]
+  ac lin 1 $&f $&f
+  let w = 2*pi*real(frequency)
+  let c_o[e] = imag(1/v(xd.outp))/w*1e15
+  let c_o[2 + e] = imag(1/v(xcs.outp))/w*1e15
+  let c_o[4 + e] = imag(1/v(xcf.outp))/w*1e15
+  let c_o[6 + e] = imag(1/v(xcg.outp))/w*1e15
+  let c_o[8 + e] = imag(1/v(xcm.outp))/w*1e15
+  let c_o[10 + e] = imag(1/v(xns.outp))/w*1e15
+  let e = e + 1
 end
 
 * ---------------------------------------------------------------------------
