@@ -8,7 +8,7 @@ PYTHON  ?= python3
 
 deps_ok := $(shell $(PYTHON) -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null && echo yes)
 
-.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock ota vcm noise-island crossings frame-time layout layout-png rules datasheet-deps datasheet clean
+.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock balance-paths ota vcm noise-island crossings frame-time layout layout-png rules datasheet-deps datasheet clean
 
 # Python packages of the measurement scripts and tests
 deps:
@@ -94,6 +94,9 @@ ron:
 
 clock:
 	scripts/ngspice_corner $(CORNER) benches/block/clock_phases.sp
+
+balance-paths:
+	scripts/ngspice_corner $(CORNER) benches/block/balance_paths.sp
 
 ota:
 	scripts/ngspice_corner $(CORNER) benches/block/ota_gain.sp

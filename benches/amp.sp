@@ -25,8 +25,9 @@ vsigp   sigp 0 pwl(0 0  399u 0  400u 4.5m  899u 4.5m  900u -4.5m  1399u -4.5m  1
 esign   sign 0 sigp 0 -1
 
 * next-stage phases
-vhold   hold  0 pulse(0 {vdd} 500u 5n 5n 100u 500u)
-vholdb  holdb 0 pulse({vdd} 0 500u 5n 5n 100u 500u)
+* the next stage tracks from 5 us after each CLK fall to the CLK rise
+vhold   hold  0 pulse({vdd} 0 255u 5n 5n 245u 500u)
+vholdb  holdb 0 pulse(0 {vdd} 255u 5n 5n 245u 500u)
 
 * clock and range pins through 1 kOhm with 5 ns edges
 vclk    clks 0 pulse({vdd} 0 250u 5n 5n 250u 500u)

@@ -22,8 +22,9 @@ xh      body body clks ranges hold holdb ibias outp outn vcm vdd vss testbed fal
 
 vbody   body 0 0
 
-vhold   hold  0 pulse(0 {vdd} 500u 5n 5n 100u 500u)
-vholdb  holdb 0 pulse({vdd} 0 500u 5n 5n 100u 500u)
+* the next stage tracks from 5 us after each CLK fall to the CLK rise
+vhold   hold  0 pulse({vdd} 0 255u 5n 5n 245u 500u)
+vholdb  holdb 0 pulse(0 {vdd} 255u 5n 5n 245u 500u)
 
 vclk    clks 0 pulse({vdd} 0 250u 5n 5n 250u 500u)
 vrange  ranges 0 0

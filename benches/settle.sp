@@ -18,10 +18,13 @@ xh      sigp sign clks ranges hold holdb ibias outp outn vcm vdd vss testbed fal
 vsigp   sigp 0 pwl(0 0  399u 0  400u 4.5m  1399u 4.5m  1400u -18m)
 esign   sign 0 sigp 0 -1
 
-vhold   hold  0 pwl(0 0  500u 0  500.005u {vdd}  600u {vdd}  600.005u 0  1750u 0  1750.005u {vdd}
-+                1850u {vdd}  1850.005u 0  2250u 0  2250.005u {vdd}  2350u {vdd}  2350.005u 0)
-vholdb  holdb 0 pwl(0 {vdd}  500u {vdd}  500.005u 0  600u 0  600.005u {vdd}  1750u {vdd}  1750.005u 0
-+                1850u 0  1850.005u {vdd}  2250u {vdd}  2250.005u 0  2350u 0  2350.005u {vdd})
+* the next stage tracks from 5 us after each CLK fall to the CLK rise
+vhold   hold  0 pwl(0 {vdd}  255u {vdd}  255.005u 0  500u 0  500.005u {vdd}  755u {vdd}  755.005u 0
++                1750u 0  1750.005u {vdd}  2005u {vdd}  2005.005u 0  2250u 0  2250.005u {vdd}
++                2505u {vdd}  2505.005u 0)
+vholdb  holdb 0 pwl(0 0  255u 0  255.005u {vdd}  500u {vdd}  500.005u 0  755u 0  755.005u {vdd}
++                1750u {vdd}  1750.005u 0  2005u 0  2005.005u {vdd}  2250u {vdd}  2250.005u 0
++                2505u 0  2505.005u {vdd})
 
 * frame 0: 0-500u, frame 1: reset 500-750u, amplify 750-1750u
 * frame 2: reset 1750-2000u, amplify 2000-2250u, frame 3: reset 2250-2500u, amplify 2500-3500u

@@ -49,7 +49,7 @@ BENCHES = {
 
 # sweeps that sign-off does not make, each into build/datasheet/NAME
 SWEEPS = {
-    "balance": ("signoff/network.toml", "balance", "--corner", "tt", "--at", "fall=1,4", "-j", "2"),
+    "balance": ("signoff/network.toml", "balance", "--corner", "tt,ss_cold,ff_hot", "-j", "2"),
     "charge":  ("benches/crossings.toml", "charge", "--corner", "tt", "-j", "1"),
 }
 
@@ -506,18 +506,35 @@ def model_data(path):
     }
 
 
+BAND_COLUMNS = ("frequency", "freq_mhz", "cx", "cout", "imbalance")
+
+
+def read_band(folder):
+    """Capacitance of both terminals of S_R over its band, from one balance run folder."""
+    folder = Path(folder)
+    ends = read_figures(folder / "run.log", ["band_lo_mhz", "band_hi_mhz", "balance_pct"])
+    table = read_table(folder / "balance_band.txt", BAND_COLUMNS)
+    freq_mhz = table[:, 1]
+    if np.any(np.diff(freq_mhz) <= 0):
+        raise DataError(f"{folder / 'balance_band.txt'}: the frequencies do not rise")
+    low, high = ends["band_lo_mhz"], ends["band_hi_mhz"]
+    if abs(freq_mhz[0] / low - 1) > 1e-3 or freq_mhz[-1] > high * (1 + 1e-3):
+        raise DataError(f"{folder / 'balance_band.txt'} spans {freq_mhz[0]:g} to {freq_mhz[-1]:g} MHz, "
+                        f"not the band of {low:g} to {high:g} MHz that its run log prints")
+    return {"freq_mhz": freq_mhz, "cx_ff": table[:, 2], "cout_ff": table[:, 3],
+            "band_mhz": (low, high), "balance_pct": ends["balance_pct"]}
+
+
 def balance_data(folder, rows):
     balance = sweep_runs("balance", folder, "balance")
-    capacitance = {}
-    for fall in FALLS:
-        capacitance[fall] = read_figures(balance.file("tt", "run.log", fall), ["cx_ff", "cout_ff", "rise_ns"])
+    bands = {corner: read_band(balance.folder(corner)) for corner in CORNERS}
     charge = sweep_runs("charge", folder, "charge")
     charges = read_charge(charge.file("tt", "run.log"))
     return {
-        "capacitance": capacitance,
+        "bands": bands,
         "charge": charges,
         "limits": (bound(rows, "balance", "min"), bound(rows, "balance", "max")),
-        "title_balance": f"balance bench at tt, {balance.source('tt', 1)}\n{balance.label()}",
+        "title_balance": f"balance bench, {balance.source('tt')}\n{balance.label()}",
         "title_charge": f"charge deck at tt, {charge.source('tt')}\n{charge.label()}",
     }
 
@@ -732,36 +749,40 @@ def plot_model(data, path):
     save(plt, figure, path)
 
 
+CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+
+
 def plot_balance(data, path):
     plt = pyplot()
-    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
-    falls = sorted(data["capacitance"])
-    cx = [data["capacitance"][fall]["cx_ff"] for fall in falls]
-    cout = [data["capacitance"][fall]["cout_ff"] for fall in falls]
-    left.plot(falls, cx, "o-", label="X side (XN)")
-    left.plot(falls, cout, "s-", label="output side (OUTP)")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
     low, high = data["limits"]
-    left.fill_between(falls, np.array(cout) * (1 + low / 100), np.array(cout) * (1 + high / 100),
-                      color="0.9", label=f"{low:g} % to +{high:g} % of the output side")
-    left.set_ylabel("capacitance at the turn-off time scale (fF)")
-    left.set_title(data["title_balance"], fontsize=7)
+    tops = []
+    for corner, band in data["bands"].items():
+        colour = CORNER_COLOURS[corner]
+        left.semilogx(band["freq_mhz"], band["cx_ff"], "-", color=colour,
+                      label=f"{corner}: X side (XN), worst {band['balance_pct']:+.1f} %")
+        left.semilogx(band["freq_mhz"], band["cout_ff"], "--", color=colour, label=f"{corner}: output side (OUTP)")
+        for end in band["band_mhz"]:
+            left.axvline(end, color=colour, linestyle=":", linewidth=1)
+        tops.extend([max(band["cx_ff"]), max(band["cout_ff"])])
+    left.set_xlabel("frequency (MHz); dotted: band ends, 1/(2 pi t_r) at fall 4 to 10/(2 pi t_r) at fall 1")
+    left.set_ylabel("capacitance (fF)")
+    left.set_ylim(0, 1.4 * max(tops))
+    left.set_title(f"{data['title_balance']}\nrow: {low:g} % to +{high:g} % over the band", fontsize=7)
+    left.legend(loc="lower left", fontsize=6)
     charge_falls = sorted(data["charge"])
     for name, label, marker in (("q_xn_fc", "XN", "o-"), ("q_xp_fc", "XP", "s-")):
         right.plot(charge_falls, [data["charge"][fall][name] for fall in charge_falls], marker, label=label)
     right.axhline(0, color="0.3", linewidth=1)
     right.set_ylabel("charge left on the summing node (fC)")
     right.set_title(data["title_charge"], fontsize=7)
-    for axes in (left, right):
-        axes.set_xticks(FALLS)
-        axes.set_xlim(0.7, 4.3)
-        axes.set_xlabel("edge setting of the P1B driver")
-        axes.legend(loc="lower right")
-    left.set_xticks(falls, [f"{fall}\n{data['capacitance'][fall]['rise_ns']:.2g} ns" for fall in falls])
-    left.set_xlabel("edge setting and P1B rise time")
-    left.set_ylim(0, 1.3 * max(cx + cout))
+    right.set_xticks(FALLS)
+    right.set_xlim(0.7, 4.3)
+    right.set_xlabel("edge setting of the P1B driver")
+    right.legend(loc="lower right")
     charges = [values[name] for values in data["charge"].values() for name in ("q_xn_fc", "q_xp_fc")]
     right.set_ylim(1.3 * min(0, *charges), 1.3 * max(0, *charges))
-    figure.suptitle("Reset switch S_R: terminal capacitance and charge left against the edge setting")
+    figure.suptitle("Reset switch S_R: terminal capacitance over its turn-off band, and charge left")
     figure.tight_layout()
     save(plt, figure, path)
 

@@ -13,11 +13,11 @@
 * ---------------------------------------------------------------------------
 * The capacitor of INP sits on XN and that of INN on XP, so the gain is
 * positive with OUTP - OUTN = A (XP - XN).
-xsin    INP   P1D   AP    VSS sg13_lv_nmos w=0.5u  l=0.5u  $ R_on <= 3 MOhm at ss_cold into 6 pF
-xsip    INP   P1DB  AP    VDD sg13_lv_pmos w=1u    l=0.5u  $ twice the NMOS for mid-supply balance
+xsin    INP   P1D   AP    VSS sg13_lv_nmos w=0.15u l=4u    $ weak: its R_on (over 89 kOhm) hides Cs from X over the turn-off band of S_R
+xsip    INP   P1DB  AP    VDD sg13_lv_pmos w=0.15u l=4u    $ as the NMOS; together at most 0.68 MOhm at ss_cold, so Cs settles to 0.01 % in 40 us
 xcsn    XN   AP  cs_array                               $ Cs, 40 Cu, 6.07 pF
-xsinn   INN   P1D   AN    VSS sg13_lv_nmos w=0.5u  l=0.5u  $ as xsin
-xsinp   INN   P1DB  AN    VDD sg13_lv_pmos w=1u    l=0.5u  $ as xsip
+xsinn   INN   P1D   AN    VSS sg13_lv_nmos w=0.15u l=4u    $ as xsin
+xsinp   INN   P1DB  AN    VDD sg13_lv_pmos w=0.15u l=4u    $ as xsip
 xcsp    XP   AN  cs_array                                 $ as xcsn
 
 * ---------------------------------------------------------------------------
@@ -43,28 +43,29 @@ xdrp    XP    P1    XP    VDD sg13_lv_pmos w=0.4u  l=1u    $ as xdrn
 * ---------------------------------------------------------------------------
 * Output balance capacitors C_bo, hard-wired to VSS
 * ---------------------------------------------------------------------------
-* At the turn-off time scale of S_R only hard-wired capacitance counts: the
-* next stage and the CMFB sense pair sit behind switches whose R C is some
-* turn-off times, and count in part only at the slow edge. C_bo brings the
-* output up to what X carries then (the OTA gate, the Cs top plates in
-* series with their floating input plates, wiring and junctions). In the
+* Over the turn-off band of S_R only hard-wired capacitance counts: every
+* capacitor behind a switch (Cs behind S_I, Cf and Cf2 behind their
+* far-plate switches to VCM, the CMFB's pair B behind its sense switches)
+* has its R C corner below the band, and the next stage is disconnected
+* then. C_bo brings the output up to what X carries (the OTA gate, the Cs
+* top plates in series with their input plates, wiring and junctions). In the
 * layout each output also spreads into metal plates over VSS under its C_bo
 * (about 50 fF), which do not follow the cap corner as C_bo does, so C_bo
 * is sized together with them.
-xcbon   OUTP  VSS cap_cmim  w=9.9u  l=9.9u          $ C_bo, centred by the balance bench on the extracted cell
-xcbop   OUTN  VSS cap_cmim  w=9.9u  l=9.9u          $ as xcbon
+xcbon   OUTP  VSS cap_cmim  w=10u   l=10u           $ C_bo, centred by the balance bench on the extracted cell
+xcbop   OUTN  VSS cap_cmim  w=10u   l=10u           $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F
 * ---------------------------------------------------------------------------
 xcfn    XN   FN  cap_cmim  w=10u l=10u                  $ Cf, 1 Cu
 xcfp    XP   FP  cap_cmim  w=10u l=10u                    $ as xcfn
-xsfvn1  FN    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ far plate to VCM in reset; 1 um long, so Cf behind it stays below the turn-off band of S_R
-xsfvp1  FN    P1DB  VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ twice the NMOS
+xsfvn1  FN    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=8u     $ far plate to VCM in reset; 8 um long, so its R_on (over 0.17 MOhm) keeps Cf's corner below the turn-off band of S_R
+xsfvp1  FN    P1DB  VCM   VDD sg13_lv_pmos w=0.15u l=8u     $ as the NMOS; at most 1.3 MOhm at ss_cold, 1 us into Cf2
 xsfon1  FN    P2    OUTP  VSS sg13_lv_nmos w=0.15u l=0.13u  $ far plate to the output in amplify; minimum gate area, since gate tunnelling at 70 C loads the output
 xsfop1  FN    P2B   OUTP  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
-xsfvn2  FP    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ as xsfvn1
-xsfvp2  FP    P1DB  VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ as xsfvp1
+xsfvn2  FP    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=8u     $ as xsfvn1
+xsfvp2  FP    P1DB  VCM   VDD sg13_lv_pmos w=0.15u l=8u     $ as xsfvp1
 xsfon2  FP    P2    OUTN  VSS sg13_lv_nmos w=0.15u l=0.13u  $ as xsfon1
 xsfop2  FP    P2B   OUTN  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsfop1
 
@@ -73,12 +74,12 @@ xsfop2  FP    P2B   OUTN  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsfop1
 * ---------------------------------------------------------------------------
 xcgn    XN   GN  cf2_array                              $ Cf2, 3 Cu
 xcgp    XP   GP  cf2_array                                $ as xcgn
-xsgvn1  GN    GV    VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ to VCM unless amplifying at range 10; as long as xsfvn1
-xsgvp1  GN    GVB   VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ twice the NMOS
+xsgvn1  GN    GV    VCM   VSS sg13_lv_nmos w=0.15u l=8u     $ to VCM unless amplifying at range 10; as xsfvn1, so Cf2's corner stays below the band
+xsgvp1  GN    GVB   VCM   VDD sg13_lv_pmos w=0.15u l=8u     $ as the NMOS
 xsgon1  GN    GO    OUTP  VSS sg13_lv_nmos w=0.15u l=0.13u  $ to the output in amplify at range 10
 xsgop1  GN    GOB   OUTP  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
-xsgvn2  GP    GV    VCM   VSS sg13_lv_nmos w=0.15u l=1u     $ as xsgvn1
-xsgvp2  GP    GVB   VCM   VDD sg13_lv_pmos w=0.3u  l=1u     $ as xsgvp1
+xsgvn2  GP    GV    VCM   VSS sg13_lv_nmos w=0.15u l=8u     $ as xsgvn1
+xsgvp2  GP    GVB   VCM   VDD sg13_lv_pmos w=0.15u l=8u     $ as xsgvp1
 xsgon2  GP    GO    OUTN  VSS sg13_lv_nmos w=0.15u l=0.13u  $ as xsgon1
 xsgop2  GP    GOB   OUTN  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ as xsgop1
 

@@ -277,8 +277,34 @@ def test_a_missing_corner_or_file_fails(tmp_path):
 
 
 def test_a_missing_sweep_names_its_command(tmp_path):
-    with pytest.raises(DataError, match="signoff sim signoff/network.toml balance --corner tt --at fall=1,4"):
+    with pytest.raises(DataError, match="signoff sim signoff/network.toml balance --corner tt,ss_cold,ff_hot"):
         plots.sweep_runs("balance", tmp_path, "balance")
+
+
+def test_terminal_capacitance_over_the_band():
+    band = plots.read_band(CASES / "band")
+    assert band["band_mhz"] == (20, 1000)
+    assert band["balance_pct"] == -4.5
+    assert list(band["freq_mhz"]) == [20, 100, 1000]
+    # X first, then the output: a swap would put 250 fF first
+    assert list(band["cx_ff"]) == [260, 255, 238.75]
+    assert list(band["cout_ff"]) == [250, 250, 250]
+
+
+def test_a_band_table_that_starts_off_the_printed_band_fails():
+    with pytest.raises(DataError, match="not the band of 10 to 1000 MHz"):
+        plots.read_band(CASES / "band_wrong_end")
+
+
+def test_a_band_table_whose_frequencies_do_not_rise_fails():
+    with pytest.raises(DataError, match="the frequencies do not rise"):
+        plots.read_band(CASES / "band_falling")
+
+
+def test_a_band_without_its_table_fails(tmp_path):
+    shutil.copy(CASES / "band" / "run.log", tmp_path / "run.log")
+    with pytest.raises(DataError, match="balance_band.txt is missing"):
+        plots.read_band(tmp_path)
 
 
 # ---------------------------------------------------------------------------

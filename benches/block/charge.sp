@@ -1,7 +1,7 @@
 * Dalia charge: charge left on the summing nodes by S_R and D_R against fall
 * ---------------------------------------------------------------------------
 * The whole amplifier on its board (testbed in the fixture), with its next
-* stage tracking through its own switch, runs a short frame of 40 us and
+* stage tracking inside the amplify phases only, runs a short frame of 40 us and
 * a half, so the CMFB has set the common mode before the second CLK fall
 * is measured.
 * Each summing node is isolated once P1B has risen and P1 has fallen, and
@@ -22,8 +22,9 @@ vss     vss   0 0
 ibias   vdd   ibias 50n
 vbody   body  0 0
 xh      body body clks ranges hold holdb ibias outp outn vcm vdd vss testbed fall={fall}
-vhold   hold  0 0
-vholdb  holdb 0 {vdd}
+* the next stage tracks from 5 us after each CLK fall to the CLK rise
+vhold   hold  0 pulse({vdd} 0 25u 5n 5n 15u 40u)
+vholdb  holdb 0 pulse(0 {vdd} 25u 5n 5n 15u 40u)
 vclk    clks  0 pulse({vdd} 0 20u 5n 5n 20u 40u)
 vrange  ranges 0 0
 

@@ -20,18 +20,19 @@ xbias   ibias vbp vbpc vbn vbt vcm vdd_bias 0 bias
 * S_R, PMOS, gate low
 vsr     a1   a 0.01
 xsr     a1   0    a   vdd sg13_lv_pmos w=0.8u l=1u
-* S_I transmission gate
+* S_I transmission gate, 4 um long
 vsi     a2   a 0.01
-xsin    a2   vdd  a   0   sg13_lv_nmos w=0.5u l=0.5u
-xsip    a2   0    a   vdd sg13_lv_pmos w=1u   l=0.5u
+xsin    a2   vdd  a   0   sg13_lv_nmos w=0.15u l=4u
+xsip    a2   0    a   vdd sg13_lv_pmos w=0.15u l=4u
 * S_F and S_G transmission gate to the output, minimum area
 vsf     a4   a 0.01
 xsfn    a4   vdd  a   0   sg13_lv_nmos w=0.15u l=0.13u
 xsfp    a4   0    a   vdd sg13_lv_pmos w=0.3u  l=0.13u
-* S_F and S_G transmission gate to VCM, 1 um long
+* S_F and S_G transmission gate to VCM, 8 um long; the CMFB's pair B
+* sense switches are the same gate
 vsfv    a5   a 0.01
-xsfvn   a5   vdd  a   0   sg13_lv_nmos w=0.15u l=1u
-xsfvp   a5   0    a   vdd sg13_lv_pmos w=0.3u  l=1u
+xsfvn   a5   vdd  a   0   sg13_lv_nmos w=0.15u l=8u
+xsfvp   a5   0    a   vdd sg13_lv_pmos w=0.15u l=8u
 * S_S transmission gate
 vss2    a3   a 0.01
 xssn    a3   vdd  a   0   sg13_lv_nmos w=1u   l=0.5u
@@ -57,4 +58,9 @@ let ron_sf_kohm = maximum(rsf)
 let ron_ss_kohm = maximum(rss)
 let ron_sfv_kohm = maximum(rsfv)
 print ron_si_kohm ron_sf_kohm ron_ss_kohm ron_sfv_kohm
+* the weak gates hide what lies behind them only while their R_on stays
+* high, so their lowest figure counts too
+let ron_si_min_kohm = minimum(rsi)
+let ron_sfv_min_kohm = minimum(rsfv)
+print ron_si_min_kohm ron_sfv_min_kohm
 .endc

@@ -177,7 +177,7 @@ plots only).
 | `make rules` | LU.b and wide-line spacing scripts on every drawn cell |
 | `make crossings` | every bench of `benches/crossings.toml` at the four crossings |
 | `make offset-tt` | offset at tt over 20 mismatch samples, fall 1 and 4 |
-| `make charge`, `make ron`, `make ota`, `make vcm`, `make clock`, `make noise-island` | block runs on schematics, `CORNER=tt` by default |
+| `make charge`, `make ron`, `make ota`, `make vcm`, `make clock`, `make balance-paths`, `make noise-island` | block runs on schematics, `CORNER=tt` by default |
 | `make frame-time` | CPU time of ten frames of the whole circuit |
 | `make model` | the model bench at one corner: block runs, model against the transistor gain, THD |
 | `make logic` | the controller's testbench around the model and its reset test, in Icarus |
