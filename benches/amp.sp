@@ -35,7 +35,8 @@ vrange  ranges 0 pwl(0 0  1500u 0  1500.005u {vdd}  2499u {vdd}  2499.005u 0
 +                2875u 0  2875.005u {vdd}  4000u {vdd}  4000.005u 0)
 
 * CMC and the summing nodes start from their reset levels
-.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+* the next stage starts holding, its capacitors near VCM
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6 v(xh.xnsp.samp)=0.6 v(xh.xnsn.samp)=0.6
 .nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control

@@ -59,7 +59,8 @@ aout    [drange dvalid] [ranges valid] logic_out
 rvalid  valid 0 1meg
 
 * CMC and the summing nodes start from their reset levels
-.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+* the next stage starts holding, its capacitors near VCM
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6 v(xh.xnsp.samp)=0.6 v(xh.xnsn.samp)=0.6
 .nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control

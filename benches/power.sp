@@ -24,7 +24,8 @@ vholdb  holdb 0 pulse(0 {vdd} 255u 5n 5n 245u 500u)
 vclk    clks 0 pulse({vdd} 0 250u 5n 5n 250u 500u)
 vrange  ranges 0 0
 
-.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+* the next stage starts holding, its capacitors near VCM
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6 v(xh.xnsp.samp)=0.6 v(xh.xnsn.samp)=0.6
 .nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control

@@ -33,7 +33,8 @@ vclk    clks 0 pwl(0 {vdd}  250u {vdd}  250.005u 0  500u 0  500.005u {vdd}  750u
 +                2500u {vdd}  2500.005u 0)
 vrange  ranges 0 pwl(0 0  1750u 0  1750.005u {vdd})
 
-.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+* the next stage starts holding, its capacitors near VCM
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6 v(xh.xnsp.samp)=0.6 v(xh.xnsn.samp)=0.6
 .nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control

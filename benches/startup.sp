@@ -27,6 +27,9 @@ vholdb  holdb 0 pulse(0 {vdd} 355u 5n 5n 245u 500u)
 vclk    clks 0 pulse(0 {vdd} 100u 5n 5n 250u 500u)
 vrange  ranges 0 0
 
+* the next stage starts holding, its capacitors discharged
+.ic v(xh.xnsp.samp)=0 v(xh.xnsn.samp)=0
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm)

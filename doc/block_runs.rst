@@ -44,24 +44,30 @@ gave 22 pF. Both steps are now read at the same delay after their cause.
 
 Each switch carries 10 mV. S_R is read at the VCM of its corner, which
 the deck takes from the bias cell's operating point, and the transmission
-gates at their worst level between 0.1 V and vdd - 0.1 V. The following
-table gives the results on the design as built.
+gates at their worst (highest) level between 0.1 V and vdd - 0.1 V; the
+weak gates also at their lowest, since they hide what lies behind them
+only while their R_on stays high. The following table gives the results
+on the design as built (``scripts/ngspice_corner CORNER
+benches/block/switch_ron.sp``, schematic).
 
-===================================  ========  ========  ========  ===========
-Switch                               tt        ss_cold   ff_hot    Bound
-===================================  ========  ========  ========  ===========
-S_R, PMOS 0.8 um / 1 um, gate low    72.8 k    145.8 k   50.9 k    300 kOhm
-VCM (V)                              0.617     0.567     0.660
-S_I gate                             12.8 k    29.9 k    8.7 k     3 MOhm
-S_F and S_G gates to the output      29.1 k    514.7 k   9.4 k
-S_F and S_G gates to VCM, 1 um long  60.5 k    132.0 k   44.0 k
-S_S gate                             6.7 k     14.9 k    4.6 k     300 kOhm
-===================================  ========  ========  ========  ===========
+=====================================  ========  ========  ========  ===========
+Switch                                 tt        ss_cold   ff_hot    Bound
+=====================================  ========  ========  ========  ===========
+S_R, PMOS 0.8 um / 1 um, gate low      72.7 k    145.2 k   51.0 k    300 kOhm
+VCM (V)                                0.617     0.567     0.660
+S_I gate, 0.15 um / 4 um, highest      376.8 k   672.7 k   304.7 k   3 MOhm
+S_I gate, lowest                       89.1 k    99.0 k    93.5 k
+S_F and S_G gates to the output        29.1 k    514.7 k   9.4 k
+Gates to VCM, 0.15 um / 8 um, highest  733.4 k   1253.7 k  601.1 k
+Gates to VCM, lowest                   177.2 k   193.7 k   193.8 k
+S_S gate                               6.7 k     14.9 k    4.6 k     300 kOhm
+=====================================  ========  ========  ========  ===========
 
-The gates to VCM are 1 um long so that Cf and Cf2 stay hidden below the
-turn-off band of S_R (doc/notes/network-layout.rst). Their lower
-threshold makes them stronger than the minimum gates to the output at
-ss_cold.
+S_I and the far-plate gates to VCM are weak so that Cs, Cf and Cf2 stay
+hidden below the turn-off band of S_R, and the CMFB's pair B sense
+switches are the same gate as those to VCM (doc/notes/balance-band.rst).
+At its highest R_on S_I settles Cs to 0.01 % in 38 us of the 250 us
+reset phase at ss_cold.
 
 4. OTA and bias (``make ota``, ``make vcm``)
 --------------------------------------------

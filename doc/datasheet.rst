@@ -20,18 +20,25 @@ differential charge moves onto the feedback capacitor Cf (1 Cu), or Cf
 and Cf2 (4 Cu) at range 10. The stored offset cancels.
 
 S_R is the only switch that opens onto a summing node. Its two terminals
-see equal hard-wired capacitance at the time scale of its turn-off (C_bo,
-a capacitor on each output, balances what is wired to X), so its channel
-charge splits evenly whatever the edge rate. A half-width dummy D_R of
+see equal hard-wired capacitance over the whole band that its turn-off
+spans (C_bo, a capacitor on each output, balances what is wired to X),
+so its channel charge splits evenly whatever the edge rate. Every
+capacitor behind a switch on either terminal (Cs behind S_I, Cf and Cf2
+behind their far-plate switches, the CMFB sense capacitors behind
+theirs) sits behind a switch weak enough to keep its corner below the
+band, and the next stage is disconnected then. A half-width dummy D_R of
 the same length on the complementary phase absorbs the half that lands
-on X. Figure 1 shows the balance on the extracted network and the charge
-that is left.
+on X. Figure 1 shows the capacitance of both terminals over the band on
+the extracted network at the three corners, and the charge that is
+left.
 
 .. figure:: plots/technique.png
 
-   Figure 1. Capacitance at each terminal of S_R at its turn-off time
-   scale, and charge left on each summing node, against the edge setting
-   of the P1B driver (extracted network, tt).
+   Figure 1. Capacitance at each terminal of S_R over its turn-off band,
+   from 1 / (2 pi t_r) of the P1B rise at fall 4 to 10 / (2 pi t_r) at
+   fall 1, with the band's ends dotted (extracted network, tt, ss_cold
+   and ff_hot), and charge left on each summing node against the edge
+   setting of the P1B driver (tt).
 
 The cells are hand-written SPICE subcircuits in spice/ on sg13_lv_nmos,
 sg13_lv_pmos and cap_cmim, and the controller is synthesisable
@@ -172,7 +179,8 @@ Slack, slow / fast, 5 % derate  >= 0 ns                             0.32 / 0.14 
 
 The plots are made by scripts/datasheet_plots.py (``make datasheet``)
 from the runs of the last ``make signoff`` and from two sweeps of its own
-(the balance against fall and the charge run), each named in its title.
+(the balance over the band at three corners and the charge run), each
+named in its title.
 Figure 4 gives the gain and the frame error of each range at each corner,
 figure 5 the settling of the amplify phase and figure 6 the loop gain.
 
@@ -290,19 +298,22 @@ split of S_R and D_R 22.7 uV (doc/notes/offset-budget.rst).
 8. Next stage
 =============
 
-The balance at S_R counts capacitance that is hard-wired to each
-terminal, read by the balance bench at the frequency 10 / (2 pi t_r),
-where t_r is the P1B rise time on the extracted network: 1.57 ns at
-fall 1 and 7.98 ns at fall 4 at tt (1.0 GHz and 0.20 GHz), and at most
-9.7 ns at ss_cold. At the slow edge the CMFB sense capacitors and the
-next stage count in part. When CLK falls the next stage must either hold, or
-reach each output through a switch no stronger than a minimum-size
-transmission gate (0.15 um / 0.13 um NMOS with a 0.3 um PMOS) into its
-own capacitance, as the benches' 1 pF sampler does. A stronger switch
-lets that capacitance count on the output side and upsets the balance.
-The same minimum gate is needed because gate tunnelling at 70 C loads
-the output and lowers the OTA gain. The benches' sampler holds from the
-CLK rise for 100 us and then tracks.
+The next stage tracks each output only from 5 us after the CLK fall to
+the CLK rise, where it samples, and holds otherwise, so it is
+disconnected when S_R opens shortly after the CLK fall. This is a
+requirement on the user's next stage, and every bench's 1 pF sampler
+keeps it. The balance at S_R counts only capacitance hard-wired to each
+terminal over the turn-off band, from 1 / (2 pi t_r) at fall 4 to
+10 / (2 pi t_r) at fall 1, where t_r is the P1B rise time with the
+whole load on the phases: 17.0 to 860 MHz at tt, 13.9 to 705 MHz at
+ss_cold and 18.1 to 931 MHz at ff_hot (``signoff sim signoff/network.toml
+balance``, extracted network). A sampler that tracked through the CLK
+fall would add 58 fF to the output at the bottom of the band at tt and
+almost nothing at its top (``make balance-paths``, schematic), which
+upsets the balance. Its switch must be of minimum gate area (0.15 um /
+0.13 um NMOS with a 0.3 um PMOS), because gate tunnelling at 70 C loads
+the output and lowers the OTA gain. The output settles the sampler's
+held charge within the amplify phase (settling rows).
 
 9. Layout
 =========

@@ -264,11 +264,24 @@ at fall 1 and 4.
      - Test or run, and result
    * - R4-1
      - high
-     - The balance at S_R holds at one frequency, not over the band that
-       its turn-off spans.
-     - Not yet built. The balance over the band is the next step
-       (architecture section 8.1).
-     - Open, listed in signoff/pending.
+     - The balance at S_R held at one frequency, not over the band that
+       its turn-off spans: on the extracted network at tt, X read
+       500.9 fF at the band's bottom (17.0 MHz) and 241.3 fF at its top
+       (860 MHz), the output 360.5 and 244.3 fF, +39.0 % at worst. Cs
+       behind S_I, Cf and Cf2 behind their far-plate switches and the
+       CMFB sense capacitors behind theirs each dropped by 47 to 99 fF
+       over the band at tt (``make balance-paths``, schematic).
+     - The balance bench reads both terminals at ten points a decade over
+       the band and at its top, and prints the band's ends and the worst.
+       S_I (0.15 um / 4 um), the far-plate switches to VCM and the CMFB's
+       pair B sense switches (0.15 um / 8 um) became weak enough to keep
+       each corner below the band; each path now drops by at most 3.3 fF.
+       C_bo re-centred at 10 um (doc/notes/balance-band.rst).
+     - Balance bench, ``signoff sim signoff/network.toml balance --corner
+       tt,ss_cold,ff_hot``, extracted network: -0.48 % at tt, -7.87 % at
+       ss_cold, +7.04 % at ff_hot over the band, against +-10 %. The aim
+       of +-5 % is missed at ss_cold and ff_hot, where C_bo follows the
+       cap corner. Fixed.
    * - R4-2
      - high
      - The offset at ff_hot was the dummy's gate tunnelling: 638 uV at
@@ -286,11 +299,18 @@ at fall 1 and 4.
        is 49.9 uV and the split term 22.7 uV. Fixed.
    * - R4-3
      - medium
-     - The routes between cells are not in the balance.
-     - Not yet built. The route loads go into one subcircuit that dalia
-       and the benches' static amplifier both place (architecture
-       section 8.1).
-     - Open, listed in signoff/pending.
+     - The routes between cells were not in the balance: X showed
+       237 fF at the turn-off time scale, so each 10 fF of route was 4 %
+       of the balance.
+     - The wire loads between cells, each with its planned length and
+       layer, are one subcircuit (spice/routes.sp) that dalia and the
+       benches' static amplifier both place, so the balance, loop and
+       noise benches count the routes that the amp bench counts. The
+       drawn top level replaces it in a later step.
+     - Balance bench with the routes, extracted network: the row above,
+       met at every corner. Loop rows with the routes, ``signoff sim
+       signoff/dalia.toml loop --corner tt,ss_cold,ff_hot``: all met
+       (pm_cm 89.3 deg at worst). Fixed until the top level is drawn.
    * - R4-4
      - low
      - The OTA gain at an output of VCM + 0.2 V is 62.5 dB at ss, 1.08 V,
@@ -357,12 +377,18 @@ section 8 before it was built.
        reads 67.2 uV at ff_hot extracted (R4-2). Fixed.
    * - DR13
      - medium
-     - Route loads and the real P1 load never reach the benches that
-       judge the balance.
-     - Not yet built (the balance step, architecture section 8.1). The
-       P1 and P1B edges are already measured with the whole amplifier's
-       load on the clock generator (DR11).
-     - Open, listed in signoff/pending.
+     - Route loads and the real P1 load never reached the benches that
+       judge the balance, and the band was read from a clock generator
+       driving one network with no route (0.94 and 3.3 ns at tt).
+     - The route subcircuit of R4-3 in dalia and in static_amp. The
+       balance bench drives the phases from a clock generator at each
+       edge setting loaded by every gate on its phases and their routes
+       (phase_load in the fixture), and takes the band from that P1B
+       rise.
+     - Balance bench, extracted network: P1B rises in 1.85 and 9.34 ns
+       at tt, 2.26 and 11.47 ns at ss_cold, 1.71 and 8.81 ns at ff_hot,
+       so the band starts at 13.9 to 18.1 MHz; the band's ends are
+       printed and the row is met over it (R4-1). Fixed.
    * - DR14
      - low
      - The top level would be built before its leaves.
@@ -380,9 +406,9 @@ section 8 before it was built.
 6. Open items
 -------------
 
-R4-1, R4-3, DR13 and DR14 belong to the later steps of architecture
-section 8.4 and stand in signoff/pending as balance_band, route_loads
-and top_level. The planted fault that puts the XP dummy's gate on P1B
+DR14 belongs to a later step of architecture section 8.4 and stands in
+signoff/pending as top_level. The routes of R4-3 are estimates until the
+top level is drawn. The planted fault that puts the XP dummy's gate on P1B
 is caught by ``function_tt`` at 2.06 % against 2 %, a small margin.
 
 7. Changes to the plan
@@ -399,10 +425,19 @@ against the cases above.
   capacitance counts when S_R opens (R3-6).
 - S_R and D_R are a PMOS pair, 0.8 um / 1 um on P1B and 0.4 um / 1 um
   on P1, because the NMOS dummy's gate tunnelling set the offset at
-  ff_hot (R4-2, doc/notes/offset-budget.rst). Every CMFB, S_F and S_G
-  switch and the next stage's gate are of minimum area, because gate
-  tunnelling at ff_hot charged the summing nodes and CMC and loaded the
-  outputs (doc/notes/ff-hot-leakage.rst, R3-1, R3-3).
+  ff_hot (R4-2, doc/notes/offset-budget.rst). The CMFB switches but
+  pair B's sense switches, the S_F and S_G switches to the output and
+  the next stage's gate are of minimum area, because gate tunnelling at
+  ff_hot charged the summing nodes and CMC and loaded the outputs
+  (doc/notes/ff-hot-leakage.rst, R3-1, R3-3). The switches that hide a
+  capacitor from S_R over its turn-off band are narrow and long instead
+  (R4-1): S_I at 0.15 um / 4 um, the far-plate switches to VCM and
+  pair B's sense switches at 0.15 um / 8 um, whose gates face only VCM,
+  the far plates or a driven output while they conduct.
+- The far-plate switches to VCM hide Cf and Cf2 at 177 kOhm to
+  1.25 MOhm rather than the plan's about 4 MOhm, which the bench shows
+  is enough: each path drops by under 2.4 fF over the band at tt
+  (doc/notes/balance-band.rst).
 - The clock generator has a static edge-rate input, EDGE, in place of
   the parameter fall, and the edge it slows is the P1B rise that opens
   the PMOS reset switch (DR11).

@@ -31,7 +31,8 @@ vrange  ranges 0 0
 * known charge into XP: 2 uA for 1 ns, 28 ns after the second CLK fall
 iknown  0 xh.xdut.xp pwl(0 0  60.028u 0  60.0281u 2u  60.0291u 2u  60.0292u 0)
 
-.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
+* the next stage starts holding, its capacitors near VCM
+.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6 v(xh.xnsp.samp)=0.6 v(xh.xnsn.samp)=0.6
 .nodeset v(xh.xdut.p1)={vdd} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={vdd} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={vdd}
 
 .control

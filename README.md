@@ -78,15 +78,20 @@ that ends the frame. A reset released within a flip-flop's recovery time
 of a CLK rise may start the count of eight frames at that rise or at the
 next one.
 
-When CLK falls the next stage must either hold, or reach each output
-through a switch no stronger than a minimum-size transmission gate
-(0.15 um / 0.13 um NMOS with a 0.3 um PMOS, as in the testbed) into its
-own capacitance. Only capacitance hard-wired to the output counts in the
-balance of the reset switch, read at 10 / (2 pi t_r) with the rise time
-t_r of P1B, which opens it: 1.57 ns at fall 1 and 7.98 ns at fall 4 at
-tt, and at most 9.7 ns at ss_cold (balance bench, extracted network).
-The CMFB sense capacitors and the next stage count in part at the slow
-edge. The minimum gate is needed too because gate tunnelling at 70 C
+The next stage tracks each output only from 5 us after the CLK fall to
+the CLK rise, where it samples, and holds otherwise: it is disconnected
+when S_R opens, shortly after the CLK fall. Every bench's testbed gives
+its 1 pF sampler that timing. Only capacitance hard-wired to the output
+then counts in the balance of the reset switch, read over the turn-off
+band from 1 / (2 pi t_r) at fall 4 to 10 / (2 pi t_r) at fall 1, with t_r
+the rise time of P1B, which opens it: 17.0 to 860 MHz at tt, 13.9 to
+705 MHz at ss_cold and 18.1 to 931 MHz at ff_hot (balance bench,
+`signoff sim signoff/network.toml balance`, extracted network). A next
+stage that tracks through the CLK fall would add its capacitance behind
+its switch inside that band, 58 fF at the band's bottom at tt for the
+testbed's sampler (`make balance-paths`, schematic), and upset the
+balance. Its switch must be of minimum gate area (0.15 um / 0.13 um NMOS
+with a 0.3 um PMOS, as in the testbed), because gate tunnelling at 70 C
 loads the output and lowers the OTA gain.
 
 The network is drawn as a 10 x 13 array of unit capacitors in a ring of
