@@ -83,11 +83,13 @@ xedge   edge VSS edgepin fall={fall}
 * The blocks are wired as in dalia, with the same routes and a probe
 * between each OTA output and its output net. The phase nets and the next
 * stage's HOLD and HOLDB come from the bench. Bench-only DC paths define
-* the operating point: 1 GH inductors across the reset and input switches
-* and the next stage's gates, and a DC model of the CMFB charge on CMC
-* behind one more. They are shorts at DC and open above 1 Hz; resistors
-* of 100 GOhm would leave the operating point to the pA leakage of the
-* kit. LATCH holds the range latch node at the level that RANGE sets.
+* the operating point: 1e15 H inductors across the reset and input
+* switches and the next stage's gates, and a DC model of the CMFB charge
+* on CMC behind one more. They are shorts at DC and open at every
+* frequency a bench reads; resistors of 100 GOhm would leave the
+* operating point to the pA leakage of the kit. At 1 GH they bent the
+* noise bench's reading of C_X between 100 Hz and 1 kHz
+* (doc/notes/holding-next-stage.rst). LATCH holds the range latch node at the level that RANGE sets.
 .subckt static_amp P1 P1B P1D P1DB P2 P2B RANGE LATCH HOLD HOLDB SIGP SIGN VDD VSS params: vinj=0 iinj=0 sign=1
 ibias   VDD  ibias 50n
 xbias   ibias vbp vbpc vbn vbt vcm VDD VSS bias
@@ -111,12 +113,12 @@ xnsn    outn HOLD HOLDB VDD VSS nextstage
 
 * bench-only DC paths
 rlatch  LATCH xrange.ld 10k noisy=0
-ldcxn   xn    outp 1g
-ldcxp   xp    outn 1g
-ldcap   inp   xnet.ap 1g
-ldcan   inn   xnet.an 1g
-ldcsp   outp  xnsp.samp 1g
-ldcsn   outn  xnsn.samp 1g
+ldcxn   xn    outp 1e15
+ldcxp   xp    outn 1e15
+ldcap   inp   xnet.ap 1e15
+ldcan   inn   xnet.an 1e15
+ldcsp   outp  xnsp.samp 1e15
+ldcsn   outn  xnsn.samp 1e15
 ecmfb   cmdc  0 vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
-ldccm   cmdc  cmc 1g
+ldccm   cmdc  cmc 1e15
 .ends static_amp

@@ -20,7 +20,7 @@ import model_params  # noqa: E402
 import thd  # noqa: E402
 
 # schematic blocks around the drawn cells, which come from $SIGNOFF_NETLIST
-BLOCKS = ("bias.sp", "cmfb.sp", "rangectl.sp", "clockgen.sp", "cap_arrays.sp")
+BLOCKS = ("bias.sp", "cmfb.sp", "rangectl.sp", "clockgen.sp", "cap_arrays.sp", "routes.sp")
 DRAWN = ("network", "ota")
 
 # transistor frames at range 40: input on each electrode, one a frame
@@ -173,10 +173,12 @@ voutp   outp   vcm dc 0 ac 0
 voutn   outn   vcm dc 0 ac 0
 xnet    inp inn xp xn outp outn vcm go gob gv gvb p1 p1b p1d p1db p2 p2b vdd 0 network
 
-* The input plates float while S_S is on: 1 GH gives them their DC level
-* and is open above 1 Hz.
-ldcap   vcm    xnet.ap 1g
-ldcan   vcm    xnet.an 1g
+* The input plates float while S_S is on: 1e15 H gives them their DC
+* level and is open at every frequency read here. The reads run from
+* 100 Hz to 2 kHz, where S_I (up to 0.7 MOhm) still holds the plates it
+* closes.
+ldcap   vcm    xnet.ap 1e15
+ldcan   vcm    xnet.an 1e15
 
 .control
 set num_threads=1
@@ -244,13 +246,20 @@ echo "gx_network_ns = $gx_network"
 """
 
 
-def capacitance(name, plus, minus, flat=True, release=True):
-    """Control lines that read one differential capacitance into a variable."""
+def capacitance(name, plus, minus, flat=True, release=True, series=False):
+    """Control lines that read one differential capacitance into a variable.
+
+    series reads it from the imaginary part of the impedance instead of the
+    admittance, which is exact for a capacitor behind a series resistance
+    and a shunt capacitance at the node between them, such as Cs behind S_I.
+    """
+    read = ("-1/(2*pi*real(frequency)*imag(1/(i(vxn) - i(vxp))))" if series
+            else "imag(i(vxn) - i(vxp))/(2*pi*real(frequency))")
     lines = [
         f"alter {plus} ac = 0.5",
         f"alter {minus} ac = -0.5",
-        "ac dec 10 1k 20k",
-        "let c_each = imag(i(vxn) - i(vxp))/(2*pi*real(frequency))",
+        "ac dec 10 100 2k",
+        f"let c_each = {read}",
         "let c_mean = mean(c_each)*1e15",
         f'set {name} = "$&c_mean"',
     ]
@@ -259,7 +268,7 @@ def capacitance(name, plus, minus, flat=True, release=True):
             "let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100",
             'set spread = "$&c_spread"',
             "if $spread > 1",
-            f'  echo "{name} is not flat from 1 kHz to 20 kHz ($spread %)"',
+            f'  echo "{name} is not flat from 100 Hz to 2 kHz ($spread %)"',
             "  quit 1",
             "end",
         ]
@@ -271,7 +280,8 @@ def capacitance(name, plus, minus, flat=True, release=True):
 def network_deck(includes):
     return NETWORK_DECK.format(
         includes=includes,
-        cs=capacitance("cs", "vinp", "vinn"),
+        # S_I (up to 0.7 MOhm) is not small against Cs at 2 kHz
+        cs=capacitance("cs", "vinp", "vinn", series=True),
         couple=capacitance("couple", "voutp", "voutn", flat=False),
         cx_sample=capacitance("cx_sample", "vxp", "vxn"),
         cfb40=capacitance("cfb40", "voutp", "voutn"),

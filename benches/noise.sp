@@ -29,6 +29,13 @@ xdut    p1 p1b p1d p1db p2 p2b range latch hold holdb sigp sign vdd vss static_a
 ixp     0     xdut.xp  dc 0 ac 0
 ixn     0     xdut.xn  dc 0 ac 0
 
+* Output holds for the capacitance reads: 1 aF until altered to 1 F. With
+* S_R open the OTA runs open loop, and its gain would multiply the
+* coupling of X to the outputs into an excess that falls as 1/f^2 over the
+* window of the reads.
+chop    xdut.outp 0 1e-18
+chon    xdut.outn 0 1e-18
+
 * charge held on the summing nodes when S_R opens, in input volts
 * XN holds C_X v(xn) - Cs v(ap), since the Cs of AP sits on XN. Referred
 * to the input through Cs, the two held charges read
@@ -56,8 +63,8 @@ set amplify = "$&amplify"
 * Summing-node capacitances just after the P1 fall
 * ---------------------------------------------------------------------------
 * Between 100 Hz and 1 kHz S_I and S_F hold the plates they close (S_I
-* and Cs have their corner near 26 kHz at ss_cold), and the DC paths of the
-* fixture are open (their 1 GH resonate with the summing node near 2 Hz).
+* and Cs have their corner near 39 kHz at ss_cold, with S_I at its
+* highest R_on), and the DC paths of the fixture are open.
 * A spread above 1 % means that this window has moved, and the run is
 * stopped. The next stage holds from here on, as it does in reset.
 alter vhold dc = $high
@@ -68,6 +75,8 @@ alter vp1db dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $high
 
+alter chop = 1
+alter chon = 1
 alter vsigp ac = 0
 alter ixp ac = 1
 alter ixn ac = -1
@@ -101,6 +110,8 @@ end
 * ---------------------------------------------------------------------------
 * Reset phase, sampled when S_R opens
 * ---------------------------------------------------------------------------
+alter chop = 1e-18
+alter chon = 1e-18
 alter vp1 dc = $high
 alter vp1b dc = 0
 alter vsigp ac = 1

@@ -6,8 +6,8 @@ Dalia block runs
 
 The block runs are make targets outside CI. Sections 2 to 5 run each
 deck through ``scripts/ngspice_corner`` with the kit's models at one
-corner, on the schematics. Sections 6 to 10 run through ``signoff sim``
-with the network and the OTA extracted. Every section holds runs on the
+corner, on the schematics, as does section 11. Sections 6 to 10 run
+through ``signoff sim`` with the network and the OTA extracted. Every section holds runs on the
 design as built, with the PMOS reset pair, the edge-rate input and the
 OTA's swing-edge devices. None comes from the model.
 
@@ -98,7 +98,8 @@ VCM sourcing 140 nA (V)             0.578     0.532     0.616
 --------------------------------
 
 The clock generator drives the loads that the network, CMFB and range
-logic put on its phases, with the network's nodes held at 0.6 V. Gaps run
+logic put on its phases, with the routes of the phases (phase_load in
+benches/fixture.sp) and the network's nodes held at 0.6 V. Gaps run
 from the end of one edge (10 % or 90 % of the supply) to the start of the
 next, and the P1B rise, which opens S_R, from 10 % to 90 %. The following
 table gives the figures at fall 1 (EDGE high) unless named.
@@ -106,23 +107,24 @@ table gives the figures at fall 1 (EDGE high) unless named.
 =============================  ========  ========  ========
 Figure                         tt        ss_cold   ff_hot
 =============================  ========  ========  ========
-Gap P1 to P1D (ns)             74.5      92.5      71.4
-Gap P1D to P2 (ns)             74.8      92.9      71.6
-Gap P2 to P1 (ns)              75.2      93.6      71.9
-Shortest gap, fall 1 and 4     71.8      89.3      68.6
-P1B rise, fall 1 (ns)          0.98      1.18      0.93
-P1B rise, fall 4 (ns)          5.66      6.70      5.46
-Ratio of the two               5.77      5.66      5.84
-P1 fall, fall 1 (ns)           0.70      0.86      0.67
-P1 fall, fall 4 (ns)           1.69      2.14      1.64
-P1 behind P1B at 50 % (ns)     0.43      0.62      0.36
-Supply (nA)                    6.4       1.5       66.6
+Gap P1 to P1D (ns)             74.6      92.5      71.5
+Gap P1D to P2 (ns)             74.1      91.8      71.1
+Gap P2 to P1 (ns)              74.5      92.6      71.3
+Shortest gap, fall 1 and 4     71.4      88.9      68.2
+P1B rise, fall 1 (ns)          1.26      1.55      1.19
+P1B rise, fall 4 (ns)          6.99      8.41      6.70
+Ratio of the two               5.56      5.44      5.65
+P1 fall, fall 1 (ns)           0.85      1.05      0.79
+P1 fall, fall 4 (ns)           2.04      2.58      1.94
+P1 behind P1B at 50 % (ns)     0.53      0.79      0.44
+Supply (nA)                    7.0       2.0       68.3
 =============================  ========  ========  ========
 
 P1 follows P1B through one inverter, so the dummy turns on after S_R has
-opened at either setting. The balance bench reads a slower P1B rise on
-the extracted network (1.57 ns and 7.98 ns at tt), since the extracted
-P1B line carries more than the schematic loads of this deck.
+opened at either setting. The balance bench drives the same load with
+the network extracted, whose P1B line carries more than the schematic,
+and reads the P1B rise in 1.85 ns and 9.34 ns at tt
+(doc/notes/balance-band.rst).
 
 6. CPU time
 -----------
@@ -239,3 +241,36 @@ THD on the model (dB, stretch -60)     -77.0       -79.0       -90.8        -86.
 
 The THD is worst at ss_hot_low, where it is the 3rd harmonic (-77.6 dB)
 of the OTA gain's fall towards the swing edge.
+
+11. Paths at the terminals of S_R (``make balance-paths``)
+----------------------------------------------------------
+
+benches/block/balance_paths.sp measures the turn-off band as the balance
+bench does, then holds copies of the amplifier as just after edge 1 and
+reads XN and OUTP at both ends of the band. In each copy one path is made
+frequency-independent (1 uF from the node behind its capacitor to
+ground), and the difference from the design gives that path's drop from
+the bottom of the band to its top. The copy with the next stage
+tracking shows what the next stage would add if it were connected when
+S_R opens. The following table gives the runs on the schematic, on the
+design as built (doc/notes/balance-band.rst gives the design before).
+
+==================================================  ============  ============  ============
+Figure                                              tt            ss_cold       ff_hot
+==================================================  ============  ============  ============
+Band (MHz)                                          22.8-1268     19.0-1034     23.8-1346
+X, bottom and top of the band (fF)                  103.1/99.6    97.2/95.9     107.4/101.5
+Output, bottom and top of the band (fF)             204.8/200.7   221.4/217.9   193.9/188.7
+Drop of Cs through S_I (fF)                         0.20          0.07          0.35
+Drop of Cf through its switch to VCM (fF)           2.19          0.89          3.56
+Drop of Cf2 through its switch to VCM (fF)          2.39          1.54          3.15
+Drop of the CMFB pair B on the output (fF)          3.31          1.92          4.70
+Next stage, were it tracking, on the output (fF)    57.8          0.33          400.0
+==================================================  ============  ============  ============
+
+Every path that stays connected drops by at most 4.7 fF over the band.
+The schematic's X carries no wiring inside the network, so its
+imbalance is not the row's; the row is read on the extracted network.
+A next stage tracking through the CLK fall would add up to 400 fF at
+the bottom of the band at ff_hot, which is why it holds then.
+

@@ -2,6 +2,7 @@
 # test_model.py   model parameters, THD and the channel model
 # ---------------------------------------------------------------------------
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,9 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_params  # noqa: E402
 import thd  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model as model_bench  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -370,3 +374,37 @@ def test_garbled_stimulus_fails(image, tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "expected 'vin range'" in done.stdout + done.stderr
+
+# ---------------------------------------------------------------------------
+# Capacitance reads of the model bench, on a known network in ngspice
+# ---------------------------------------------------------------------------
+
+def read_cs(tmp_path, series):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = model_bench.capacitance("cs", "vinp", "vinn", series=series)
+    deck = (CASES / "cs_behind_switch.sp").read_text().replace("READ", lines)
+    (tmp_path / "read.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "HOME": str(tmp_path)})
+    return done.returncode, done.stdout
+
+
+def test_series_read_gives_cs_behind_a_weak_switch(tmp_path):
+    code, out = read_cs(tmp_path, series=True)
+    value = [line for line in out.splitlines() if line.startswith("cs_ff")]
+    assert code == 0 and value, out
+    # 6 pF within 0.1 %: a factor of 2 or a swapped sign shows at once
+    assert float(value[0].split("=")[1]) == pytest.approx(6000, rel=1e-3)
+
+
+def test_admittance_read_of_cs_behind_a_weak_switch_is_not_flat(tmp_path):
+    code, out = read_cs(tmp_path, series=False)
+    assert code != 0
+    assert "cs is not flat from 100 Hz to 2 kHz" in out
+
+
+def test_model_bench_includes_every_block_of_the_top_cell():
+    included = {line.split()[1] for line in (ROOT / "spice" / "dalia.sp").read_text().splitlines()
+                if line.lower().startswith(".include")}
+    assert included == set(model_bench.BLOCKS) | {f"{cell}.sp" for cell in model_bench.DRAWN}

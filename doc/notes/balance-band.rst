@@ -61,6 +61,10 @@ and its copy only shows what it would add. What X loses over the band
 after the change (3.6 fF) is within the sum of its paths (4.8 fF); the
 OTA gate, the junctions and the routes add nothing that moves.
 
+doc/block_runs.rst, section 11, gives the same drops at ss_cold and
+ff_hot after the change: at most 4.7 fF for every path that stays
+connected, and 400 fF at ff_hot for a next stage were it tracking.
+
 On the extracted network the design before the change read X at
 500.9 fF at the bottom of the band at tt and 241.3 fF at its top,
 against 360.5 fF and 244.3 fF on the output: +39.0 % at worst

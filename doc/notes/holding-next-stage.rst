@@ -1,5 +1,9 @@
-Held amplifier in the balance bench
+Benches with the next stage holding
 ===================================
+
+The next stage holds whenever S_R opens, so in several benches its 1 pF
+sampling capacitor is cut off from the output at the start or for a
+whole run. Each failure that this caused is below.
 
 The balance bench builds the amplifier with its phases held (static_amp
 in benches/fixture.sp) so that its .ac runs see the routes and every
@@ -25,3 +29,20 @@ solved together with the clock generators'. The transient now starts
 with ``uic``: the clock generators start in reset from their nodesets and
 settle long before the CLK fall at 200 ns, and the held amplifier is left
 to the .ac runs, which solve their own operating point.
+
+Testbeds that start with the sampler holding
+--------------------------------------------
+
+Once the next stage tracked only from 5 us after the CLK fall, every
+testbed started with it holding, and its capacitor again had no DC path
+at the operating point. ngspice reported that gmin and source stepping
+failed and went on from a state in which the electrode coupling
+capacitors held about 50 mV of differential input, so the amp bench read
+inputs of one sign only and its post-processing stopped ('a range needs
+frames with inputs of both signs'), and the charge run read the summing
+nodes at 0.30 V instead of near VCM. Each testbed now sets the sampling
+capacitors by .ic (near VCM, or at 0 V where the supply ramps from 0),
+as it already set CMC and the outputs: ``signoff sim signoff/dalia.toml
+amp --corner tt`` then reads a frame error of 0.072 % and the charge run
+the summing nodes at 0.611 V.
+
