@@ -327,7 +327,7 @@ shows.
 =======  ================  ===========================================  ==================
 Cell     Size              Row                                          Extracted
 =======  ================  ===========================================  ==================
-network  169 um x 167 um   capacitance on X against the output, +-10 %  -6.7 % to +6.6 %
+network  186 um x 167 um   X against output over the band, +-10 %      -7.87 % to +7.04 %
 ota      46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB      83.3 dB ff_hot
 =======  ================  ===========================================  ==================
 

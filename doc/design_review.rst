@@ -409,7 +409,9 @@ section 8 before it was built.
 DR14 belongs to a later step of architecture section 8.4 and stands in
 signoff/pending as top_level. The routes of R4-3 are estimates until the
 top level is drawn. The planted fault that puts the XP dummy's gate on P1B
-is caught by ``function_tt`` at 2.06 % against 2 %, a small margin.
+is caught by ``function_tt`` at 2.05 % against 2 % with the weak switches
+of R4-1 (``signoff sim signoff/dalia.toml amp --corner tt`` on a patched
+copy), a small margin.
 
 7. Changes to the plan
 ----------------------

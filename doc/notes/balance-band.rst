@@ -101,7 +101,8 @@ to put the corner above the band would need tens of ohms.
 
 S_R, its half-width dummy of the same length on P1, and C_bo as the
 only hard-wired balance are unchanged. The drawn network takes the new
-sizes from the schematic, and stays clean in DRC and LVS
+sizes from the schematic, which makes its row of switches 17.4 um longer
+(the cell is 186.3 um by 167.2 um), and stays clean in DRC and LVS
 (``signoff run signoff/network.toml --only drc,lvs``).
 
 Results
@@ -129,3 +130,28 @@ bcs), while X is mostly the OTA gate, wiring and bottom-plate
 capacitance, which does not. Capacitance on the output that tracks
 what X holds, such as more of it as wiring plates or a MOS gate in
 place of part of C_bo, would narrow the spread; it is not drawn.
+
+Benches that the weak switches broke
+------------------------------------
+
+- The model bench read Cs from the input pins as the imaginary part of
+  the admittance between 1 kHz and 20 kHz. Behind the weak S_I that
+  reading fell with frequency (2.4 % apart at tt, extracted), and the
+  bench stopped. Cs is now read from the imaginary part of the
+  impedance, which is exact for a capacitor behind a series resistance
+  with a shunt capacitance between them (tests/test_model.py checks it on
+  6 pF behind 5 MOhm), and every capacitance read of the bench runs from
+  100 Hz to 2 kHz, where S_I still holds the plates it closes (C_X at
+  sampling was 2.1 % apart over the old window).
+- The noise bench's reading of C_X between 100 Hz and 1 kHz, with S_R
+  open and the OTA running open loop, rose towards 100 Hz as 1/f^2: 5.9 %
+  apart at tt on the extracted network. The OTA's gain multiplies the
+  coupling of X to the outputs until well above its open-loop pole. The
+  bench now holds both outputs with 1 F for its capacitance reads only,
+  as the model bench does; C_X reads 6.91 pF at tt and the noise row is
+  met at every corner (``signoff sim signoff/dalia.toml noise``,
+  extracted: 67.2 uV at tt, 60.6 uV at ss_cold, 75.5 uV at ff_hot).
+- The model bench's charge run stopped on 'unknown subckt' because its
+  list of schematic blocks lacked the route subcircuit that dalia now
+  places. The list has it, and a test holds it to dalia's includes.
+

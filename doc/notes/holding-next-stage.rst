@@ -46,3 +46,14 @@ as it already set CMC and the outputs: ``signoff sim signoff/dalia.toml
 amp --corner tt`` then reads a frame error of 0.072 % and the charge run
 the summing nodes at 0.611 V.
 
+Inductors of 1 GH in the noise bench
+------------------------------------
+
+With the next stage holding in the held amplifier, the noise bench's
+reading of C_X on the schematic at tt moved by 218 % between 100 Hz and
+1 kHz (402 % once the weak switches of doc/notes/balance-band.rst were
+in), against the 1 % it allows, and the bench stopped. The fixture's
+DC paths were 1 GH inductors, which were not open enough in that window.
+They are now 1e15 H: still shorts at DC, and the schematic reading is
+flat again (C_X 6.76 pF, C_X / Cs 1.115 at tt).
+

@@ -3,8 +3,9 @@ Network layout
 
 The network is drawn by layout/network.tcl: a 10 by 13 array of 10 um
 cap_cmim units at a 13 um pitch inside a ring of dummies, with S_R, D_R,
-the transmission gates and C_bo to its right. The cell is 168.9 um by
-167.2 um. It is clean in DRC, matches in LVS and meets the balance row
+the transmission gates and C_bo to its right. The cell is 186.3 um by
+167.2 um, 17.4 um wider than before the long switches of
+doc/notes/balance-band.rst. It is clean in DRC, matches in LVS and meets the balance row
 after the third attempt described below, and again with the PMOS reset
 switch of the last section.
 
@@ -188,4 +189,5 @@ at 9.9 um, ``signoff run signoff/dalia.toml`` (network and OTA extracted)
 meets every row, and the offset at gain 40 is 31.8 uV at tt and 67.2 uV
 at ff_hot (doc/notes/offset-budget.rst). The planted fault that puts the
 XP dummy's gate on P1B takes the frame error of ``function_tt`` to
-2.06 % against 2 %, so it is caught, though by a small margin.
+2.06 % against 2 %, so it is caught, though by a small margin. With the
+weak switches of doc/notes/balance-band.rst it reads 2.05 %.

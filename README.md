@@ -140,7 +140,7 @@ shows. Both pass.
 
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
-| `network` | `signoff/network.toml` | capacitance on X against the output when S_R opens, fall 1 and 4 | +-10 % | -6.7 % ss_cold to +6.6 % ff_hot | 169 um x 167 um |
+| `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R | +-10 % | -7.87 % ss_cold to +7.04 % ff_hot | 186 um x 167 um |
 | `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.3 dB tt, 83.3 dB ff_hot | 46 um x 87 um |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
@@ -151,7 +151,7 @@ failing one. They are listed in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.06 % against 2 %) |
+| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.05 % against 2 %, `signoff sim signoff/dalia.toml amp --corner tt` on a patched copy) |
 | `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
 | `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.94 to 39.34 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
 | `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
