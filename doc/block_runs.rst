@@ -7,37 +7,45 @@ Dalia block runs
 The block runs are make targets outside CI. Sections 2 to 5 run each
 deck through ``scripts/ngspice_corner`` with the kit's models at one
 corner, on the schematics, as does section 11. Sections 6 to 10 run
-through ``signoff sim`` with the network and the OTA extracted. Every section holds runs on the
-design as built, with the PMOS reset pair, the edge-rate input and the
-OTA's swing-edge devices. None comes from the model.
+through ``signoff sim`` with the network and the OTA extracted. Every
+section holds runs on the design as built, with the PMOS reset pair, the
+edge-rate input, the OTA's swing-edge devices, the weak switches of the
+balance over the turn-off band and the next stage tracking only inside
+the amplify phase (doc/notes/balance-band.rst), except section 6, whose
+run was made before that step and is named there. None comes from the
+model.
 
 2. Charge left on the summing node (``make charge``)
 ----------------------------------------------------
 
 The whole amplifier on its board runs a short frame with its next stage
-tracking through its own switch, on schematics. The charge that S_R and
-its dummy leave on each summing node is its step across the P1B rise and
-the P1 fall, read 20 ns after S_R opens, times C_X, which the deck
-measures from the step of a known 2 fC pulse into XP read 20 ns after
-the pulse. The following table gives it against the setting of EDGE. XN
-and XP agree to the last digit on the schematic.
+tracking only inside the amplify phases, on schematics. The charge that
+S_R and its dummy leave on each summing node is its step across the P1B
+rise and the P1 fall, read 20 ns after S_R opens, times C_X, which the
+deck measures from the step of a known 2 fC pulse into XP read 20 ns
+after the pulse. The following table gives it against the setting of
+EDGE. XN and XP agree to the last digit on the schematic.
 
 =======  ====  ========  ============
 corner   fall  C_X (pF)  charge on X
 =======  ====  ========  ============
-tt       1     4.95      -0.043 fC
-tt       4     4.90      -0.070 fC
-ss_cold  1     3.94      +0.104 fC
-ss_cold  4     3.91      +0.079 fC
-ff_hot   1     5.02      -0.190 fC
-ff_hot   4     4.98      -0.210 fC
+tt       1     0.49      -0.146 fC
+tt       4     0.46      -0.266 fC
+ss_cold  1     0.23      +0.078 fC
+ss_cold  4     0.22      +0.004 fC
+ff_hot   1     0.71      -0.673 fC
+ff_hot   4     0.66      -0.794 fC
 =======  ====  ========  ============
 
 The charge left on X is common to both nodes and moves by at most
-0.03 fC between the settings, about 5 uV at the input over Cs. The
-pulse was first read 12 ns after it, which at ss_cold fell where the
-step on X passes near zero as the charge spreads into Cs through S_I, and
-gave 22 pF. Both steps are now read at the same delay after their cause.
+0.12 fC between the settings, about 20 uV at the input over Cs, common
+to both sides. C_X reads a fraction of a pF: behind the weak S_I
+(doc/notes/balance-band.rst) little of the charge spreads into Cs within
+20 ns, where the strong S_I of the design before let C_X read 3.9 to
+5.0 pF. The pulse was once read 12 ns after it, which at ss_cold fell
+where the step on X passed near zero as the charge spread into Cs
+through the strong S_I, and gave 22 pF. Both steps are read at the same
+delay after their cause.
 
 3. Switch on-resistance (``make ron``)
 --------------------------------------
@@ -84,10 +92,10 @@ design as built.
 Figure                              tt        ss_cold   ff_hot
 ==================================  ========  ========  ========
 Gain at +-0.18 V, secant (dB)       90.6      90.0      83.6
-Lowest gain over VCM +- 0.2 V (dB)  89.2      87.8      82.6
+Lowest gain over VCM +- 0.2 V (dB)  89.2      87.8      82.7
 PMOS source Vsd (mV)                114       106       128
 NMOS sink Vds (mV)                  206       268       133
-Unity-gain frequency (kHz)          419       691       429
+Unity-gain frequency (kHz)          418       688       428
 OTA current (nA)                    528       526       530
 Bias current with IBIAS (nA)        202       200       218
 VCM (V)                             0.617     0.567     0.660
@@ -130,7 +138,8 @@ and reads the P1B rise in 1.85 ns and 9.34 ns at tt
 -----------
 
 ``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
-tt on one core, with the network and the OTA extracted: 31.7 s wall, so
+tt on one core, with the network and the OTA extracted, on a machine of
+8 cores before the balance step: 31.7 s wall, so
 one frame takes 3.2 s against the 10 s of the plan for an extracted
 frame. The CI wall time on a fresh clone is in the README.
 
@@ -155,18 +164,20 @@ The following table gives the block runs on the design as built.
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-OTA gain at +-0.18 V, secant (dB)      84.6        82.7        91.3         89.8
-OTA gain, lowest to +-0.2 V (dB)       78.7        79.8        90.2         87.6
+OTA gain at +-0.18 V, secant (dB)      84.6        82.7        91.4         89.8
+OTA gain, lowest to +-0.2 V (dB)       78.6        79.7        90.2         87.6
 OTA source Vsd / sink Vds (mV)         128 / 218   127 / 133   105 / 182    106 / 268
 VCM (V)                                0.591       0.569       0.638        0.567
 VCM sourcing 140 nA (V)                0.547       0.525       0.602        0.532
 S_R R_on (kOhm, bound 300)             106         66          52           145
-S_I gate R_on (kOhm, bound 3000)       24.7        12.2        8.1          29.9
+S_I gate R_on, highest (kOhm, 3000)    683         378         259          673
+S_I gate R_on, lowest (kOhm)           135         109         68           99
 S_F and S_G to the output (kOhm)       153         18          10           515
-S_F and S_G to VCM (kOhm)              118         57          39           132
-P1B rise, fall 1 (ns)                  2.41        1.88        1.18         1.91
-P1B rise, fall 4 (ns)                  12.28       9.78        6.11         9.79
-Shortest phase gap (ns)                110.5       79.4        52.3         87.5
+Gates to VCM, highest (kOhm)           1296        744         510          1254
+Gates to VCM, lowest (kOhm)            264         219         137          194
+P1B rise, fall 1 (ns)                  2.85        2.19        1.39         2.26
+P1B rise, fall 4 (ns)                  14.46       11.27       7.12         11.51
+Shortest phase gap (ns)                109.7       79.0        52.0         87.2
 =====================================  ==========  ==========  ===========  ===========
 
 The following table gives the whole-circuit benches at the crossings,
@@ -175,50 +186,55 @@ judged against the rows of signoff/dalia.toml.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%, row 2)           0.12        0.17        0.07         0.07
-Gain, range 40 (39.2 to 40.8)    39.891      39.855      39.941       39.939
-Gain, range 10 (9.8 to 10.2)     9.993       9.991       9.996        9.997
-In-loop OTA gain (dB)            84.5        82.7        91.3         89.8
-Settling, range 40 (%, 0.1)      0.0043      0.0041      0.0011       0.0004
-Phase margin, worst (deg, 60)    88.5        87.7        87.4         88.2
-CM phase margin (deg, 55)        94.6        89.5        89.5         105.2
-Start-up CM error (mV, 20)       2.8         3.2         4.5          0.3
-Lowest VCM in start-up (V)       0.551       0.529       0.564        0.536
-Noise estimate (uV, 120)         73.4        79.2        63.9         71.3
+Frame error (%, row 2)           0.13        0.18        0.08         0.07
+Gain, range 40 (39.2 to 40.8)    39.891      39.852      39.939       39.941
+Gain, range 10 (9.8 to 10.2)     9.994       9.990       9.996        9.997
+In-loop OTA gain (dB)            84.5        82.6        91.3         89.8
+Settling, range 40 (%, 0.1)      0.0010      0.0016      0.0010       0.0036
+Phase margin, worst (deg, 60)    90.2        89.7        89.7         90.8
+CM phase margin (deg, 55)        94.5        89.6        89.6         108.5
+Start-up CM error (mV, 20)       1.5         2.3         1.6          0.6
+Lowest VCM in start-up (V)       0.550       0.527       0.581        0.535
+Noise estimate (uV, 120)         68.2        75.4        61.8         66.1
 ===============================  ==========  ==========  ===========  ===========
 
 Every row is met at every crossing, and the OTA holds 78 dB over
 VCM +- 0.2 V at each (doc/notes/ota-swing-edge.rst). The whole run took
-about ten minutes on 8 cores.
+about 17 minutes on 2 cores, on the design as built with the weak
+switches of the balance step.
 
 9. Charge left on the summing nodes (``make charge``)
 -----------------------------------------------------
 
 The charge run uses the whole amplifier on its board, with the next
-stage tracking through its own switch, and the network and OTA extracted
-(``signoff sim benches/crossings.toml charge``). Each step is read 20 ns
-after its cause, and C_X from the known 2 fC pulse, so C_X is that of
-the time scale on which the charge spreads into Cs through S_I, and it
-moves with R_on of S_I over the corners. The following table gives the
-charge left on each summing node on the design as built.
+stage tracking only inside the amplify phases, and the network and OTA
+extracted (``signoff sim benches/crossings.toml charge``). Each step is
+read 20 ns after its cause, and C_X from the known 2 fC pulse, so C_X is
+that of the time scale of 20 ns, on which little of the charge spreads
+into Cs behind the weak S_I. The following table gives the charge left
+on each summing node on the design as built, with C_X at fall 1 (at
+fall 4 it reads 1 % to 6 % less).
 
 ===========  ==========  ==================  ==================
 corner       C_X (pF)    fall 1, XN / XP     fall 4, XN / XP
 ===========  ==========  ==================  ==================
-tt           4.69        -0.139 / -0.166 fC  -0.188 / -0.218 fC
-ss_cold      3.00        -0.010 / -0.080 fC  -0.016 / -0.127 fC
-ff_hot       4.91        -0.276 / -0.293 fC  -0.316 / -0.336 fC
-ss_hot_low   3.43        -0.113 / -0.180 fC  -0.097 / -0.222 fC
-ff_hot_low   4.32        -0.214 / -0.237 fC  -0.255 / -0.284 fC
-ff_cold_wcs  5.91        -0.164 / -0.181 fC  -0.191 / -0.212 fC
-ss_cold_bcs  2.67        -0.055 / -0.120 fC  -0.066 / -0.168 fC
+tt           0.45        -0.205 / -0.243 fC  -0.298 / -0.338 fC
+ss_cold      0.32        -0.036 / -0.067 fC  -0.095 / -0.128 fC
+ff_hot       0.55        -0.535 / -0.578 fC  -0.648 / -0.693 fC
+ss_hot_low   0.32        -0.149 / -0.182 fC  -0.245 / -0.278 fC
+ff_hot_low   0.44        -0.300 / -0.334 fC  -0.415 / -0.450 fC
+ff_cold_wcs  0.67        -0.314 / -0.357 fC  -0.410 / -0.456 fC
+ss_cold_bcs  0.32        -0.071 / -0.103 fC  -0.128 / -0.161 fC
 ===========  ==========  ==================  ==================
 
-Most of the charge is common to both nodes. The difference between XN
-and XP is at most 0.125 fC (ss_hot_low, fall 4), about 21 uV at the
-input over Cs, and it moves by at most 0.06 fC from fall 1 to fall 4.
-It is largest at the ss corners and crossings. The steps are tens of uV, read with the benches'
-tolerance (reltol 1e-4), and were not checked at a tighter tolerance.
+The tt row comes from the datasheet's charge sweep (build/datasheet),
+the ss_cold and ff_hot rows from ``--corner ss_cold,ff_hot`` and the
+crossings from ``make crossings``. Most of the charge is common to both
+nodes. The difference between XN and XP is at most 0.045 fC (ff_hot and
+ff_cold_wcs, fall 4), about 7 uV at the input over Cs, and it moves by at
+most 0.002 fC from fall 1 to fall 4. The steps on X are 0.1 to 1.4 mV,
+read with the benches' tolerance (reltol 1e-4), and were not checked
+at a tighter tolerance.
 
 10. Controller and model at the crossings
 -----------------------------------------
@@ -231,15 +247,15 @@ figures.
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-Frame error with dalia_ctrl (%)        0.12        0.17        0.07         0.07
+Frame error with dalia_ctrl (%)        0.13        0.18        0.08         0.07
 VALID and RANGE errors                 0, 0        0, 0        0, 0         0, 0
-Gain at range 40, transistors          39.893      39.856      39.942       39.939
-Gain at range 40, model                39.890      39.858      39.943       39.939
-Model gain error (%, +-0.5)            -0.007      +0.005      +0.003       -0.000
-THD on the model (dB, stretch -60)     -77.0       -79.0       -90.8        -86.6
+Gain at range 40, transistors          39.893      39.853      39.941       39.941
+Gain at range 40, model                39.893      39.857      39.942       39.941
+Model gain error (%, +-0.5)            +0.001      +0.011      +0.001       +0.000
+THD on the model (dB, stretch -60)     -77.0       -79.0       -90.8        -86.2
 =====================================  ==========  ==========  ===========  ===========
 
-The THD is worst at ss_hot_low, where it is the 3rd harmonic (-77.6 dB)
+The THD is worst at ss_hot_low, where it is the 3rd harmonic (-77.7 dB)
 of the OTA gain's fall towards the swing edge.
 
 11. Paths at the terminals of S_R (``make balance-paths``)

@@ -148,7 +148,11 @@ corner named. The extracted column comes from ``signoff run
 signoff/dalia.toml`` with the network and the OTA extracted (Magic,
 capacitance only) and the other blocks as schematics with junction areas
 and estimated wire loads. The schematic column comes from ``signoff sim
-signoff/dalia.toml BENCH --schematic``. The model column comes from the
+signoff/dalia.toml BENCH --schematic``; it was made before the weak
+switches and the next-stage timing of the balance step
+(doc/notes/balance-band.rst) and has not been rerun since. The extracted
+column is from the CI run on a fresh clone that the README records. The
+model column comes from the
 model bench and the controller's testbench, and the flow rows from the
 routed layout of dalia_ctrl. Noise is an estimate from .noise plus kT/C, since ngspice
 has no periodic noise analysis.
@@ -156,20 +160,20 @@ has no periodic noise analysis.
 ==============================  ===========  =====================  =====================  ==================  ===========
 Row                             Limit        Schematic              Extracted              Model               Run
 ==============================  ===========  =====================  =====================  ==================  ===========
-Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.14 % ff_hot                              amp
+Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.17 % ff_hot                              amp
 Gain, range 40                  39.2 - 40.8  39.86 ff_hot           39.87 ff_hot           39.87 ff_hot        amp, model
-Gain, range 10                  9.8 - 10.2   9.991 ff_hot           9.992 ff_hot                               amp
-Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         67.2 uV ff_hot                             offset
-Offset, stretch                 <= 300 uV    60.1 uV ff_hot         67.2 uV ff_hot                             offset
-Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.006 / 0.001 %                            settle
-Phase margin, differential      >= 60 deg    87.5 deg               87.4 deg                                   loop
-Phase margin, common mode       >= 55 deg    89.2 deg ff_hot        89.1 deg ff_hot                            loop
-Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          6.7 mV ff_hot                              startup
-Noise at gain 40, estimate      <= 120 uV    83.9 uV ff_hot         78.5 uV ff_hot                             noise
+Gain, range 10                  9.8 - 10.2   9.991 ff_hot           9.991 ff_hot                               amp
+Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         60.2 uV ff_hot                             offset
+Offset, stretch                 <= 300 uV    60.1 uV ff_hot         60.2 uV ff_hot                             offset
+Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.003 / 0.001 %                            settle
+Phase margin, differential      >= 60 deg    87.5 deg               89.6 deg                                   loop
+Phase margin, common mode       >= 55 deg    89.2 deg ff_hot        89.3 deg ff_hot                            loop
+Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          1.8 mV ff_hot                              startup
+Noise at gain 40, estimate      <= 120 uV    83.9 uV ff_hot         75.5 uV ff_hot                             noise
 Power at tt                     <= 1.5 uW    0.88 uW                0.88 uW                                    power
-Model gain against transistors  +-0.5 %                             -0.007 % ss_cold                           model
-THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -86.9 dB ss_cold    model
-Frame error with dalia_ctrl     <= 2 %                              0.15 % ff_hot                              cosim
+Model gain against transistors  +-0.5 %                             +0.005 % ff_hot                            model
+THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -86.5 dB ss_cold    model
+Frame error with dalia_ctrl     <= 2 %                              0.17 % ff_hot                              cosim
 VALID and RANGE errors          0                                   0                                          cosim
 Controller testbench failures   0                                                          0                   logic
 Unknown outputs after reset     0                                                          0                   logic
@@ -259,19 +263,20 @@ figures there.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%)                  0.12        0.17        0.07         0.07
-Gain, range 40                   39.891      39.855      39.941       39.939
-Gain, range 10                   9.993       9.991       9.996        9.997
-Phase margin, worst (deg)        88.5        87.7        87.4         88.2
-Noise estimate (uV)              73.4        79.2        63.9         71.3
-Frame error with dalia_ctrl (%)  0.12        0.17        0.07         0.07
-Model gain error (%)             -0.007      +0.005      +0.003       -0.000
-THD on the model (dB)            -77.0       -79.0       -90.8        -86.6
+Frame error (%)                  0.13        0.18        0.08         0.07
+Gain, range 40                   39.891      39.852      39.939       39.941
+Gain, range 10                   9.994       9.990       9.996        9.997
+Phase margin, worst (deg)        90.2        89.7        89.7         90.8
+Noise estimate (uV)              68.2        75.4        61.8         66.1
+Frame error with dalia_ctrl (%)  0.13        0.18        0.08         0.07
+Model gain error (%)             +0.001      +0.011      +0.001       +0.000
+THD on the model (dB)            -77.0       -79.0       -90.8        -86.2
 ===============================  ==========  ==========  ===========  ===========
 
-Every binding row is met at every crossing. The OTA holds at least
-78.7 dB over VCM +- 0.2 V at each of them, and the THD row is worst at
-ss_hot_low (-77.0 dB), where the 40 Hz sine reaches VCM + 0.2 V.
+Every binding row is met at every crossing (``make crossings``, on the
+design with the weak switches of the balance step). The OTA holds at
+least 78.6 dB over VCM +- 0.2 V at each of them, and the THD row is worst
+at ss_hot_low (-77.0 dB), where the 40 Hz sine reaches VCM + 0.2 V.
 
 7. Mismatch
 ===========
@@ -279,21 +284,23 @@ ss_hot_low (-77.0 dB), where the 40 Hz sine reaches VCM + 0.2 V.
 The offset at gain 40 is judged as the absolute mean plus three sigma of
 20 fixed-seed mismatch samples at tt and at ff_hot, each at fall 1 (EDGE
 high) and at fall 4 (EDGE low). The edge that the offset row sweeps is
-the rise of P1B, which opens the PMOS reset switch: 0.98 ns against
-5.66 ns at tt with the whole amplifier's load (``make clock``,
-schematic). Figure 8 gives the samples.
+the rise of P1B, which opens the PMOS reset switch: 1.26 ns against
+6.99 ns at tt with the whole amplifier's load and the routes of the
+phases (``make clock``, schematic). Figure 8 gives the samples.
 
 .. figure:: plots/offset.png
 
    Figure 8. Input-referred offset at gain 40 over 20 mismatch samples
    (offset bench, extracted).
 
-At tt the offset is 31.8 uV and at ff_hot 67.2 uV, within 1 uV between
-the two settings (offset bench, network and OTA extracted), and 20.2 uV
-at ss_cold (``signoff sim signoff/dalia.toml offset --corner ss_cold``,
-extracted). At ff_hot the drift from leakage into the summing nodes over
-the 250 us of the amplify phase gives 49.9 uV on its own and the charge
-split of S_R and D_R 22.7 uV (doc/notes/offset-budget.rst).
+At tt the offset is 28.6 uV and at ff_hot 60.2 uV, within 0.6 uV between
+the two settings (offset bench, network and OTA extracted, CI run). Before
+the balance step it was 20.2 uV at ss_cold (``signoff sim
+signoff/dalia.toml offset --corner ss_cold``, extracted), which has not
+been rerun since. Before that step too, at ff_hot the drift from leakage
+into the summing nodes over the 250 us of the amplify phase gave 49.9 uV
+on its own and the charge split of S_R and D_R 22.7 uV
+(doc/notes/offset-budget.rst).
 
 8. Next stage
 =============
@@ -327,8 +334,8 @@ shows.
 =======  ================  ===========================================  ==================
 Cell     Size              Row                                          Extracted
 =======  ================  ===========================================  ==================
-network  186 um x 167 um   X against output over the band, +-10 %      -7.87 % to +7.04 %
-ota      46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB      83.3 dB ff_hot
+network  186 um x 167 um   X against output over the band, +-10 %       -7.87 % to +7.04 %
+ota      46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB      83.2 dB ff_hot
 =======  ================  ===========================================  ==================
 
 The capacitor array is common-centroid in a ring of dummy units, with

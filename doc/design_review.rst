@@ -400,8 +400,9 @@ section 8 before it was built.
      - Four steps: dummy leakage, OTA edge and edge-rate input; balance
        over the band with the route loads; the four leaf cells drawn;
        the top level drawn and the whole circuit extracted.
-     - The first step is the one recorded in R4-2, R4-4, DR11 and DR12.
-       The other three are open.
+     - The first step is the one recorded in R4-2, R4-4, DR11 and DR12,
+       the second the one recorded in R4-1, R4-3 and DR13. The other two
+       are open.
 
 6. Open items
 -------------

@@ -106,29 +106,32 @@ The following table gives the rows of the specification at tt (1.2 V,
 corner shown. The extracted column comes from `signoff run
 signoff/dalia.toml`, in which the network and the OTA are their extracted
 layouts (Magic, capacitance only) and the CMFB, clock generator, bias and
-range logic are schematics with junction areas and estimated wire loads.
-The schematic column comes from `signoff sim signoff/dalia.toml BENCH
---schematic`, with every block a schematic. The model column comes from
+range logic are schematics with junction areas and estimated wire loads;
+its figures are from the CI run on a fresh clone recorded below. The
+schematic column comes from `signoff sim signoff/dalia.toml BENCH
+--schematic`, with every block a schematic; it was made before the weak
+switches and the next-stage timing of the balance step
+(doc/notes/balance-band.rst) and has not been rerun since. The model column comes from
 the model bench and the controller's testbench, and the flow rows from
 the routed layout of `dalia_ctrl`. The datasheet, `doc/datasheet.rst`,
 gives the same figures with plots.
 
 | Row | Limit | Schematic | Extracted | Model | Run | Status |
 |---|---|---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.06 % tt, 0.14 % ff_hot | | amp | met |
+| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.07 % tt, 0.17 % ff_hot | | amp | met |
 | Gain, range 40 | 39.2 to 40.8 | 39.94 tt, 39.86 ff_hot | 39.94 tt, 39.87 ff_hot | 39.94 tt, 39.87 ff_hot | amp, model | met |
-| Gain, range 10 | 9.8 to 10.2 | 9.996 tt, 9.991 ff_hot | 9.997 tt, 9.992 ff_hot | | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 31.8 uV tt, 67.2 uV ff_hot | | offset, 20 samples | met |
+| Gain, range 10 | 9.8 to 10.2 | 9.996 tt, 9.991 ff_hot | 9.997 tt, 9.991 ff_hot | | amp | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 28.6 uV tt, 60.2 uV ff_hot | | offset, 20 samples | met |
 | Offset, stretch | <= 300 uV | as above | as above | | offset, 20 samples | met |
-| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.006 % / 0.001 % | | settle | met |
-| Phase margin, range 40 / 10 / reset | >= 60 deg | 87.5 deg worst | 87.4 deg worst | | loop | met |
-| Phase margin, common mode | >= 55 deg | 89.2 deg ff_hot | 89.1 deg ff_hot | | loop | met |
-| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 6.7 mV ff_hot | | startup | met |
-| Noise at gain 40, estimate | <= 120 uV | 76.5 uV tt, 83.9 uV ff_hot | 70.8 uV tt, 78.5 uV ff_hot | | noise | met |
+| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.0029 % / 0.0010 % | | settle | met |
+| Phase margin, range 40 / 10 / reset | >= 60 deg | 87.5 deg worst | 89.6 deg worst | | loop | met |
+| Phase margin, common mode | >= 55 deg | 89.2 deg ff_hot | 89.3 deg ff_hot | | loop | met |
+| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 1.8 mV ff_hot | | startup | met |
+| Noise at gain 40, estimate | <= 120 uV | 76.5 uV tt, 83.9 uV ff_hot | 67.2 uV tt, 75.5 uV ff_hot | | noise | met |
 | Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | | power | met |
-| Model gain against transistors | +-0.5 % | | | +0.0019 % tt, -0.0068 % ss_cold | model | met |
-| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.2 dB tt, -86.9 dB ss_cold | model | met; -77.0 dB at the ss, 1.08 V, 70 C crossing |
-| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.06 % tt, 0.15 % ff_hot | | cosim | met |
+| Model gain against transistors | +-0.5 % | | | +0.0009 % tt, +0.0047 % ff_hot | model | met |
+| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.5 dB tt, -86.5 dB ss_cold | model | met; -77.0 dB at the ss, 1.08 V, 70 C crossing |
+| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.07 % tt, 0.17 % ff_hot | | cosim | met |
 | VALID and RANGE errors with `dalia_ctrl` | 0 | | 0 | | cosim | met |
 | Controller testbench failures, unknown outputs after reset | 0 | | | 0, 0 | logic | met |
 | Flow violations | 0 | | 0, routed | | flow | met |
@@ -141,7 +144,7 @@ shows. Both pass.
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
 | `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R | +-10 % | -7.87 % ss_cold to +7.04 % ff_hot | 186 um x 167 um |
-| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.3 dB tt, 83.3 dB ff_hot | 46 um x 87 um |
+| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.2 dB tt, 83.2 dB ff_hot | 46 um x 87 um |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
 
