@@ -358,8 +358,10 @@ section 8 before it was built.
      - Clock block run with the whole amplifier's load (``make clock``,
        schematic): P1B rise 0.98 / 5.66 ns at tt, 1.18 / 6.70 ns at
        ss_cold and 0.93 / 5.46 ns at ff_hot at fall 1 / 4, a ratio of
-       5.6 to 5.8 against at least 4. The offset row runs at fall 1 and 4
-       through EDGE. Fixed.
+       5.6 to 5.8 against at least 4. With the routes of the phases
+       counted (DR13), 1.26 / 6.99 ns at tt, 1.55 / 8.41 ns at ss_cold
+       and 1.19 / 6.70 ns at ff_hot, a ratio of 5.4 to 5.6. The offset
+       row runs at fall 1 and 4 through EDGE. Fixed.
    * - DR12
      - medium
      - Two of the three leakage fixes of the plan could not pass as

@@ -191,3 +191,30 @@ at ff_hot (doc/notes/offset-budget.rst). The planted fault that puts the
 XP dummy's gate on P1B takes the frame error of ``function_tt`` to
 2.06 % against 2 %, so it is caught, though by a small margin. With the
 weak switches of doc/notes/balance-band.rst it reads 2.05 %.
+
+Balance over the turn-off band
+------------------------------
+
+The row now reads the worst imbalance over the whole band that the
+turn-off of S_R spans, from 1 / (2 pi t_r) at fall 4 to 10 / (2 pi t_r)
+at fall 1, with P1B driving its whole load and routes. Each path's share
+at both ends of the band, the change that hid every switched path from
+S_R and the figures at each corner are in doc/notes/balance-band.rst.
+The following table gives, at tt on the schematic (``make
+balance-paths``), what each path drops from the bottom of the band to
+its top, before and after that change.
+
+==========  ====================================  ==========  =========
+terminal    path                                  before      after
+==========  ====================================  ==========  =========
+X           Cs through S_I                        59.7 fF     0.20 fF
+X           Cf through its switch to VCM          70.0 fF     2.19 fF
+X           Cf2 through its switch to VCM         46.8 fF     2.39 fF
+output      CMFB pair B through its switches      98.7 fF     3.31 fF
+output      next stage, were it tracking          50.1 fF     57.8 fF
+==========  ====================================  ==========  =========
+
+On the extracted network the worst over the band went from +39.0 % at tt
+to -0.48 % at tt, -7.87 % at ss_cold and +7.04 % at ff_hot, with C_bo at
+10 um (``signoff sim signoff/network.toml balance --corner
+tt,ss_cold,ff_hot``).
