@@ -148,7 +148,7 @@ frame. The CI wall time on a fresh clone is in the README.
 
 The offset row runs at tt and ff_hot. ``signoff sim signoff/dalia.toml
 offset --corner ss_cold --samples 20 --at fall=1,4``, with the network and
-the OTA extracted, gives 20.2 uV at fall 1 and 20.1 uV at fall 4 (absolute
+the OTA extracted, gives 20.3 uV at fall 1 and 20.2 uV at fall 4 (absolute
 mean plus three sigma), so the goal of 100 uV holds at the three corners.
 
 8. Crossings of the ranges (``make crossings``)

@@ -294,13 +294,14 @@ phases (``make clock``, schematic). Figure 8 gives the samples.
    (offset bench, extracted).
 
 At tt the offset is 28.6 uV and at ff_hot 60.2 uV, within 0.6 uV between
-the two settings (offset bench, network and OTA extracted, CI run). Before
-the balance step it was 20.2 uV at ss_cold (``signoff sim
-signoff/dalia.toml offset --corner ss_cold``, extracted), which has not
-been rerun since. Before that step too, at ff_hot the drift from leakage
-into the summing nodes over the 250 us of the amplify phase gave 49.9 uV
-on its own and the charge split of S_R and D_R 22.7 uV
-(doc/notes/offset-budget.rst).
+the two settings (offset bench, network and OTA extracted, CI run), and
+20.3 uV at ss_cold (``signoff sim signoff/dalia.toml offset --corner
+ss_cold --samples 20 --at fall=1,4``, extracted). At ff_hot the drift
+from leakage into the summing nodes over the 250 us of the amplify phase
+gives 57.9 uV on its own and the charge split of S_R and D_R 19.6 uV at
+fall 1, each as the absolute mean plus three sigma of its term over the
+same 20 samples of the CI run (doc/notes/offset-budget.rst gives the
+budget before the balance step: 49.9 uV and 22.7 uV).
 
 8. Next stage
 =============
