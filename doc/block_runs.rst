@@ -11,8 +11,7 @@ through ``signoff sim`` with the network and the OTA extracted. Every
 section holds runs on the design as built, with the PMOS reset pair, the
 edge-rate input, the OTA's swing-edge devices, the weak switches of the
 balance over the turn-off band and the next stage tracking only inside
-the amplify phase (doc/notes/balance-band.rst), except section 6, whose
-run was made before that step and is named there. None comes from the
+the amplify phase (doc/notes/balance-band.rst). None comes from the
 model.
 
 2. Charge left on the summing node (``make charge``)
@@ -138,10 +137,11 @@ and reads the P1B rise in 1.85 ns and 9.34 ns at tt
 -----------
 
 ``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
-tt on one core, with the network and the OTA extracted, on a machine of
-8 cores before the balance step: 31.7 s wall, so
-one frame takes 3.2 s against the 10 s of the plan for an extracted
-frame. The CI wall time on a fresh clone is in the README.
+tt on one core, with the network and the OTA extracted: 47.9 s wall on a
+machine of 2 cores with nothing else running, so one frame takes 4.8 s
+against the 10 s of the plan for an extracted frame (31.7 s on a machine
+of 8 cores before the balance step). The CI wall time on a fresh clone
+is in the README.
 
 7. Offset at ss_cold
 --------------------
