@@ -30,7 +30,7 @@ xabvn   BA   P1D  VBN  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
 * ---------------------------------------------------------------------------
 xcbp    SBP  BB   cap_cmim w=14.14u l=14.14u            $ 2 Cu
 xcbn    SBN  BB   cap_cmim w=14.14u l=14.14u              $ as xcbp
-xbopn   SBP  P1D  OUTP VSS sg13_lv_nmos w=0.15u l=8u      $ weak (over 0.17 MOhm): pair B's 0.3 pF stays hidden from the output over the turn-off band of S_R
+xbopn   SBP  P1D  OUTP VSS sg13_lv_nmos w=0.15u l=8u      $ weak (0.17 MOhm or more at the three corners): pair B's 0.3 pF stays hidden from the output over the turn-off band of S_R
 xbopp   SBP  P1DB OUTP VDD sg13_lv_pmos w=0.15u l=8u      $ as the NMOS
 xbonn   SBN  P1D  OUTN VSS sg13_lv_nmos w=0.15u l=8u      $ as xbopn
 xbonp   SBN  P1DB OUTN VDD sg13_lv_pmos w=0.15u l=8u      $ as xbopp

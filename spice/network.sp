@@ -13,7 +13,7 @@
 * ---------------------------------------------------------------------------
 * The capacitor of INP sits on XN and that of INN on XP, so the gain is
 * positive with OUTP - OUTN = A (XP - XN).
-xsin    INP   P1D   AP    VSS sg13_lv_nmos w=0.15u l=4u    $ weak: its R_on (over 89 kOhm) hides Cs from X over the turn-off band of S_R
+xsin    INP   P1D   AP    VSS sg13_lv_nmos w=0.15u l=4u    $ weak: its R_on (89 kOhm or more at the three corners) hides Cs from X over the turn-off band of S_R
 xsip    INP   P1DB  AP    VDD sg13_lv_pmos w=0.15u l=4u    $ as the NMOS; together at most 0.68 MOhm at ss_cold, so Cs settles to 0.01 % in 40 us
 xcsn    XN   AP  cs_array                               $ Cs, 40 Cu, 6.07 pF
 xsinn   INN   P1D   AN    VSS sg13_lv_nmos w=0.15u l=4u    $ as xsin
@@ -60,7 +60,7 @@ xcbop   OUTN  VSS cap_cmim  w=10u   l=10u           $ as xcbon
 * ---------------------------------------------------------------------------
 xcfn    XN   FN  cap_cmim  w=10u l=10u                  $ Cf, 1 Cu
 xcfp    XP   FP  cap_cmim  w=10u l=10u                    $ as xcfn
-xsfvn1  FN    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=8u     $ far plate to VCM in reset; 8 um long, so its R_on (over 0.17 MOhm) keeps Cf's corner below the turn-off band of S_R
+xsfvn1  FN    P1D   VCM   VSS sg13_lv_nmos w=0.15u l=8u     $ far plate to VCM in reset; 8 um long, so its R_on (0.17 MOhm or more at the three corners) keeps Cf's corner below the turn-off band of S_R
 xsfvp1  FN    P1DB  VCM   VDD sg13_lv_pmos w=0.15u l=8u     $ as the NMOS; at most 1.3 MOhm at ss_cold, 1 us into Cf2
 xsfon1  FN    P2    OUTP  VSS sg13_lv_nmos w=0.15u l=0.13u  $ far plate to the output in amplify; minimum gate area, since gate tunnelling at 70 C loads the output
 xsfop1  FN    P2B   OUTP  VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
