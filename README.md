@@ -107,7 +107,8 @@ corner shown. The extracted column comes from `signoff run
 signoff/dalia.toml`, in which the network and the OTA are their extracted
 layouts (Magic, capacitance only) and the CMFB, clock generator, bias and
 range logic are schematics with junction areas and estimated wire loads;
-its figures are from the CI run on a fresh clone recorded below. The
+its figures are from the CI run on a fresh clone recorded below (the
+same figures came out of an earlier CI run of this design). The
 schematic column comes from `signoff sim signoff/dalia.toml BENCH
 --schematic`, with every block a schematic; it was made before the weak
 switches and the next-stage timing of the balance step
@@ -194,8 +195,8 @@ plots only).
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
 the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`, which took 402 s on 8 cores on a fresh clone with an empty
-HOME: 187 pytest cases passed, and each of the three configurations
-ended in SIGNOFF PASS. It then prints `signoff/pending`, which holds the
-later steps of the plan beyond the specification (R4-1, R4-3, DR13 and
-DR14 of `doc/design_review.rst`).
+`make test`, which took 757 s on a machine of 2 cores on a fresh clone
+beside `../shared` with an empty HOME: 196 pytest cases passed, and each
+of the three configurations ended in SIGNOFF PASS. It then prints
+`signoff/pending`, which holds the later steps of the plan beyond the
+specification (DR14 of `doc/design_review.rst`).
