@@ -107,8 +107,7 @@ corner shown. The extracted column comes from `signoff run
 signoff/dalia.toml`, in which the network and the OTA are their extracted
 layouts (Magic, capacitance only) and the CMFB, clock generator, bias and
 range logic are schematics with junction areas and estimated wire loads;
-its figures are from the CI run on a fresh clone recorded below (the
-same figures came out of an earlier CI run of this design). The
+its figures are from the CI run on a fresh clone recorded below. The
 schematic column comes from `signoff sim signoff/dalia.toml BENCH
 --schematic`, with every block a schematic; it was made before the weak
 switches and the next-stage timing of the balance step
