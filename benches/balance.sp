@@ -2,9 +2,8 @@
 * ---------------------------------------------------------------------------
 * The P1B rise that opens S_R is measured first, at both edge settings,
 * on a clock generator that drives every gate on its phases and their
-* routes. The
-* band runs from 1/(2 pi t_r) of the slow edge to 10/(2 pi t_r) of the
-* nominal one. The amplifier is then held as just after edge 1 (S_R open,
+* routes (band_clocks in the fixture). The band runs from 1/(2 pi t_r) of
+* the slow edge to 10/(2 pi t_r) of the nominal one. The amplifier is then held as just after edge 1 (S_R open,
 * S_I and the far-plate switches to VCM closed, CMFB pair B sensing, the
 * next stage holding), and an .ac current into each terminal of S_R reads
 * its capacitance at ten points a decade over the band and at its top.
@@ -24,18 +23,11 @@ vholdb  holdb 0 0
 * clock generator at each edge setting, loaded by every gate on its phases
 * and their routes
 vclk    clks  0 pulse({vdd} 0 200n 5n 5n 1u 2u)
-rclk1   clks  clk1 1k
-rclk4   clks  clk4 1k
-xedge1  edge1 0 edgepin fall=1
-xedge4  edge4 0 edgepin fall=4
-xclock1 clk1 edge1 a1 b1 d1 db1 c1 cb1 vdd vss clockgen
-xclock4 clk4 edge4 a4 b4 d4 db4 c4 cb4 vdd vss clockgen
 vmid    mid   0 0.6
 vlow    low   0 0.25
-xload1  a1 b1 d1 db1 c1 cb1 range mid low vdd vss phase_load
-xload4  a4 b4 d4 db4 c4 cb4 range mid low vdd vss phase_load
-.nodeset v(a1)={vdd} v(b1)=0 v(d1)={vdd} v(db1)=0 v(c1)=0 v(cb1)={vdd}
-.nodeset v(a4)={vdd} v(b4)=0 v(d4)={vdd} v(db4)=0 v(c4)=0 v(cb4)={vdd}
+xband   clks b1 b4 range mid low vdd vss band_clocks
+.nodeset v(xband.a1)={vdd} v(b1)=0 v(xband.d1)={vdd} v(xband.db1)=0 v(xband.c1)=0 v(xband.cb1)={vdd}
+.nodeset v(xband.a4)={vdd} v(b4)=0 v(xband.d4)={vdd} v(xband.db4)=0 v(xband.c4)=0 v(xband.cb4)={vdd}
 
 * amplifier as just after edge 1
 vp1     p1    0 0

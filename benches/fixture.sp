@@ -59,6 +59,22 @@ xroute  MID MID MID MID MID LOW MID MID LOW MID P1 P1B P1D P1DB P2 P2B go gob gv
 .ends phase_load
 
 * ---------------------------------------------------------------------------
+* Edges that bound the turn-off band
+* ---------------------------------------------------------------------------
+* A clock generator at each edge setting, each loaded as in the amplifier.
+* P1B1 and P1B4 are their P1B at fall 1 and fall 4.
+.subckt band_clocks CLKS P1B1 P1B4 RANGE MID LOW VDD VSS
+rclk1   CLKS clk1 1k
+rclk4   CLKS clk4 1k
+xedge1  edge1 VSS edgepin fall=1
+xedge4  edge4 VSS edgepin fall=4
+xclock1 clk1 edge1 a1 P1B1 d1 db1 c1 cb1 VDD VSS clockgen
+xclock4 clk4 edge4 a4 P1B4 d4 db4 c4 cb4 VDD VSS clockgen
+xload1  a1 P1B1 d1 db1 c1 cb1 RANGE MID LOW VDD VSS phase_load
+xload4  a4 P1B4 d4 db4 c4 cb4 RANGE MID LOW VDD VSS phase_load
+.ends band_clocks
+
+* ---------------------------------------------------------------------------
 * Testbed: the amplifier on its board
 * ---------------------------------------------------------------------------
 * The electrodes, the next stage on each output and the 1 kOhm series
@@ -89,7 +105,8 @@ xedge   edge VSS edgepin fall={fall}
 * frequency a bench reads; resistors of 100 GOhm would leave the
 * operating point to the pA leakage of the kit. At 1 GH they bent the
 * noise bench's reading of C_X between 100 Hz and 1 kHz
-* (doc/notes/holding-next-stage.rst). LATCH holds the range latch node at the level that RANGE sets.
+* (doc/notes/holding-next-stage.rst). LATCH holds the range latch node at
+* the level that RANGE sets.
 .subckt static_amp P1 P1B P1D P1DB P2 P2B RANGE LATCH HOLD HOLDB SIGP SIGN VDD VSS params: vinj=0 iinj=0 sign=1
 ibias   VDD  ibias 50n
 xbias   ibias vbp vbpc vbn vbt vcm VDD VSS bias

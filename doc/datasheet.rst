@@ -55,6 +55,8 @@ network       Cs, Cf, Cf2, C_bo, switches and dummies, drawn
 rangectl      RANGE latch, transparent while P1D is high, and Cf2 gating
 clockgen      non-overlapping and delayed phases from CLK
 bias          cascode mirror of IBIAS, VCM follower and decoupling
+routes        estimated wire loads between the cells until the top
+              level is drawn
 dalia_ctrl    RANGE_REQ synchroniser and VALID, placed and routed
 ============  =============================================================
 

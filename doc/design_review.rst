@@ -327,7 +327,10 @@ at fall 1 and 4.
        78.7 dB ss_hot_low, 79.8 dB ff_hot_low, 90.2 dB ff_cold_wcs,
        87.6 dB ss_cold_bcs (``make crossings``). Model THD -88.2 dB tt,
        -86.9 dB ss_cold, -87.7 dB ff_hot, and -77.0 dB at ss_hot_low,
-       the worst crossing. Fixed.
+       the worst crossing. With the weak switches of R4-1: 89.2 dB tt,
+       87.6 dB ss_cold, 83.2 dB ff_hot (CI run) and 78.6 dB at
+       ss_hot_low (``make crossings``); model THD -88.5 dB tt, -86.5 dB
+       ss_cold, -87.9 dB ff_hot and -77.0 dB at ss_hot_low. Fixed.
 
 5. Review of the plan beyond the specification
 ----------------------------------------------
@@ -406,17 +409,137 @@ section 8 before it was built.
        the second the one recorded in R4-1, R4-3 and DR13. The other two
        are open.
 
-6. Open items
+6. Review after the dummy's leakage was taken out
+-------------------------------------------------
+
+The following table lists the findings of the review of the amplifier
+after the reset pair became PMOS and the clock generator gained its
+edge-rate input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R5-1
+     - high
+     - No binding row sees a dummy on the wrong phase: with the XP dummy's
+       gate on P1B the offset bench reads 424 uV at tt, 211 uV at
+       ss_cold and 989 uV at ff_hot with no mismatch, inside the 1 mV
+       row, and the planted fault is caught only by ``function_tt``.
+     - Open. A row on the offset with no mismatch samples at every
+       corner, fall 1 and 4, at most 50 uV, with the fault aimed at it,
+       belongs to the top-level step (architecture section 8.4).
+     - Open, listed in signoff/pending as offset_nominal. The fault is
+       still caught by ``function_tt`` at 2.05 % against 2 %
+       (``signoff sim signoff/dalia.toml amp --corner tt`` on a patched
+       copy).
+   * - R5-2
+     - medium
+     - The edge that sets the band was measured on schematic loads: the
+       clock block run read the P1B rise as 0.98 and 5.66 ns at tt, the
+       balance bench 1.57 and 7.98 ns on the extracted network alone.
+     - In part. The balance bench takes the band from a clock generator
+       at each edge setting that drives the extracted network, the other
+       cells' phase gates and the routes of the phases (band_clocks in
+       the fixture), as DR13 asks. The clock block run still drives the
+       schematic network. Both read the same edge once every leaf is
+       drawn, in the top-level step.
+     - Balance bench, extracted network: 1.85 and 9.34 ns at tt, printed
+       with the band (doc/notes/balance-band.rst). Clock block run,
+       schematic: 1.26 and 6.99 ns at tt (doc/block_runs.rst, section 5).
+       Open for the clock block run.
+   * - R5-3
+     - low
+     - The plan and one step still spoke of the P1 fall, while the edge
+       that opens the PMOS S_R is the P1B rise and the dummy sits on P1.
+     - The project's benches and documents take the P1B rise as the edge
+       that opens S_R, and the dummy's gate is P1.
+     - None needed. The balance bench and the clock block run measure
+       the P1B rise.
+   * - R5-4
+     - medium
+     - On a fresh clone with an empty HOME, ``make sim`` stops because
+       the layout of the OTA has not been built; so do the model,
+       offset-tt, crossings and frame-time targets. CI runs only
+       ``make test``, which builds the layouts.
+     - Open. Every make target is to build what it reads, and .ci/run to
+       run ``make sim`` on the fresh checkout before ``make test``.
+     - Open. ``make crossings`` and ``make frame-time`` ran here on a
+       checkout whose layouts had been built.
+
+7. Review of the EEG plan
+-------------------------
+
+The following table lists the findings of the review of architecture
+section 9, the chopped front stage of the EEG release. None is built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Key
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - DR16
+     - high
+     - The noise budget could not close with the plan's own bandwidth:
+       1.49 uV against 1 uV.
+     - In the plan: the folded term budgeted from C_m of at least 40 pF
+       per side, the Cs kick recovered by the second stage, the CDS term
+       taken at range 10.
+     - Open, listed in signoff/pending under chopamp.
+   * - DR17
+     - high
+     - The virtual grounds' DC level was set by gate leakage times a
+       pseudo-resistor of 2.7 GOhm to 4.7 TOhm, up to 0.3 V at ss_cold.
+     - In the plan: a DC path of 1 to 10 GOhm at every corner and a row
+       on the virtual grounds' level.
+     - Open, listed in signoff/pending under chopamp.
+   * - DR18
+     - medium
+     - The CMRR row was bounded by the electrode model's bias resistors
+       (62 dB), not by the chip.
+     - In the plan: the chip judged with equal electrodes over mismatch,
+       the unequal case printed as a system figure.
+     - Open, listed in signoff/pending under dalia_eeg.
+   * - DR19
+     - medium
+     - The EEG rows did not fit in CI, and the power line had no room
+       for bias.
+     - In the plan: EEG benches from typed initial conditions within
+       8 minutes of CI, and a line of their own for bias and CMFB.
+     - Open, listed in signoff/pending under dalia_eeg.
+   * - DR20
+     - medium
+     - The sample does not fall at the ripple's zero crossing by timing
+       alone: -1.6 to -2.9 us with S_I at 13 to 30 kOhm.
+     - In the plan: chopclk delays the chopper phases from the CLK edges
+       by a designed amount. S_I is now 89 to 673 kOhm (R4-1), which
+       moves the sampler's lag, so that delay is to be set on the
+       switch as built.
+     - Open, listed in signoff/pending under chopclk.
+
+8. Open items
 -------------
 
-DR14 belongs to a later step of architecture section 8.4 and stands in
-signoff/pending as top_level. The routes of R4-3 are estimates until the
+DR14 and R5-1 belong to the top-level step of architecture section 8.4
+and stand in signoff/pending as top_level and offset_nominal, with the
+views of section 8.6 as views and the EEG release as its four cells.
+R5-2 is open for the clock block run and R5-4 is open. The routes of R4-3 are estimates until the
 top level is drawn. The planted fault that puts the XP dummy's gate on P1B
 is caught by ``function_tt`` at 2.05 % against 2 % with the weak switches
 of R4-1 (``signoff sim signoff/dalia.toml amp --corner tt`` on a patched
 copy), a small margin.
 
-7. Changes to the plan
+9. Changes to the plan
 ----------------------
 
 The design departs from the plan in the following places, each reviewed

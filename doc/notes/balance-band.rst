@@ -49,6 +49,8 @@ X           Cf through its far-plate switch to VCM              70.0 fF     2.19
 X           Cf2 through its far-plate switch to VCM             46.8 fF     2.39 fF
 output      CMFB pair B sense capacitors through their switch   98.7 fF     3.31 fF
 output      next stage through its gate, were it tracking       50.1 fF     57.8 fF
+X           routes (6 fF), flat capacitors                      0 fF        0 fF
+output      routes (20 fF), flat capacitors                     0 fF        0 fF
 X           whole terminal, bottom to top                       257.1 to    103.1 to
                                                                 85.4 fF     99.6 fF
 output      whole terminal, bottom to top                       291.6 to    204.8 to

@@ -40,6 +40,7 @@ sg13_lv_pmos and cap_cmim. The following table lists them.
 | `clockgen` | non-overlapping and delayed phases from CLK, with the edge-rate input |
 | `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling |
 | `cap_arrays` | unit-capacitor arrays, written by `scripts/cap_arrays.py` |
+| `routes` | estimated wire loads of the routes between the cells, with each route's planned length and layer, until the top level is drawn |
 
 The ports of the top cell `dalia` are listed in the following table.
 
