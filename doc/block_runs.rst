@@ -276,7 +276,7 @@ Figure                                              tt            ss_cold       
 ==================================================  ============  ============  ============
 Band (MHz)                                          22.8-1268     19.0-1034     23.8-1346
 X, bottom and top of the band (fF)                  103.1/99.6    97.2/95.9     107.4/101.5
-Output, bottom and top of the band (fF)             204.8/200.7   221.4/217.9   193.9/188.7
+Output, bottom and top of the band (fF)             207.8/203.7   221.4/217.9   193.9/188.7
 Drop of Cs through S_I (fF)                         0.20          0.07          0.35
 Drop of Cf through its switch to VCM (fF)           2.19          0.89          3.56
 Drop of Cf2 through its switch to VCM (fF)          2.39          1.54          3.15

@@ -53,8 +53,8 @@ X           routes (6 fF), flat capacitors                      0 fF        0 fF
 output      routes (20 fF), flat capacitors                     0 fF        0 fF
 X           whole terminal, bottom to top                       257.1 to    103.1 to
                                                                 85.4 fF     99.6 fF
-output      whole terminal, bottom to top                       291.6 to    204.8 to
-                                                                192.1 fF    200.7 fF
+output      whole terminal, bottom to top                       291.6 to    207.8 to
+                                                                192.1 fF    203.7 fF
 ==========  ==================================================  ==========  =========
 
 Before the change the next stage tracked through the CLK fall, so its
