@@ -194,9 +194,12 @@ plots only).
 | `make datasheet` | the datasheet's plots in `doc/plots/`, from the last `make signoff` and a few sweeps of its own |
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
-the amp bench's figures. `.ci/run` installs the Python packages and runs
-`make test`, which took 757 s on a machine of 2 cores on a fresh clone
+the amp bench's figures. On a fresh clone run `make layout` first: `make
+sim`, `make model`, `make offset-tt`, `make crossings` and `make
+frame-time` read the drawn cells but do not build them (R5-4, open). `.ci/run` installs the Python packages and runs
+`make test`, which took 623 s on a machine of 2 cores on a fresh clone
 beside `../shared` with an empty HOME: 196 pytest cases passed, and each
 of the three configurations ended in SIGNOFF PASS. It then prints
 `signoff/pending`, which holds the later steps of the plan beyond the
-specification (DR14 of `doc/design_review.rst`).
+specification: the top level, the offset row of R5-1, the views and the
+EEG release (`doc/design_review.rst`, section 8).
