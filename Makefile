@@ -8,7 +8,7 @@ PYTHON  ?= python3
 
 deps_ok := $(shell $(PYTHON) -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null && echo yes)
 
-.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock balance-paths ota vcm noise-island crossings frame-time layout layout-png rules datasheet-deps datasheet clean
+.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock cmfb latch balance-paths ota vcm noise-island crossings frame-time layout layout-png rules datasheet-deps datasheet clean
 
 # Python packages of the measurement scripts and tests
 deps:
@@ -78,7 +78,7 @@ noise-island:
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_wcs ss_cold_bcs
 space := $(subst ,, )
 comma := ,
-CROSSING_BENCHES := ota ron vcm clock charge amp cosim model settle startup loop noise
+CROSSING_BENCHES := ota ron vcm clock cmfb latch charge amp cosim model settle startup loop noise
 
 crossings:
 	mkdir -p build/crossings
@@ -94,6 +94,12 @@ ron:
 
 clock:
 	scripts/ngspice_corner $(CORNER) benches/block/clock_phases.sp
+
+cmfb:
+	scripts/ngspice_corner $(CORNER) benches/block/cmfb_cm.sp
+
+latch:
+	scripts/ngspice_corner $(CORNER) benches/block/range_latch.sp
 
 balance-paths:
 	scripts/ngspice_corner $(CORNER) benches/block/balance_paths.sp

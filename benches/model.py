@@ -20,11 +20,11 @@ import model_params  # noqa: E402
 import thd  # noqa: E402
 
 # schematic blocks around the drawn cells, which come from $SIGNOFF_NETLIST
-BLOCKS = ("bias.sp", "cmfb.sp", "rangectl.sp", "clockgen.sp", "cap_arrays.sp", "routes.sp")
-DRAWN = ("network", "ota")
+BLOCKS = ("cap_arrays.sp", "routes.sp")
+DRAWN = ("network", "ota", "cmfb", "clockgen", "bias", "rangectl")
 
-# transistor frames at range 40: input on each electrode, one a frame
-ELECTRODE_STEPS_V = (0.0, 4.5e-3, -4.5e-3, 2.25e-3, -2.25e-3)
+# transistor frames at range 40 (benches/block/model_transistor.sp): the
+# first one settles
 SETTLING_FRAMES = 1
 
 # Both fall settings take 140 s of charge run at tt, which leaves no room
@@ -80,214 +80,10 @@ def circuit_of(deck):
                      if not line.lower().startswith(".include") and line.strip().lower() != ".end")
 
 
-def insert_once(text, anchor, addition, deck):
-    if text.count(anchor) != 1:
-        raise BenchError(f"{deck}: expected one '{anchor.strip()}', found {text.count(anchor)}")
-    return text.replace(anchor, addition + anchor)
-
-
-OTA_HOLD = """\
-* Output holds for the loop capacitances: 1 aF until altered to 1 F, so
-* the gain sweeps above see no load from them.
-chop    outp  hop  1e-18
-chon    outn  hon  1e-18
-vhop    hop   0    dc 0 ac 0
-vhon    hon   0    dc 0 ac 0
-
-"""
-
-OTA_LOOP = """
-* ---------------------------------------------------------------------------
-* summing-node capacitance and conductance with the outputs held
-* ---------------------------------------------------------------------------
-* Values pass between analyses as variables, since each analysis makes a
-* plot of its own.
-alter chop = 1
-alter chon = 1
-alter vdiff ac = 1
-ac dec 10 1k 20k
-let c_each = imag(i(einn) - i(einp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e12
-let c_spread = (vecmax(c_each) - vecmin(c_each))/mean(c_each)*100
-set cx_loop = "$&c_mean"
-set spread = "$&c_spread"
-if $spread > 1
-  echo "the summing-node capacitance is not flat from 1 kHz to 20 kHz ($spread %)"
-  quit 1
-end
-
-* Re(Y) = G + R (w C)^2 through the switches, so G is taken at f -> 0
-ac lin 4 100 400
-let g_each = real(i(einn) - i(einp))
-let g_zero = (4*g_each[0] - g_each[1])/3*1e9
-set gx_loop = "$&g_zero"
-
-alter vdiff ac = 0
-alter vhop ac = 0.5
-alter vhon ac = -0.5
-ac dec 10 1k 20k
-let c_each = imag(i(einn) - i(einp))/(2*pi*real(frequency))
-let c_mean = mean(c_each)*1e15
-set cfb_loop = "$&c_mean"
-echo "cx_loop_pf = $cx_loop"
-echo "gx_loop_ns = $gx_loop"
-echo "cfb_loop_ff = $cfb_loop"
-"""
-
-
-def ota_deck(includes):
-    text = circuit_of("benches/block/ota_gain.sp")
-    text = insert_once(text, ".nodeset", OTA_HOLD, "ota_gain.sp")
-    text = insert_once(text, ".endc", OTA_LOOP, "ota_gain.sp")
-    return f"* Dalia model: OTA gain over the swing, as benches/block/ota_gain.sp\n{includes}\n{text}\n.end\n"
-
-
-NETWORK_DECK = """\
-* Dalia model: capacitances of the network in use
-{includes}
-
-* VCM at the level of the bias cell, set once the operating point is known
-vdd     vdd    0 {{vdd}}
-ibias   vdd    ibias 50n
-xbias   ibias  vbp vbpc vbn vbt vcmbias vdd 0 bias
-vvcm    vcm    0 {{vdd/2}}
-
-* phases just after the P1 fall: S_R open, dummy on, S_I and S_F on VCM
-vp1     p1     0 0
-vp1b    p1b    0 {{vdd}}
-vp1d    p1d    0 {{vdd}}
-vp1db   p1db   0 0
-vp2     p2     0 0
-vp2b    p2b    0 {{vdd}}
-vgo     go     0 0
-vgob    gob    0 {{vdd}}
-vgv     gv     0 {{vdd}}
-vgvb    gvb    0 0
-
-* every port held at VCM, each one driven in turn
-vinp    inp    vcm dc 0 ac 0
-vinn    inn    vcm dc 0 ac 0
-vxp     xp     vcm dc 0 ac 0
-vxn     xn     vcm dc 0 ac 0
-voutp   outp   vcm dc 0 ac 0
-voutn   outn   vcm dc 0 ac 0
-xnet    inp inn xp xn outp outn vcm go gob gv gvb p1 p1b p1d p1db p2 p2b vdd 0 network
-
-* The input plates float while S_S is on: 1e15 H gives them their DC
-* level and is open at every frequency read here. The reads run from
-* 100 Hz to 2 kHz, where S_I (up to 0.7 MOhm) still holds the plates it
-* closes.
-ldcap   vcm    xnet.ap 1e15
-ldcan   vcm    xnet.an 1e15
-
-.control
-set num_threads=1
-op
-let level = v(vcmbias)
-set level = "$&level"
-let high = v(vdd)
-set high = "$&high"
-alter vvcm dc = $level
-
-* Each figure is the differential charge Q(XP) - Q(XN) per volt of a
-* differential drive, read from the currents into the held summing nodes.
-* Values pass between analyses as variables, since each analysis makes a
-* plot of its own.
-
-* ---------------------------------------------------------------------------
-* Sample: input pins, outputs and X itself
-* ---------------------------------------------------------------------------
-{cs}
-
-* only a fraction of a fF, so its flatness is not checked
-{couple}
-
-{cx_sample}
-
-* ---------------------------------------------------------------------------
-* Amplify at range 40: Cf on the outputs, input plates shorted
-* ---------------------------------------------------------------------------
-alter vp1d dc = 0
-alter vp1db dc = $high
-alter vp2 dc = $high
-alter vp2b dc = 0
-
-{cfb40}
-
-{cx_amplify}
-
-* Re(Y) = G + R (w C)^2 through the switches, so G is taken at f -> 0
-ac lin 4 100 400
-let g_each = real(i(vxn) - i(vxp))
-let g_zero = (4*g_each[0] - g_each[1])/3*1e9
-set gx_network = "$&g_zero"
-alter vxp ac = 0
-alter vxn ac = 0
-
-* ---------------------------------------------------------------------------
-* Amplify at range 10: Cf2 joins Cf
-* ---------------------------------------------------------------------------
-alter vgo dc = $high
-alter vgob dc = 0
-alter vgv dc = 0
-alter vgvb dc = $high
-{cfb10}
-
-echo "vcm_v = $level"
-echo "cs_ff = $cs"
-echo "couple_ff = $couple"
-echo "cfb40_ff = $cfb40"
-echo "cfb10_ff = $cfb10"
-echo "cx_sample_ff = $cx_sample"
-echo "cx_amplify_ff = $cx_amplify"
-echo "gx_network_ns = $gx_network"
-.endc
-.end
-"""
-
-
-def capacitance(name, plus, minus, flat=True, release=True, series=False):
-    """Control lines that read one differential capacitance into a variable.
-
-    series reads it from the imaginary part of the impedance instead of the
-    admittance, which is exact for a capacitor behind a series resistance
-    and a shunt capacitance at the node between them, such as Cs behind S_I.
-    """
-    read = ("-1/(2*pi*real(frequency)*imag(1/(i(vxn) - i(vxp))))" if series
-            else "imag(i(vxn) - i(vxp))/(2*pi*real(frequency))")
-    lines = [
-        f"alter {plus} ac = 0.5",
-        f"alter {minus} ac = -0.5",
-        "ac dec 10 100 2k",
-        f"let c_each = {read}",
-        "let c_mean = mean(c_each)*1e15",
-        f'set {name} = "$&c_mean"',
-    ]
-    if flat:
-        lines += [
-            "let c_spread = abs(vecmax(c_each) - vecmin(c_each))/abs(mean(c_each))*100",
-            'set spread = "$&c_spread"',
-            "if $spread > 1",
-            f'  echo "{name} is not flat from 100 Hz to 2 kHz ($spread %)"',
-            "  quit 1",
-            "end",
-        ]
-    if release:
-        lines += [f"alter {plus} ac = 0", f"alter {minus} ac = 0"]
-    return "\n".join(lines)
-
-
-def network_deck(includes):
-    return NETWORK_DECK.format(
-        includes=includes,
-        # S_I (up to 0.7 MOhm) is not small against Cs at 2 kHz
-        cs=capacitance("cs", "vinp", "vinn", series=True),
-        couple=capacitance("couple", "voutp", "voutn", flat=False),
-        cx_sample=capacitance("cx_sample", "vxp", "vxn"),
-        cfb40=capacitance("cfb40", "voutp", "voutn"),
-        cx_amplify=capacitance("cx_amplify", "vxp", "vxn", release=False),
-        cfb10=capacitance("cfb10", "voutp", "voutn", release=False),
-    )
+def block_deck(deck, includes):
+    """A plain block deck run on the given netlists."""
+    title = (ROOT / deck).read_text().splitlines()[0]
+    return f"{title}\n{includes}\n{circuit_of(deck)}\n.end\n"
 
 
 def charge_deck(includes, falls):
@@ -296,97 +92,6 @@ def charge_deck(includes, falls):
         raise BenchError("charge.sp: expected one 'foreach f 1 4'")
     text = text.replace("foreach f 1 4", "foreach f " + " ".join(map(str, falls)))
     return f"* Dalia model: charge left on the summing nodes, as benches/block/charge.sp\n{includes}\n{text}\n.end\n"
-
-
-TRANSISTOR_DECK = """\
-* Dalia model: transistor gain at range 40
-{includes}
-.param fall=1
-
-* supplies and bias
-vdd     vdd  0    {{vdd}}
-vss     vss  0    0
-ibias   vdd  ibias 50n
-
-* amplifier on its board
-xh      sigp sign clks ranges hold holdb ibias outp outn vcm vdd vss testbed fall={{fall}}
-
-* electrodes; the input of a frame steps in the amplify phase before it
-vsigp   sigp 0 pwl({steps})
-esign   sign 0 sigp 0 -1
-
-* next-stage phases, clock and range pins as in the amp bench
-vhold   hold  0 pulse(0 {{vdd}} 500u 5n 5n 100u 500u)
-vholdb  holdb 0 pulse({{vdd}} 0 500u 5n 5n 100u 500u)
-vclk    clks 0 pulse({{vdd}} 0 250u 5n 5n 250u 500u)
-vrange  ranges 0 0
-
-.ic v(xh.xdut.cmc)=0.25 v(outp)=0.6 v(outn)=0.6
-.nodeset v(xh.xdut.p1)={{vdd}} v(xh.xdut.p1b)=0 v(xh.xdut.p1d)={{vdd}} v(xh.xdut.p1db)=0 v(xh.xdut.p2)=0 v(xh.xdut.p2b)={{vdd}}
-
-.control
-set num_threads=1
-save xh.inp xh.inn outp outn xh.range xh.xdut.xp xh.xdut.xn
-tran 20n {stop} 0 1u
-let t_end = time[length(time) - 1]
-if t_end < {stop_check}
-  echo "the transient stopped early"
-  quit 1
-end
-let vdiffin = v(xh.inp) - v(xh.inn)
-let vdiffout = v(outp) - v(outn)
-let vdiffx = v(xh.xdut.xp) - v(xh.xdut.xn)
-
-let frames = {count}
-let fin = vector(frames)
-let fout = vector(frames)
-let frange = vector(frames)
-let k = 0
-while k < frames
-  let tsample = 500u*k + 250u
-  let tend = 500u*(k + 1) - 50n
-  meas tran vin_k find vdiffin at=$&tsample
-  meas tran vout_k find vdiffout at=$&tend
-  meas tran range_k find v(xh.range) at=$&tsample
-  let fin[k] = vin_k
-  let fout[k] = vout_k
-  let frange[k] = range_k
-  let k = k + 1
-end
-
-* in-loop OTA gain between the first two frames of opposite sign
-meas tran out_pos find vdiffout at=999.95u
-meas tran out_neg find vdiffout at=1499.95u
-meas tran x_pos find vdiffx at=999.95u
-meas tran x_neg find vdiffx at=1499.95u
-let inloop_gain_db = db((out_pos - out_neg)/(x_pos - x_neg))
-print inloop_gain_db
-
-set table = $curplot
-setplot new
-let frame = vector({count})
-setscale frame
-let vin = {{$table}}.fin
-let vout = {{$table}}.fout
-let range = {{$table}}.frange
-set wr_singlescale
-set wr_vecnames
-wrdata frames.txt vin vout range
-.endc
-.end
-"""
-
-
-def transistor_deck(includes):
-    points = ["0 0"]
-    for frame, level in enumerate(ELECTRODE_STEPS_V[1:], start=1):
-        start = 500 * frame - 100
-        points.append(f"{start - 1}u {points[-1].split()[1]}")
-        points.append(f"{start}u {level}")
-    steps = "  ".join(points)
-    stop = 500 * len(ELECTRODE_STEPS_V)
-    return TRANSISTOR_DECK.format(includes=includes, steps=steps, count=len(ELECTRODE_STEPS_V),
-                                  stop=f"{stop}u", stop_check=f"{stop - 0.01}u")
 
 
 # ---------------------------------------------------------------------------
@@ -468,10 +173,10 @@ def main():
         includes = f".include {header}\n.include {netlist}\n.include {blocks_file(folder, netlist)}"
 
         # block runs and the transistor frames
-        ngspice(folder, "ota", ota_deck(includes))
-        ngspice(folder, "network", network_deck(includes))
+        ngspice(folder, "ota", block_deck("benches/block/ota_gain.sp", includes))
+        ngspice(folder, "network", block_deck("benches/block/model_network.sp", includes))
         ngspice(folder, "charge", charge_deck(includes, CHARGE_FALLS))
-        transistor = ngspice(folder, "transistor", transistor_deck(includes))
+        transistor = ngspice(folder, "transistor", block_deck("benches/block/model_transistor.sp", includes))
         gain_transistor, vin = transistor_gain(folder)
         inloop = model_params.figures(transistor, ("inloop_gain_db",), "transistor run")["inloop_gain_db"]
 

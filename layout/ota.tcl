@@ -26,13 +26,6 @@ set ports {INP INN OUTP OUTN CMC VBP VBPC VBT VDD VSS}
 # ---------------------------------------------------------------------------
 source $root/layout/include/drawing.tcl
 
-proc vline {layer x y1 y2 {half 0.13}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-proc hline {layer y x1 x2 {half 0.15}} {
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
 # Generated MOS of fingers stacked as rows. Returns the cell, the x of its
 # contacts from the centre, and the y spans of its contacts and of its
 # gate contacts.

@@ -12,8 +12,10 @@
 * ---------------------------------------------------------------------------
 * Pair A: senses in P2, refreshed in P1D
 * ---------------------------------------------------------------------------
-xcap    SAP  BA   cap_cmim w=14.14u l=14.14u            $ 2 Cu, large against the sink gates on CMC
-xcan    SAN  BA   cap_cmim w=14.14u l=14.14u              $ as xcap
+xcap1   SAP  BA   cap_cmim w=10u l=10u                  $ 2 Cu, large against the sink gates on CMC: two units of the network's Cu, drawn in a dummy ring
+xcap2   SAP  BA   cap_cmim w=10u l=10u                  $ as xcap1
+xcan1   SAN  BA   cap_cmim w=10u l=10u                  $ as xcap1
+xcan2   SAN  BA   cap_cmim w=10u l=10u                  $ as xcap1
 xaopn   SAP  P2   OUTP VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum gate area: at 70 C a larger gate leaks into CMC
 xaopp   SAP  P2B  OUTP VDD sg13_lv_pmos w=0.3u l=0.13u    $ twice the NMOS
 xaonn   SAN  P2   OUTN VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xaopn
@@ -28,8 +30,10 @@ xabvn   BA   P1D  VBN  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
 * ---------------------------------------------------------------------------
 * Pair B: senses in P1D, refreshed in P2
 * ---------------------------------------------------------------------------
-xcbp    SBP  BB   cap_cmim w=14.14u l=14.14u            $ 2 Cu
-xcbn    SBN  BB   cap_cmim w=14.14u l=14.14u              $ as xcbp
+xcbp1   SBP  BB   cap_cmim w=10u l=10u                  $ as xcap1
+xcbp2   SBP  BB   cap_cmim w=10u l=10u                  $ as xcap1
+xcbn1   SBN  BB   cap_cmim w=10u l=10u                  $ as xcap1
+xcbn2   SBN  BB   cap_cmim w=10u l=10u                  $ as xcap1
 xbopn   SBP  P1D  OUTP VSS sg13_lv_nmos w=0.15u l=8u      $ weak (0.17 MOhm or more at the three corners): pair B's 0.3 pF stays hidden from the output over the turn-off band of S_R
 xbopp   SBP  P1DB OUTP VDD sg13_lv_pmos w=0.15u l=8u      $ as the NMOS
 xbonn   SBN  P1D  OUTN VSS sg13_lv_nmos w=0.15u l=8u      $ as xbopn
@@ -40,17 +44,5 @@ xbvpp   SBP  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xavpp
 xbvnn   SBN  P2   VCM  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xavpn
 xbvnp   SBN  P2B  VCM  VDD sg13_lv_pmos w=0.3u l=0.13u    $ as xavpp
 xbbvn   BB   P2   VBN  VSS sg13_lv_nmos w=0.15u l=0.13u   $ as xabn
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-* Metal2 at 0.2 fF/um, 40 um to each plate. CMC is a route between
-* cells, in routes.sp.
-cwsap   SAP  VSS  8f
-cwsan   SAN  VSS  8f
-cwsbp   SBP  VSS  8f
-cwsbn   SBN  VSS  8f
-cwba    BA   VSS  8f
-cwbb    BB   VSS  8f
 
 .ends cmfb

@@ -38,16 +38,4 @@ xgvp2   GVB   RLB   GVM   VDD sg13_lv_pmos w=0.3u  l=0.13u  $ minimum logic
 xgvin   GV    GVB   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum logic
 xgvip   GV    GVB   VDD   VDD sg13_lv_pmos w=0.3u  l=0.13u  $ twice the NMOS
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads, 10 um of Metal2 each
-* ---------------------------------------------------------------------------
-cwrb    RB   VSS  2f
-cwld    LD   VSS  2f
-cwrl    RL   VSS  2f
-cwrlb   RLB  VSS  2f
-cwgo    GO   VSS  2f
-cwgob   GOB  VSS  2f
-cwgv    GV   VSS  2f
-cwgvb   GVB  VSS  2f
-
 .ends rangectl

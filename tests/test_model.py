@@ -379,10 +379,17 @@ def test_garbled_stimulus_fails(image, tmp_path):
 # Capacitance reads of the model bench, on a known network in ngspice
 # ---------------------------------------------------------------------------
 
-def read_cs(tmp_path, series):
+def network_read(name):
+    """The control lines of one read of the model bench's network deck."""
+    lines = (ROOT / "benches" / "block" / "model_network.sp").read_text().splitlines()
+    start = lines.index(f"* read {name}")
+    end = lines.index("", start)
+    return "\n".join(lines[start:end])
+
+
+def read_cs(tmp_path, lines):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    lines = model_bench.capacitance("cs", "vinp", "vinn", series=series)
     deck = (CASES / "cs_behind_switch.sp").read_text().replace("READ", lines)
     (tmp_path / "read.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -391,7 +398,7 @@ def read_cs(tmp_path, series):
 
 
 def test_series_read_gives_cs_behind_a_weak_switch(tmp_path):
-    code, out = read_cs(tmp_path, series=True)
+    code, out = read_cs(tmp_path, network_read("cs"))
     value = [line for line in out.splitlines() if line.startswith("cs_ff")]
     assert code == 0 and value, out
     # 6 pF within 0.1 %: a factor of 2 or a swapped sign shows at once
@@ -399,7 +406,9 @@ def test_series_read_gives_cs_behind_a_weak_switch(tmp_path):
 
 
 def test_admittance_read_of_cs_behind_a_weak_switch_is_not_flat(tmp_path):
-    code, out = read_cs(tmp_path, series=False)
+    # the admittance read of the feedback capacitance, driven from the pins
+    lines = network_read("cfb40").replace("voutp", "vinp").replace("voutn", "vinn").replace("cfb40", "cs")
+    code, out = read_cs(tmp_path, lines)
     assert code != 0
     assert "cs is not flat from 100 Hz to 2 kHz" in out
 

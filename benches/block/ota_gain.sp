@@ -6,6 +6,8 @@
 * at gain 40, whose switches leak, and the next stage. The gain is read at the output levels of the amp
 * bench (0.36 V differential), as the secant between the two signs, which
 * is what the loop sees between two frames.
+* With the outputs then held, it reads the summing-node capacitance and
+* conductance and the feedback capacitance for the channel model.
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/ota.sp
 .include $ROOT/spice/bias.sp
@@ -67,6 +69,13 @@ vdiff   diff 0    dc 0 ac 1
 vxcm    xcm  vcm  {xcm}
 einp    xp   xcm  diff 0  0.5
 einn    xn   xcm  diff 0 -0.5
+
+* Output holds for the loop capacitances: 1 aF until altered to 1 F, so
+* the gain sweeps see no load from them.
+chop    outp  hop  1e-18
+chon    outn  hon  1e-18
+vhop    hop   0    dc 0 ac 0
+vhon    hon   0    dc 0 ac 0
 
 .nodeset v(outp)=0.6 v(outn)=0.6 v(cmc)=0.22 v(vcm)=0.6
 
@@ -164,5 +173,41 @@ meas ac ph_ugf find aod_ph at=ugf
 let ugf_khz = ugf/1e3
 let pm_open_deg = 180 + ph_ugf
 print ugf_khz pm_open_deg
+
+* ---------------------------------------------------------------------------
+* summing-node capacitance and conductance with the outputs held
+* ---------------------------------------------------------------------------
+* Values pass between analyses as variables, since each analysis makes a
+* plot of its own.
+alter chop = 1
+alter chon = 1
+alter vdiff ac = 1
+ac dec 10 1k 20k
+let c_each = imag(i(einn) - i(einp))/(2*pi*real(frequency))
+let c_mean = mean(c_each)*1e12
+let c_spread = (vecmax(c_each) - vecmin(c_each))/mean(c_each)*100
+set cx_loop = "$&c_mean"
+set spread = "$&c_spread"
+if $spread > 1
+  echo "the summing-node capacitance is not flat from 1 kHz to 20 kHz ($spread %)"
+  quit 1
+end
+
+* Re(Y) = G + R (w C)^2 through the switches, so G is taken at f -> 0
+ac lin 4 100 400
+let g_each = real(i(einn) - i(einp))
+let g_zero = (4*g_each[0] - g_each[1])/3*1e9
+set gx_loop = "$&g_zero"
+
+alter vdiff ac = 0
+alter vhop ac = 0.5
+alter vhon ac = -0.5
+ac dec 10 1k 20k
+let c_each = imag(i(einn) - i(einp))/(2*pi*real(frequency))
+let c_mean = mean(c_each)*1e15
+set cfb_loop = "$&c_mean"
+echo "cx_loop_pf = $cx_loop"
+echo "gx_loop_ns = $gx_loop"
+echo "cfb_loop_ff = $cfb_loop"
 .endc
 .end

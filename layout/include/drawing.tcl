@@ -11,6 +11,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# vertical and horizontal straps by their centre line
+proc vline {layer x y1 y2 {half 0.13}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+proc hline {layer y x1 x2 {half 0.15}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
 # one cell for each distinct generator call, placed by its origin
 proc generated {key generator args} {
     global made
