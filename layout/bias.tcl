@@ -384,8 +384,4 @@ foreach {net layer x y} [list \
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "bias: [box values] um"
-writeall force
-gds write bias
-quit -noprompt
+finish bias

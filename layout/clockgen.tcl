@@ -31,12 +31,6 @@ set local {reset_mid p1d_mid p2_mid p1b_fast}
 # ---------------------------------------------------------------------------
 source $root/layout/include/drawing.tcl
 
-proc vertical {layer x y1 y2 {half 0.08}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-proc horizontal {layer y x1 x2 {half 0.1}} {
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
 proc snap {value} {
     expr {round($value*200)/200.0}
 }
@@ -318,7 +312,7 @@ foreach instance [concat $nmos $pmos] {
     place $cell $at($instance) $y
     foreach terminal [lreplace [terminals $instance] 1 1] {
         lassign $terminal net x
-        if {$net eq $rail($side)} {vertical metal1 $x $from $to 0.13}
+        if {$net eq $rail($side)} {vline metal1 $x $from $to 0.13}
     }
 }
 
@@ -334,9 +328,9 @@ foreach entry $stubs {
     set base [origin $instance]
     if {$x == $at($instance)} {set ends $gates} {set ends $contacts}
     if {$side eq "n"} {
-        vertical metal1 $x [expr {$base + [lindex $ends 0]}] [expr {$y + 0.145}]
+        vline metal1 $x [expr {$base + [lindex $ends 0]}] [expr {$y + 0.145}] 0.08
     } else {
-        vertical metal1 $x [expr {$y - 0.145}] [expr {$base + [lindex $ends 1]}]
+        vline metal1 $x [expr {$y - 0.145}] [expr {$base + [lindex $ends 1]}] 0.08
     }
     if {![info exists landed($x,$y)]} {
         via metal1 metal2 $x $y
@@ -345,7 +339,7 @@ foreach entry $stubs {
 }
 
 foreach net [array names track] {
-    horizontal metal2 [track_y $net] {*}$span($net)
+    hline metal2 [track_y $net] {*}$span($net) 0.1
 }
 
 # Stubs of different nets keep apart where they overlap in y.
@@ -374,19 +368,19 @@ foreach x [concat $leg_x $dummy_x] {place $leg_cell $x $leg_y}
 set bar_top [expr {$ppad + 0.04}]
 rect metal1 [expr {[lindex $leg_x 0] - $leg_pad}] [expr {$ppad - 0.16}] \
     [expr {[lindex $leg_x 4] + $leg_pad}] $bar_top
-vertical metal1 $at(xp1b_n) [expr {[track_y reset_en] + 0.145}] $bar_top
+vline metal1 $at(xp1b_n) [expr {[track_y reset_en] + 0.145}] $bar_top 0.08
 
 set contact_y [expr {$leg_y + [lindex $leg_contacts 0]}]
 foreach x $leg_x k {0 1 2 3 4} {
     set source [expr {$x - $leg_reach}]
     set drain  [expr {$x + $leg_reach}]
     if {$k == 0} {
-        vertical metal1 $source $contact_y $vdd_y 0.13
+        vline metal1 $source $contact_y $vdd_y 0.13
     } else {
-        vertical metal1 $source $contact_y [expr {$fast_y + 0.145}]
+        vline metal1 $source $contact_y [expr {$fast_y + 0.145}] 0.08
         via metal1 metal2 $source $fast_y
     }
-    vertical metal1 $drain $contact_y [expr {$p1b_y + 0.145}]
+    vline metal1 $drain $contact_y [expr {$p1b_y + 0.145}] 0.08
     via metal1 metal2 $drain $p1b_y
 }
 
@@ -395,19 +389,19 @@ foreach x $dummy_x {
     rect metal1 [expr {$x - $leg_reach - 0.13}] [expr {$leg_y + [lindex $leg_gates 0]}] \
         [expr {$x - $leg_pad + 0.1}] [expr {$contact_y + 0.05}]
     foreach contact [list [expr {$x - $leg_reach}] [expr {$x + $leg_reach}]] {
-        vertical metal1 $contact $contact_y $vdd_y 0.13
+        vline metal1 $contact $contact_y $vdd_y 0.13
     }
 }
 
 # p1b_fast bus from the enabled legs to the enable's drain
 set enable_drain [expr {$at(xp1b_en) - [lindex [shape xp1b_en] 1]}]
-horizontal metal2 $fast_y [expr {[lindex $leg_x 1] - $leg_reach - 0.145}] [expr {$enable_drain + 0.145}]
+hline metal2 $fast_y [expr {[lindex $leg_x 1] - $leg_reach - 0.145}] [expr {$enable_drain + 0.145}] 0.1
 via metal1 metal2 $enable_drain $fast_y
 
 # P1B bus, dropped to its track on Metal3
-horizontal metal2 $p1b_y [expr {[lindex $leg_x 0] + $leg_reach - 0.145}] [expr {[lindex $leg_x 4] + $leg_reach + 0.145}]
+hline metal2 $p1b_y [expr {[lindex $leg_x 0] + $leg_reach - 0.145}] [expr {[lindex $leg_x 4] + $leg_reach + 0.145}] 0.1
 via metal2 metal3 $p1b_drop $p1b_y
-vertical metal3 $p1b_drop [track_y P1B] $p1b_y 0.1
+vline metal3 $p1b_drop [track_y P1B] $p1b_y 0.1
 via metal2 metal3 $p1b_drop [track_y P1B]
 
 # ---------------------------------------------------------------------------
@@ -448,7 +442,7 @@ foreach drop $drops k {0 1 2} {
         [expr {$x - $pu_reach}] [expr {$y + [lindex $pu_contacts 1]}]
     foreach {net drop_x drop_y} [list $gate $gate_x [expr {$y + $pu_gate_y}] $ramp $ramp_x [expr {$y + $pu_contact_y}]] {
         via metal1 metal3 $drop_x $drop_y
-        vertical metal3 $drop_x [track_y $net] $drop_y 0.1
+        vline metal3 $drop_x [track_y $net] $drop_y 0.1
         via metal2 metal3 $drop_x [track_y $net]
     }
 }
@@ -460,11 +454,11 @@ set pu_top [expr {$pu_y + 2*$pu_pitch + $pu_high}]
 rect nwell $left [expr {$ppad - 0.25}] $right [expr {$pu_top + 0.4}]
 rect ntap  [expr {$left + 0.3}] [expr {$vdd_y - 0.2}] [expr {$right - 0.3}] [expr {$vdd_y + 0.2}]
 rect ntapc [expr {$left + 0.4}] [expr {$vdd_y - 0.1}] [expr {$right - 0.4}] [expr {$vdd_y + 0.1}]
-horizontal metal1 $vdd_y [expr {$left + 0.35}] [expr {$right - 0.35}] 0.15
+hline metal1 $vdd_y [expr {$left + 0.35}] [expr {$right - 0.35}] 0.15
 
 rect ptap  $left -0.2 $right 0.2
 rect ptapc [expr {$left + 0.1}] -0.1 [expr {$right - 0.1}] 0.1
-horizontal metal1 0 [expr {$left + 0.05}] [expr {$right - 0.05}] 0.15
+hline metal1 0 [expr {$left + 0.05}] [expr {$right - 0.05}] 0.15
 
 # ---------------------------------------------------------------------------
 # Ports and inner nets
@@ -483,8 +477,4 @@ tag p1b_fast metal2 [expr {[lindex $leg_x 1] - $leg_reach}] $fast_y
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "clockgen: [box values] um"
-writeall force
-gds write clockgen
-quit -noprompt
+finish clockgen

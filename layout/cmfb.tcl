@@ -7,19 +7,12 @@
 # Device sizes are read from the schematic, so the layout follows it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/layout/include/drawing.tcl
 
 # ---------------------------------------------------------------------------
 # Sizes from the schematic
 # ---------------------------------------------------------------------------
-set netlist [open $root/spice/cmfb.sp]
-while {[gets $netlist line] >= 0} {
-    if {[regexp {^(x\w+)\s+\S+\s+(\S+)\s.*(sg13_lv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line - name gate kind w l]} {
-        set size($name) [list $kind $w $l $gate]
-    } elseif {[regexp {^(x\w+)\s.*cap_cmim\s+w=([0-9.]+)u} $line - name w]} {
-        set size($name) $w
-    }
-}
-close $netlist
+read_sizes $root/spice/cmfb.sp
 
 set unit    $size(xcap1)            ;# Cu, square
 
@@ -49,21 +42,11 @@ set vbn_y   -12.9
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-source $root/layout/include/drawing.tcl
-
 proc cx {i} { global pitch; expr {($i - 2.5)*$pitch} }
 proc cy {j} { global pitch array_y; expr {$array_y + ($j - 1.5)*$pitch} }
 
-# Generated cell of a schematic MOS, its gate contact above the channel:
-# the cell, the x of its contacts from the centre, the y of its contacts
-# and of its gate contact from the origin
 proc shape {instance} {
-    global size
-    lassign $size($instance) kind w l
-    lassign [mos_cell $kind-$w-$l $kind cmfb w $w l $l nf 1 doports 0 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0] cell reach contacts gates
-    list $cell $reach [expr {([lindex $contacts 0] + [lindex $contacts 1])/2}] \
-        [expr {([lindex $gates 0] + [lindex $gates 1])/2}]
+    schematic_mos $instance cmfb
 }
 proc half {instance} {
     expr {[lindex [shape $instance] 1] + 0.15}
@@ -285,8 +268,4 @@ foreach {net layer x y} [list \
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "cmfb: [box values] um"
-writeall force
-gds write cmfb
-quit -noprompt
+finish cmfb

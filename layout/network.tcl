@@ -6,19 +6,12 @@
 # Device sizes are read from the schematic, so the layout follows it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/layout/include/drawing.tcl
 
 # ---------------------------------------------------------------------------
 # Sizes from the schematic
 # ---------------------------------------------------------------------------
-set netlist [open $root/spice/network.sp]
-while {[gets $netlist line] >= 0} {
-    if {[regexp {^(x\w+)\s+\S+\s+(\S+)\s.*(sg13_lv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line - name gate kind w l]} {
-        set size($name) [list $kind $w $l $gate]
-    } elseif {[regexp {^(x\w+)\s.*cap_cmim\s+w=([0-9.]+)u} $line - name w]} {
-        set size($name) $w
-    }
-}
-close $netlist
+read_sizes $root/spice/network.sp
 
 set unit    $size(xcfn)             ;# Cu, square
 set cbo     $size(xcbon)            ;# C_bo, square
@@ -52,8 +45,6 @@ set ports {INP INN XP XN OUTP OUTN VCM GO GOB GV GVB P1 P1B P1D P1DB P2 P2B VDD 
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-source $root/layout/include/drawing.tcl
-
 proc cap {side x y} {
     place [generated cap-$side cap_cmim w $side l $side] $x $y
 }
@@ -67,16 +58,8 @@ proc clock {x y net s} {
     lappend gates($net) $x
 }
 
-# Generated cell of a schematic MOS, its gate contact above the channel:
-# the cell, the x of its contacts from the centre, the y of its contacts
-# and of its gate contact from the origin
 proc shape {instance} {
-    global size
-    lassign $size($instance) kind w l
-    lassign [mos_cell $kind-$w-$l $kind network w $w l $l nf 1 doports 0 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0] cell reach contacts gates
-    list $cell $reach [expr {([lindex $contacts 0] + [lindex $contacts 1])/2}] \
-        [expr {([lindex $gates 0] + [lindex $gates 1])/2}]
+    schematic_mos $instance network
 }
 proc reach {instance} {
     expr {[lindex [shape $instance] 1] + 0.15}
@@ -414,8 +397,4 @@ dict for {net x} $riser {
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "network: [box values] um"
-writeall force
-gds write network
-quit -noprompt
+finish network

@@ -287,8 +287,4 @@ foreach {net layer x y} [list \
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "ota: [box values] um"
-writeall force
-gds write ota
-quit -noprompt
+finish ota

@@ -195,8 +195,4 @@ tag VSS metal1 [expr {$left + 0.5}] $vss_y
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "rangectl: [box values] um"
-writeall force
-gds write rangectl
-quit -noprompt
+finish rangectl

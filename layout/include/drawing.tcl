@@ -64,3 +64,39 @@ proc tag {name layer x y} {
     set index [lsearch $ports $name]
     if {$index >= 0} {port make [expr {$index + 1}]}
 }
+
+# Sizes of a schematic's devices into the global size: a MOS as its kind,
+# W, L and gate net, a capacitor as its side
+proc read_sizes {path} {
+    global size
+    set netlist [open $path]
+    while {[gets $netlist line] >= 0} {
+        if {[regexp {^(x\w+)\s+\S+\s+(\S+)\s.*(sg13_lv_[np]mos)\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line - name gate kind w l]} {
+            set size($name) [list $kind $w $l $gate]
+        } elseif {[regexp {^(x\w+)\s.*cap_cmim\s+w=([0-9.]+)u} $line - name w]} {
+            set size($name) $w
+        }
+    }
+    close $netlist
+}
+
+# Generated cell of a MOS of read_sizes, its gate contact above the
+# channel: the cell, the x of its contacts from the centre, the y of its
+# contacts and of its gate contact from the origin
+proc schematic_mos {instance parent} {
+    global size
+    lassign $size($instance) kind w l
+    lassign [mos_cell $kind-$w-$l $kind $parent w $w l $l nf 1 doports 0 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0] cell reach contacts gates
+    list $cell $reach [expr {([lindex $contacts 0] + [lindex $contacts 1])/2}] \
+        [expr {([lindex $gates 0] + [lindex $gates 1])/2}]
+}
+
+# writes the cell, its generated subcells and its GDS, and ends the run
+proc finish {cell} {
+    select top cell
+    puts "$cell: [box values] um"
+    writeall force
+    gds write $cell
+    quit -noprompt
+}
