@@ -139,9 +139,12 @@ layout:
 	done
 
 # Pictures of the drawn cells for the datasheet, in the kit's layer colours
+LEAVES := network ota cmfb clockgen bias rangectl
+
 layout-png: layout
-	$(KLAYOUT_PY) -c '$(PNG_PY)' build/layout/network.gds $(LYP) doc/layout_network.png
-	$(KLAYOUT_PY) -c '$(PNG_PY)' build/layout/ota.gds $(LYP) doc/layout_ota.png
+	for cell in $(LEAVES); do \
+		$(KLAYOUT_PY) -c '$(PNG_PY)' build/layout/$$cell.gds $(LYP) doc/layout_$$cell.png || exit 1; \
+	done
 
 # Project rule scripts on every drawn cell: LU.b and wide-line spacing
 rules: deps layout

@@ -137,11 +137,11 @@ and reads the P1B rise in 1.85 ns and 9.34 ns at tt
 -----------
 
 ``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
-tt on one core, with the network and the OTA extracted: 47.9 s wall on a
-machine of 2 cores with nothing else running, so one frame takes 4.8 s
-against the 10 s of the plan for an extracted frame (31.7 s on a machine
-of 8 cores before the balance step). The CI wall time on a fresh clone
-is in the README.
+tt on one core, with all six leaf cells extracted: 57.4 s wall on a
+machine of 8 cores with nothing else running, so one frame takes 5.7 s
+against the 10 s of the plan for an extracted frame. With the network and
+the OTA alone extracted it took 47.9 s on a machine of 2 cores. The CI
+wall time on a fresh clone is in the README.
 
 7. Offset at ss_cold
 --------------------

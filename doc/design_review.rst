@@ -9,7 +9,8 @@ specification, a second review added two cases, and a third reviewed the
 first circuit. Each finding has the test or run that covers it below.
 Unless a row says otherwise, the figures come from ``signoff run
 signoff/dalia.toml`` at tt, ss_cold and ff_hot with the network and the
-OTA extracted, and from the block runs of doc/block_runs.rst.
+OTA extracted (from the third step of architecture section 8.4 on, with
+every leaf extracted), and from the block runs of doc/block_runs.rst.
 
 The following table lists the findings of the first review.
 
@@ -406,8 +407,11 @@ section 8 before it was built.
        over the band with the route loads; the four leaf cells drawn;
        the top level drawn and the whole circuit extracted.
      - The first step is the one recorded in R4-2, R4-4, DR11 and DR12,
-       the second the one recorded in R4-1, R4-3 and DR13. The other two
-       are open.
+       the second the one recorded in R4-1, R4-3 and DR13. In the third
+       the CMFB, clock generator, bias and range latch were drawn, each
+       signed off on its own row (``signoff run signoff/CELL.toml``,
+       extracted), and every whole-circuit row runs with all six leaves
+       extracted. The top-level step is open.
 
 6. Review after the dummy's leakage was taken out
 -------------------------------------------------
@@ -452,7 +456,15 @@ edge-rate input.
      - Balance bench, extracted network: 1.85 and 9.34 ns at tt, printed
        with the band (doc/notes/balance-band.rst). Clock block run,
        schematic: 1.26 and 6.99 ns at tt (doc/block_runs.rst, section 5).
-       Open for the clock block run.
+       With every leaf drawn, the balance bench reads 2.14 and 10.58 ns
+       at tt on the extracted clock generator, network, CMFB and range
+       latch with the estimated routes (``signoff sim
+       signoff/network.toml balance --corner tt``), and the clock
+       generator's own row reads 1.60 and 8.17 ns on the extracted
+       generator driving schematic loads (``signoff run
+       signoff/clockgen.toml``). Open for the clock block run, which is
+       to read the edge on the drawn loads beside the balance bench's in
+       the top-level step.
    * - R5-3
      - low
      - The plan and one step still spoke of the P1 fall, while the edge
@@ -533,8 +545,8 @@ yet.
 DR14 and R5-1 belong to the top-level step of architecture section 8.4
 and stand in signoff/pending as top_level and offset_nominal, with the
 views of section 8.6 as views and the EEG release as its four cells.
-R5-2 is open for the clock block run and R5-4 is open. The routes of R4-3 are estimates until the
-top level is drawn. The planted fault that puts the XP dummy's gate on P1B
+Every leaf cell is drawn. R5-2 is open for the clock block run and R5-4
+is open. The routes of R4-3 are estimates until the top level is drawn. The planted fault that puts the XP dummy's gate on P1B
 is caught by ``function_tt`` at 2.05 % against 2 % with the weak switches
 of R4-1 (``signoff sim signoff/dalia.toml amp --corner tt`` on a patched
 copy), a small margin.
@@ -572,6 +584,12 @@ against the cases above.
 - VCM comes from two fifths of the supply (doc/notes/vcm-divider.rst).
 - The RANGE latch and the Cf2 gating are a cell of their own (rangectl),
   so the drawn network holds capacitors, switches and dummies.
+- Each CMFB sense capacitor is two units of Cu (10 um x 10 um) in a ring
+  of dummy units rather than one square of 2 Cu, so the sense pairs match
+  as the network's arrays do. Each grew by about 1.4 %, the perimeter of
+  the second unit (doc/notes/cmfb-layout.rst); the balance at tt reads
+  -1.26 % with every leaf drawn, against -0.48 % with the network alone
+  (``signoff sim signoff/network.toml balance --corner tt``).
 - The output balance of S_R rests partly on Metal2 and Metal4 plates
   under C_bo, which do not follow the MIM corner as C_bo does
   (doc/notes/network-layout.rst).

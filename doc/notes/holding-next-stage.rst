@@ -57,3 +57,19 @@ DC paths were 1 GH inductors, which were not open enough in that window.
 They are now 1e15 H: still shorts at DC, and the schematic reading is
 flat again (C_X 6.76 pF, C_X / Cs 1.115 at tt).
 
+
+The model bench's transistor frames
+-----------------------------------
+
+The model bench wrote its transistor deck as a Python string, and that
+copy kept the next stage's older timing: it held for 100 us from each
+CLK rise and tracked through the CLK fall, with no .ic on the sampling
+capacitors. Its gain at range 40 was therefore read with the sampler
+connected when S_R opened, unlike every testbed. The deck is now a plain
+file, benches/block/model_transistor.sp, with the amp bench's timing and
+.ic.
+The first run with the plain deck, on the amplifier with every leaf cell
+drawn (``signoff sim signoff/dalia.toml model --corner tt``), reads a
+transistor gain of 39.942 at range 40 and a model gain of 39.944
+(+0.005 %), against +0.0009 % before. The timing and the drawn cells were
+not run apart.
