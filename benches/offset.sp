@@ -12,7 +12,10 @@
 .include spice/dalia.sp
 .include benches/fixture.sp
 .param fall=1
-.options method=gear reltol=1e-4
+
+* The charge that S_R and D_R leave on X is a fraction of a fC, so the
+* time step holds the charge error to 0.1 fC rather than ngspice's 10 fC.
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 vdd     vdd  0    {vdd}
 vss     vss  0    0

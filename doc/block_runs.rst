@@ -6,8 +6,9 @@ Dalia block runs
 
 The block runs are make targets outside CI. Sections 2 to 5 run each
 deck through ``scripts/ngspice_corner`` with the kit's models at one
-corner, on the schematics, as does section 11. Sections 6 to 10 run
-through ``signoff sim`` with the network and the OTA extracted. Every
+corner, on the schematics, as does section 11. Sections 6, 8, 9 and 10
+run through ``signoff sim`` with all six leaf cells extracted, and
+section 7 with the network and the OTA extracted. Every
 section holds runs on the design as built, with the PMOS reset pair, the
 edge-rate input, the OTA's swing-edge devices, the weak switches of the
 balance over the turn-off band and the next stage tracking only inside
@@ -155,8 +156,8 @@ mean plus three sigma), so the goal of 100 uV holds at the three corners.
 -----------------------------------------------
 
 ``make crossings`` runs each bench of benches/crossings.toml once at each
-crossing through ``signoff sim``, with the network and the OTA extracted as
-in signoff/dalia.toml: ss at 1.08 V and 70 C (ss_hot_low), ff at 1.08 V
+crossing through ``signoff sim``, with all six leaf cells extracted as in
+signoff/dalia.toml: ss at 1.08 V and 70 C (ss_hot_low), ff at 1.08 V
 and 70 C (ff_hot_low), ff at 1.32 V and 0 C with wcs passives
 (ff_cold_wcs), and ss at 1.08 V and 0 C with bcs passives (ss_cold_bcs).
 The following table gives the block runs on the design as built.
@@ -164,8 +165,8 @@ The following table gives the block runs on the design as built.
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-OTA gain at +-0.18 V, secant (dB)      84.6        82.7        91.4         89.8
-OTA gain, lowest to +-0.2 V (dB)       78.6        79.7        90.2         87.6
+OTA gain at +-0.18 V, secant (dB)      84.6        82.8        91.5         89.8
+OTA gain, lowest to +-0.2 V (dB)       78.5        79.9        90.4         87.7
 OTA source Vsd / sink Vds (mV)         128 / 218   127 / 133   105 / 182    106 / 268
 VCM (V)                                0.591       0.569       0.638        0.567
 VCM sourcing 140 nA (V)                0.547       0.525       0.602        0.532
@@ -175,10 +176,20 @@ S_I gate R_on, lowest (kOhm)           135         109         68           99
 S_F and S_G to the output (kOhm)       153         18          10           515
 Gates to VCM, highest (kOhm)           1296        744         510          1254
 Gates to VCM, lowest (kOhm)            264         219         137          194
-P1B rise, fall 1 (ns)                  2.85        2.19        1.39         2.26
-P1B rise, fall 4 (ns)                  14.46       11.27       7.12         11.51
-Shortest phase gap (ns)                109.7       79.0        52.0         87.2
+P1B rise, fall 1 (ns)                  3.26        2.55        1.62         2.58
+P1B rise, fall 4 (ns)                  16.36       12.68       7.94         13.11
+Shortest phase gap (ns)                131.3       91.4        59.8         105.8
+CMFB common-mode error (mV, 10)        3.55        3.97        3.03         0.71
+Range latch errors (0)                 0           0           0            0
 =====================================  ==========  ==========  ===========  ===========
+
+The clock block run drives the extracted network, CMFB and range latch
+with the estimated routes here, so its P1B rise is the one on the drawn
+loads. At ss_hot_low that rise at fall 1, 3.26 ns, exceeds the 3 ns of
+the clock generator's own row, which is judged at tt, ss_cold and ff_hot
+with schematic loads (1.60 ns at tt). It stands in signoff/pending as
+clock_edge_crossing. Every other figure holds its row at every
+crossing.
 
 The following table gives the whole-circuit benches at the crossings,
 judged against the rows of signoff/dalia.toml.
@@ -186,22 +197,22 @@ judged against the rows of signoff/dalia.toml.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%, row 2)           0.13        0.18        0.08         0.07
-Gain, range 40 (39.2 to 40.8)    39.891      39.852      39.939       39.941
+Frame error (%, row 2)           0.13        0.18        0.08         0.08
+Gain, range 40 (39.2 to 40.8)    39.890      39.853      39.940       39.940
 Gain, range 10 (9.8 to 10.2)     9.994       9.990       9.996        9.997
-In-loop OTA gain (dB)            84.5        82.6        91.3         89.8
-Settling, range 40 (%, 0.1)      0.0010      0.0016      0.0010       0.0036
+In-loop OTA gain (dB)            84.5        82.7        91.4         89.8
+Settling, range 40 (%, 0.1)      0.0035      0.0017      0.0001       0.0018
 Phase margin, worst (deg, 60)    90.2        89.7        89.7         90.8
 CM phase margin (deg, 55)        94.5        89.6        89.6         108.5
-Start-up CM error (mV, 20)       1.5         2.3         1.6          0.6
-Lowest VCM in start-up (V)       0.550       0.527       0.581        0.535
-Noise estimate (uV, 120)         68.2        75.4        61.8         66.1
+Start-up CM error (mV, 20)       1.6         1.8         1.2          0.6
+Lowest VCM in start-up (V)       0.550       0.527       0.582        0.534
+Noise estimate (uV, 120)         68.2        75.4        61.8         66.0
 ===============================  ==========  ==========  ===========  ===========
 
 Every row is met at every crossing, and the OTA holds 78 dB over
 VCM +- 0.2 V at each (doc/notes/ota-swing-edge.rst). The whole run took
-about 17 minutes on 2 cores, on the design as built with the weak
-switches of the balance step.
+about 17 minutes on a machine of 8 cores, with all six leaf cells
+extracted.
 
 9. Charge left on the summing nodes (``make charge``)
 -----------------------------------------------------
@@ -241,21 +252,21 @@ at a tighter tolerance.
 
 ``make crossings`` also runs the cosim bench (the whole circuit with
 dalia_ctrl through d_cosim) and the model bench at each crossing, with
-the network and the OTA extracted. The following table gives their
+all six leaf cells extracted. The following table gives their
 figures.
 
 =====================================  ==========  ==========  ===========  ===========
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
-Frame error with dalia_ctrl (%)        0.13        0.18        0.08         0.07
+Frame error with dalia_ctrl (%)        0.13        0.18        0.08         0.08
 VALID and RANGE errors                 0, 0        0, 0        0, 0         0, 0
-Gain at range 40, transistors          39.893      39.853      39.941       39.941
-Gain at range 40, model                39.893      39.857      39.942       39.941
-Model gain error (%, +-0.5)            +0.001      +0.011      +0.001       +0.000
-THD on the model (dB, stretch -60)     -77.0       -79.0       -90.8        -86.2
+Gain at range 40, transistors          39.891      39.853      39.939       39.941
+Gain at range 40, model                39.893      39.858      39.942       39.941
+Model gain error (%, +-0.5)            +0.007      +0.014      +0.008       +0.002
+THD on the model (dB, stretch -60)     -76.8       -79.0       -90.5        -86.2
 =====================================  ==========  ==========  ===========  ===========
 
-The THD is worst at ss_hot_low, where it is the 3rd harmonic (-77.7 dB)
+The THD is worst at ss_hot_low, where it is the 3rd harmonic (-77.5 dB)
 of the OTA gain's fall towards the swing edge.
 
 11. Paths at the terminals of S_R (``make balance-paths``)

@@ -546,7 +546,11 @@ DR14 and R5-1 belong to the top-level step of architecture section 8.4
 and stand in signoff/pending as top_level and offset_nominal, with the
 views of section 8.6 as views and the EEG release as its four cells.
 Every leaf cell is drawn. R5-2 is open for the clock block run and R5-4
-is open. The routes of R4-3 are estimates until the top level is drawn. The planted fault that puts the XP dummy's gate on P1B
+is open. With the clock generator extracted, two offset runs at ff_hot
+stopped on a NaN from a model evaluation whose device was not found; the
+offset bench now holds the charge error to 0.1 fC, and the other
+whole-circuit benches keep ngspice's tolerance and can meet it
+(doc/notes/offset-nan.rst). The routes of R4-3 are estimates until the top level is drawn. The planted fault that puts the XP dummy's gate on P1B
 is caught by ``function_tt`` at 2.05 % against 2 % with the weak switches
 of R4-1 (``signoff sim signoff/dalia.toml amp --corner tt`` on a patched
 copy), a small margin.

@@ -124,3 +124,14 @@ The gap after P2 (gap45) also runs through reset_en, which carries
 23.5 fF from the inputs to the P1B driver and the P1D enable, and it is
 the longest of the three. The extracted wiring is 121.4 fF in 187
 capacitors.
+
+5. At the crossings
+-------------------
+
+``make crossings`` runs the same bench with every leaf extracted, so the
+generator drives the extracted network, CMFB and range latch with the
+estimated routes. At ss, 1.08 V and 70 C the P1B rise at EDGE high reads
+3.26 ns, over the 3 ns of the row, and 2.55 ns, 1.62 ns and 2.58 ns at
+the other three crossings; the ratio of the two settings stays 4.90 to
+5.09 and the shortest gap 59.8 ns or more. The miss stands in
+signoff/pending as clock_edge_crossing.
