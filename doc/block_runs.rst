@@ -218,34 +218,35 @@ extracted.
 -----------------------------------------------------
 
 The charge run uses the whole amplifier on its board, with the next
-stage tracking only inside the amplify phases, and the network and OTA
+stage tracking only inside the amplify phases, and every leaf cell
 extracted (``signoff sim benches/crossings.toml charge``). Each step is
 read 20 ns after its cause, and C_X from the known 2 fC pulse, so C_X is
 that of the time scale of 20 ns, on which little of the charge spreads
 into Cs behind the weak S_I. The following table gives the charge left
 on each summing node on the design as built, with C_X at fall 1 (at
-fall 4 it reads 1 % to 6 % less).
+fall 4 it reads 2 % to 7 % less).
 
 ===========  ==========  ==================  ==================
 corner       C_X (pF)    fall 1, XN / XP     fall 4, XN / XP
 ===========  ==========  ==================  ==================
-tt           0.45        -0.205 / -0.243 fC  -0.298 / -0.338 fC
-ss_cold      0.32        -0.036 / -0.067 fC  -0.095 / -0.128 fC
-ff_hot       0.55        -0.535 / -0.578 fC  -0.648 / -0.693 fC
-ss_hot_low   0.32        -0.149 / -0.182 fC  -0.245 / -0.278 fC
-ff_hot_low   0.44        -0.300 / -0.334 fC  -0.415 / -0.450 fC
-ff_cold_wcs  0.67        -0.314 / -0.357 fC  -0.410 / -0.456 fC
-ss_cold_bcs  0.32        -0.071 / -0.103 fC  -0.128 / -0.161 fC
+tt           0.44        -0.223 / -0.261 fC  -0.340 / -0.380 fC
+ss_cold      0.32        -0.046 / -0.078 fC  -0.131 / -0.165 fC
+ff_hot       0.54        -0.563 / -0.607 fC  -0.695 / -0.740 fC
+ss_hot_low   0.32        -0.162 / -0.195 fC  -0.299 / -0.333 fC
+ff_hot_low   0.44        -0.323 / -0.358 fC  -0.467 / -0.503 fC
+ff_cold_wcs  0.67        -0.336 / -0.380 fC  -0.449 / -0.495 fC
+ss_cold_bcs  0.32        -0.080 / -0.113 fC  -0.162 / -0.196 fC
 ===========  ==========  ==================  ==================
 
 The tt row comes from the datasheet's charge sweep (build/datasheet),
 the ss_cold and ff_hot rows from ``--corner ss_cold,ff_hot`` and the
 crossings from ``make crossings``. Most of the charge is common to both
-nodes. The difference between XN and XP is at most 0.045 fC (ff_hot and
-ff_cold_wcs, fall 4), about 7 uV at the input over Cs, and it moves by at
-most 0.002 fC from fall 1 to fall 4. The steps on X are 0.1 to 1.4 mV,
-read with the benches' tolerance (reltol 1e-4), and were not checked
-at a tighter tolerance.
+nodes. The difference between XN and XP is at most 0.046 fC
+(ff_cold_wcs, fall 4), about 7 uV at the input over Cs, and it moves by
+at most 0.002 fC from fall 1 to fall 4. The steps on X are 0.1 to 1.4 mV,
+read with the benches' tolerance (reltol 1e-4 and ngspice's charge
+tolerance of 10 fC), and were not checked at a tighter tolerance, as the
+offset bench now is (doc/notes/offset-nan.rst).
 
 10. Controller and model at the crossings
 -----------------------------------------

@@ -8,7 +8,7 @@ Dalia dual-range CDS amplifier for ECG electrodes
 Dalia is a fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
 samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at
-typical (power bench, network and OTA extracted). Its offset is held
+typical (power bench, every leaf cell extracted). Its offset is held
 below 1 mV at gain 40 without trim.
 
 Each 500 us frame has a reset phase and an amplify phase. In the reset
@@ -29,16 +29,16 @@ theirs) sits behind a switch weak enough to keep its corner below the
 band, and the next stage is disconnected then. A half-width dummy D_R of
 the same length on the complementary phase absorbs the half that lands
 on X. Figure 1 shows the capacitance of both terminals over the band on
-the extracted network at the three corners, and the charge that is
-left.
+the amplifier with every leaf cell extracted at the three corners, and
+the charge that is left.
 
 .. figure:: plots/technique.png
 
    Figure 1. Capacitance at each terminal of S_R over its turn-off band,
    from 1 / (2 pi t_r) of the P1B rise at fall 4 to 10 / (2 pi t_r) at
-   fall 1, with the band's ends dotted (extracted network, tt, ss_cold
-   and ff_hot), and charge left on each summing node against the edge
-   setting of the P1B driver (tt).
+   fall 1, with the band's ends dotted (every leaf cell extracted, tt,
+   ss_cold and ff_hot), and charge left on each summing node against the
+   edge setting of the P1B driver (tt).
 
 The cells are hand-written SPICE subcircuits in spice/ on sg13_lv_nmos,
 sg13_lv_pmos and cap_cmim, and the controller is synthesisable
@@ -50,11 +50,13 @@ Cell          Function
 dalia         top cell of the amplifier
 ota           NMOS-input folded cascode in weak inversion, boosted NMOS
               cascodes, drawn
-cmfb          switched-capacitor common-mode feedback, two sense pairs
+cmfb          switched-capacitor common-mode feedback, two sense pairs,
+              drawn
 network       Cs, Cf, Cf2, C_bo, switches and dummies, drawn
-rangectl      RANGE latch, transparent while P1D is high, and Cf2 gating
-clockgen      non-overlapping and delayed phases from CLK
-bias          cascode mirror of IBIAS, VCM follower and decoupling
+rangectl      RANGE latch, transparent while P1D is high, and Cf2 gating,
+              drawn
+clockgen      non-overlapping and delayed phases from CLK, drawn
+bias          cascode mirror of IBIAS, VCM follower and decoupling, drawn
 routes        estimated wire loads between the cells until the top
               level is drawn
 dalia_ctrl    RANGE_REQ synchroniser and VALID, placed and routed
@@ -133,8 +135,8 @@ frames of its testbench.
 
 .. figure:: plots/range_change_transistors.png
 
-   Figure 2. Range changes on transistors at tt (cosim bench, network and
-   OTA extracted).
+   Figure 2. Range changes on transistors at tt (cosim bench, every leaf
+   cell extracted).
 
 .. figure:: plots/range_change_model.png
 
@@ -147,9 +149,9 @@ frames of its testbench.
 The following table gives every row of the specification at tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the worst
 corner named. The extracted column comes from ``signoff run
-signoff/dalia.toml`` with the network and the OTA extracted (Magic,
-capacitance only) and the other blocks as schematics with junction areas
-and estimated wire loads. The schematic column comes from ``signoff sim
+signoff/dalia.toml`` with all six leaf cells extracted (Magic,
+capacitance only) and the routes between them as estimated wire loads.
+The schematic column comes from ``signoff sim
 signoff/dalia.toml BENCH --schematic``; it was made before the weak
 switches and the next-stage timing of the balance step
 (doc/notes/balance-band.rst) and has not been rerun since. The extracted
@@ -162,20 +164,20 @@ has no periodic noise analysis.
 ==============================  ===========  =====================  =====================  ==================  ===========
 Row                             Limit        Schematic              Extracted              Model               Run
 ==============================  ===========  =====================  =====================  ==================  ===========
-Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.17 % ff_hot                              amp
+Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.16 % ff_hot                              amp
 Gain, range 40                  39.2 - 40.8  39.86 ff_hot           39.87 ff_hot           39.87 ff_hot        amp, model
 Gain, range 10                  9.8 - 10.2   9.991 ff_hot           9.991 ff_hot                               amp
-Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         60.2 uV ff_hot                             offset
-Offset, stretch                 <= 300 uV    60.1 uV ff_hot         60.2 uV ff_hot                             offset
-Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.003 / 0.001 %                            settle
+Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         49.4 uV ff_hot                             offset
+Offset, stretch                 <= 300 uV    60.1 uV ff_hot         49.4 uV ff_hot                             offset
+Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.006 / 0.001 %                            settle
 Phase margin, differential      >= 60 deg    87.5 deg               89.6 deg                                   loop
 Phase margin, common mode       >= 55 deg    89.2 deg ff_hot        89.3 deg ff_hot                            loop
-Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          1.8 mV ff_hot                              startup
+Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          1.3 mV ff_hot                              startup
 Noise at gain 40, estimate      <= 120 uV    83.9 uV ff_hot         75.5 uV ff_hot                             noise
 Power at tt                     <= 1.5 uW    0.88 uW                0.88 uW                                    power
-Model gain against transistors  +-0.5 %                             +0.005 % ff_hot                            model
+Model gain against transistors  +-0.5 %                             +0.016 % ff_hot                            model
 THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -86.5 dB ss_cold    model
-Frame error with dalia_ctrl     <= 2 %                              0.17 % ff_hot                              cosim
+Frame error with dalia_ctrl     <= 2 %                              0.16 % ff_hot                              cosim
 VALID and RANGE errors          0                                   0                                          cosim
 Controller testbench failures   0                                                          0                   logic
 Unknown outputs after reset     0                                                          0                   logic
@@ -225,16 +227,16 @@ gain agrees with the in-loop gain within 0.04 dB; Cs, Cf, Cf2, the
 capacitance and conductance of X and the coupling to the outputs from a
 capacitance run of the extracted network; the charge left by S_R and D_R
 from the charge run at fall 1; and kT/C of the held charge. The following
-table compares it with the transistors (``signoff sim signoff/dalia.toml
-model``, network and OTA extracted).
+table compares it with the transistors (the model bench of the CI run,
+every leaf cell extracted).
 
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-Gain at range 40, model           39.9445   39.9382   39.8749
-Gain at range 40, transistors     39.9438   39.9409   39.8727
-Gain error (%, limit +-0.5)       +0.0019   -0.0068   +0.0054
-THD, model (dB, stretch -60)      -88.2     -86.9     -87.7
+Gain at range 40, model           39.9444   39.9414   39.8736
+Gain at range 40, transistors     39.9424   39.9394   39.8671
+Gain error (%, limit +-0.5)       +0.0052   +0.0048   +0.0164
+THD, model (dB, stretch -60)      -88.6     -86.5     -88.4
 ================================  ========  ========  ========
 
 The model carries the conductance of X in the amplify phase, mostly the
@@ -256,7 +258,7 @@ ff_hot     ff       1.32 V  70 C   bcs
 =========  =======  ======  =====  ===================
 
 The crossings that the ranges allow are run by ``make crossings``
-(benches/crossings.toml, network and OTA extracted) outside CI: ss at
+(benches/crossings.toml, every leaf cell extracted) outside CI: ss at
 1.08 V and 70 C (ss_hot_low), ff at 1.08 V and 70 C (ff_hot_low), ff at
 1.32 V and 0 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and 0 C
 with bcs passives (ss_cold_bcs). The following table gives the main
@@ -265,20 +267,22 @@ figures there.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%)                  0.13        0.18        0.08         0.07
-Gain, range 40                   39.891      39.852      39.939       39.941
+Frame error (%)                  0.13        0.18        0.08         0.08
+Gain, range 40                   39.890      39.853      39.940       39.940
 Gain, range 10                   9.994       9.990       9.996        9.997
 Phase margin, worst (deg)        90.2        89.7        89.7         90.8
-Noise estimate (uV)              68.2        75.4        61.8         66.1
-Frame error with dalia_ctrl (%)  0.13        0.18        0.08         0.07
-Model gain error (%)             +0.001      +0.011      +0.001       +0.000
-THD on the model (dB)            -77.0       -79.0       -90.8        -86.2
+Noise estimate (uV)              68.2        75.4        61.8         66.0
+Frame error with dalia_ctrl (%)  0.13        0.18        0.08         0.08
+Model gain error (%)             +0.007      +0.014      +0.008       +0.002
+THD on the model (dB)            -76.8       -79.0       -90.5        -86.2
 ===============================  ==========  ==========  ===========  ===========
 
-Every binding row is met at every crossing (``make crossings``, on the
-design with the weak switches of the balance step). The OTA holds at
-least 78.6 dB over VCM +- 0.2 V at each of them, and the THD row is worst
-at ss_hot_low (-77.0 dB), where the 40 Hz sine reaches VCM + 0.2 V.
+Every binding row is met at every crossing (``make crossings``, every
+leaf cell extracted). The OTA holds at least 78.5 dB over VCM +- 0.2 V at
+each of them, and the THD row is worst at ss_hot_low (-76.8 dB), where
+the 40 Hz sine reaches VCM + 0.2 V. The P1B rise at EDGE high on the
+drawn loads reads 3.26 ns at ss_hot_low, over the 3 ns of the clock
+generator's own row (signoff/pending, clock_edge_crossing).
 
 7. Mismatch
 ===========
@@ -295,15 +299,17 @@ phases (``make clock``, schematic). Figure 8 gives the samples.
    Figure 8. Input-referred offset at gain 40 over 20 mismatch samples
    (offset bench, extracted).
 
-At tt the offset is 28.6 uV and at ff_hot 60.2 uV, within 0.6 uV between
-the two settings (offset bench, network and OTA extracted, CI run), and
-20.3 uV at ss_cold (``signoff sim signoff/dalia.toml offset --corner
-ss_cold --samples 20 --at fall=1,4``, extracted). At ff_hot the drift
-from leakage into the summing nodes over the 250 us of the amplify phase
-gives 57.9 uV on its own and the charge split of S_R and D_R 19.6 uV at
-fall 1, each as the absolute mean plus three sigma of its term over the
-same 20 samples of the CI run (doc/notes/offset-budget.rst gives the
-budget before the balance step: 49.9 uV and 22.7 uV).
+At tt the offset is 21.2 uV and at ff_hot 49.4 uV, within 0.4 uV between
+the two settings (offset bench, every leaf cell extracted, CI run). At
+ss_cold it was 20.3 uV with the network and the OTA extracted
+(``signoff sim signoff/dalia.toml offset --corner ss_cold --samples 20
+--at fall=1,4``), which was not rerun with every leaf extracted. At
+ff_hot the drift from leakage into the summing nodes over the 250 us of
+the amplify phase gives 40.6 uV on its own and the charge split of S_R
+and D_R 17.1 uV at fall 1, each as the absolute mean plus three sigma of
+its term over the same 20 samples of the CI run
+(doc/notes/offset-budget.rst gives the budget before the balance step:
+49.9 uV and 22.7 uV).
 
 8. Next stage
 =============
@@ -315,9 +321,9 @@ requirement on the user's next stage, and every bench's 1 pF sampler
 keeps it. The balance at S_R counts only capacitance hard-wired to each
 terminal over the turn-off band, from 1 / (2 pi t_r) at fall 4 to
 10 / (2 pi t_r) at fall 1, where t_r is the P1B rise time with the
-whole load on the phases: 17.0 to 860 MHz at tt, 13.9 to 705 MHz at
-ss_cold and 18.1 to 931 MHz at ff_hot (``signoff sim signoff/network.toml
-balance``, extracted network). A sampler that tracked through the CLK
+whole load on the phases: 15.0 to 743 MHz at tt, 12.2 to 622 MHz at
+ss_cold and 16.0 to 791 MHz at ff_hot (``signoff run
+signoff/network.toml`` in the CI run, every leaf extracted). A sampler that tracked through the CLK
 fall would add 58 fF to the output at the bottom of the band at tt and
 almost nothing at its top (``make balance-paths``, schematic), which
 upsets the balance. Its switch must be of minimum gate area (0.15 um /
@@ -328,24 +334,35 @@ held charge within the amplify phase (settling rows).
 9. Layout
 =========
 
-The network and the OTA are drawn in Magic from the kit's device
-generators by one short script each. Each passes the kit's DRC and LVS
-and its own row in a configuration of its own (``signoff run
-signoff/network.toml`` and ``signoff/ota.toml``), as the following table
-shows.
+The six leaf cells are drawn in Magic from the kit's device generators
+by one short script each. Each passes the kit's DRC and LVS and its own
+rows in a configuration of its own (``signoff run signoff/CELL.toml``),
+as the following table shows, with the figures of the CI run that the
+README records. The routes between the cells are estimated wire loads
+until the top level is drawn.
 
-=======  ================  ===========================================  ==================
-Cell     Size              Row                                          Extracted
-=======  ================  ===========================================  ==================
-network  186 um x 167 um   X against output over the band, +-10 %       -7.87 % to +7.04 %
-ota      46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB      83.2 dB ff_hot
-=======  ================  ===========================================  ==================
+========  ================  ===============================================  ====================
+Cell      Size              Row                                              Extracted
+========  ================  ===============================================  ====================
+network   186 um x 167 um   X against output over the band, +-10 %           -8.20 % to +6.61 %
+ota       46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB          83.4 dB ff_hot
+cmfb      76 um x 63 um     output common mode against VCM, <= 10 mV         7.02 mV ff_hot
+clockgen  57 um x 15 um     shortest non-overlap gap, >= 20 ns               77.6 ns ff_hot
+clockgen                    P1B rise at EDGE high, <= 3 ns                   1.96 ns ss_cold
+clockgen                    P1B rise, EDGE low over EDGE high, >= 4          5.09 ss_cold
+bias      79 um x 46 um     VCM sourcing 140 nA, 0.52 to 0.70 V              0.532 to 0.616 V
+rangectl  16 um x 21 um     errors after a RANGE edge in amplify, 0          0
+========  ================  ===============================================  ====================
 
 The capacitor array is common-centroid in a ring of dummy units, with
 both Cs interleaved about the centre. S_R and D_R are PMOS and sit side
 by side in a tapped n-well with mirrored connections, and X is
-shielded. The OTA's input pair is
-common-centroid with end dummies, and its two halves are mirrored.
+shielded. The OTA's input pair is common-centroid with end dummies, and
+its two halves are mirrored. The CMFB's sense pairs are mirrored about
+the cell's axis, with their capacitors as units of Cu in a ring of
+dummies. The bias mirrors are interdigitated with end dummies. The clock
+generator's five P1B pull-up legs stand side by side between two
+dummies, and its three hold-off stages are drawn alike.
 
 .. figure:: layout_network.png
 
@@ -354,6 +371,22 @@ common-centroid with end dummies, and its two halves are mirrored.
 .. figure:: layout_ota.png
 
    Figure 10. OTA layout.
+
+.. figure:: layout_cmfb.png
+
+   Figure 11. CMFB layout.
+
+.. figure:: layout_clockgen.png
+
+   Figure 12. Clock generator layout.
+
+.. figure:: layout_bias.png
+
+   Figure 13. Bias layout.
+
+.. figure:: layout_rangectl.png
+
+   Figure 14. Range latch layout.
 
 dalia_ctrl is placed and routed by the stock OpenROAD flow for
 ihp-sg13g2 (``sh flow/run.sh``, the flow bench). It holds 26 cells in 543 um2, seven of

@@ -48,7 +48,7 @@ SAP, SAN, SBP, SBN, BA, BB     Metal1   their straps
 -----------
 
 The two halves are mirror images of each other. An XOR of the GDS with
-its mirror about x = 0 leaves shapes only inside |x| < 2.04 um, where
+its mirror about x = 0 leaves shapes only within 2.04 um of the axis, where
 the four bottom-plate switches and the BA and BB risers sit. Both sense
 pairs, the long pair B output switches and their wiring are therefore
 exact mirrors, and OUTP and OUTN carry the same 0.89 fF of wiring.

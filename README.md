@@ -3,7 +3,7 @@
 Dalia is a dual-range, fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
 samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at typical
-(power bench, network and OTA extracted). Its offset is kept low without
+(power bench, every leaf cell extracted). Its offset is kept low without
 trim by one technique: the reset switch, the only switch that opens onto a summing
 node, sees equal hard-wired capacitance on both terminals, so its channel
 charge splits evenly whatever the edge rate, and a half-width dummy of the
@@ -34,11 +34,11 @@ sg13_lv_pmos and cap_cmim. The following table lists them.
 |---|---|
 | `dalia` | top cell, ports in the table below |
 | `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes; drawn in `layout/ota.tcl` |
-| `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu |
+| `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu; drawn in `layout/cmfb.tcl` |
 | `network` | Cs, Cf, Cf2, C_bo, switches and dummies; drawn in `layout/network.tcl` |
-| `rangectl` | RANGE latch and Cf2 gating |
-| `clockgen` | non-overlapping and delayed phases from CLK, with the edge-rate input |
-| `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling |
+| `rangectl` | RANGE latch and Cf2 gating; drawn in `layout/rangectl.tcl` |
+| `clockgen` | non-overlapping and delayed phases from CLK, with the edge-rate input; drawn in `layout/clockgen.tcl` |
+| `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling; drawn in `layout/bias.tcl` |
 | `cap_arrays` | unit-capacitor arrays, written by `scripts/cap_arrays.py` |
 | `routes` | estimated wire loads of the routes between the cells, with each route's planned length and layer, until the top level is drawn |
 
@@ -98,17 +98,24 @@ loads the output and lowers the OTA gain.
 The network is drawn as a 10 x 13 array of unit capacitors in a ring of
 dummies, with both Cs interleaved about the centre and the switches to its
 right. The OTA is drawn as two mirrored columns about a common-centroid
-input pair with end dummies.
+input pair with end dummies. The CMFB's two sense pairs are mirrored about
+the cell's axis, and their capacitors are units of Cu in a ring of dummy
+units. The bias cell's NMOS and PMOS mirrors are interdigitated rows with
+end dummies, and the five divider PMOS stand in equal wells of their own.
+The clock generator and the range latch are rows of NMOS and PMOS about a
+channel of tracks, with the five P1B pull-up legs side by side between two
+dummies and the three hold-off stages drawn alike. Each cell's note in
+`doc/notes/` describes its floor plan.
 
 ## 2. Results
 
 The following table gives the rows of the specification at tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the worst
 corner shown. The extracted column comes from `signoff run
-signoff/dalia.toml`, in which the network and the OTA are their extracted
-layouts (Magic, capacitance only) and the CMFB, clock generator, bias and
-range logic are schematics with junction areas and estimated wire loads;
-its figures are from the CI run on a fresh clone recorded below. The
+signoff/dalia.toml`, in which all six leaf cells are their extracted
+layouts (Magic, capacitance only) and only the routes between them are
+estimated wire loads; its figures are from the CI run on a fresh clone
+recorded below. The
 schematic column comes from `signoff sim signoff/dalia.toml BENCH
 --schematic`, with every block a schematic; it was made before the weak
 switches and the next-stage timing of the balance step
@@ -119,35 +126,44 @@ gives the same figures with plots.
 
 | Row | Limit | Schematic | Extracted | Model | Run | Status |
 |---|---|---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.07 % tt, 0.17 % ff_hot | | amp | met |
+| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.07 % tt, 0.16 % ff_hot | | amp | met |
 | Gain, range 40 | 39.2 to 40.8 | 39.94 tt, 39.86 ff_hot | 39.94 tt, 39.87 ff_hot | 39.94 tt, 39.87 ff_hot | amp, model | met |
 | Gain, range 10 | 9.8 to 10.2 | 9.996 tt, 9.991 ff_hot | 9.997 tt, 9.991 ff_hot | | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 28.6 uV tt, 60.2 uV ff_hot | | offset, 20 samples | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 21.2 uV tt, 49.4 uV ff_hot | | offset, 20 samples | met |
 | Offset, stretch | <= 300 uV | as above | as above | | offset, 20 samples | met |
-| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.0029 % / 0.0010 % | | settle | met |
+| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.0062 % / 0.0009 % | | settle | met |
 | Phase margin, range 40 / 10 / reset | >= 60 deg | 87.5 deg worst | 89.6 deg worst | | loop | met |
 | Phase margin, common mode | >= 55 deg | 89.2 deg ff_hot | 89.3 deg ff_hot | | loop | met |
-| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 1.8 mV ff_hot | | startup | met |
+| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 1.3 mV ff_hot | | startup | met |
 | Noise at gain 40, estimate | <= 120 uV | 76.5 uV tt, 83.9 uV ff_hot | 67.2 uV tt, 75.5 uV ff_hot | | noise | met |
 | Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | | power | met |
-| Model gain against transistors | +-0.5 % | | | +0.0009 % tt, +0.0047 % ff_hot | model | met |
-| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.5 dB tt, -86.5 dB ss_cold | model | met; -77.0 dB at the ss, 1.08 V, 70 C crossing |
-| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.07 % tt, 0.17 % ff_hot | | cosim | met |
+| Model gain against transistors | +-0.5 % | | | +0.0052 % tt, +0.016 % ff_hot | model | met |
+| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.5 dB tt, -86.5 dB ss_cold | model | met; -76.8 dB at the ss, 1.08 V, 70 C crossing |
+| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.07 % tt, 0.16 % ff_hot | | cosim | met |
 | VALID and RANGE errors with `dalia_ctrl` | 0 | | 0 | | cosim | met |
 | Controller testbench failures, unknown outputs after reset | 0 | | | 0, 0 | logic | met |
 | Flow violations | 0 | | 0, routed | | flow | met |
 | Slack at slow / fast with 5 % derate | >= 0 ns | | 0.32 / 0.14 ns, routed | | flow | met |
 
-Each drawn cell has a configuration of its own, which requires zero DRC
-errors, an LVS match and one row on that cell, as the following table
-shows. Both pass.
+Each leaf cell is drawn and has a configuration of its own, which
+requires zero DRC errors, an LVS match and rows on that cell alone, as the
+following table shows. All six pass. The extracted figures come from the
+CI run recorded below.
 
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
-| `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R | +-10 % | -7.87 % ss_cold to +7.04 % ff_hot | 186 um x 167 um |
-| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.2 dB tt, 83.2 dB ff_hot | 46 um x 87 um |
+| `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R, every leaf extracted | +-10 % | -1.26 % tt, -8.20 % ss_cold, +6.61 % ff_hot | 186 um x 167 um |
+| `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.3 dB tt, 87.6 dB ss_cold, 83.4 dB ff_hot | 46 um x 87 um |
+| `cmfb` | `signoff/cmfb.toml` | output common mode against VCM at the end of the last reset and amplify phases, four frames after starting 0.2 V off | <= 10 mV | 3.40 mV tt, 1.05 mV ss_cold, 7.02 mV ff_hot | 76 um x 63 um |
+| `clockgen` | `signoff/clockgen.toml` | shortest non-overlap gap, both edge settings | >= 20 ns | 83.7 ns tt, 107.5 ns ss_cold, 77.6 ns ff_hot | 57 um x 15 um |
+| | | P1B rise, EDGE high | <= 3 ns | 1.60 ns tt, 1.96 ns ss_cold, 1.50 ns ff_hot | |
+| | | P1B rise, EDGE low over EDGE high | >= 4 | 5.11 tt, 5.09 ss_cold, 5.16 ff_hot | |
+| `bias` | `signoff/bias.toml` | VCM while sourcing the electrodes' 140 nA | 0.52 to 0.70 V | 0.578 V tt, 0.532 V ss_cold, 0.616 V ff_hot | 79 um x 46 um |
+| `rangectl` | `signoff/rangectl.toml` | wrong or glitching GO and GV after a RANGE edge in the amplify phase, four frames | 0 | 0 at every corner | 16 um x 21 um |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
+![CMFB layout](doc/layout_cmfb.png) ![bias layout](doc/layout_bias.png)
+![clock generator layout](doc/layout_clockgen.png) ![range latch layout](doc/layout_rangectl.png)
 
 Four planted faults, each a patch in `tests/faults/` that sign-off
 applies to a copy of the project, must each turn a passing row into a
@@ -186,7 +202,7 @@ plots only).
 | `make rules` | LU.b and wide-line spacing scripts on every drawn cell |
 | `make crossings` | every bench of `benches/crossings.toml` at the four crossings |
 | `make offset-tt` | offset at tt over 20 mismatch samples, fall 1 and 4 |
-| `make charge`, `make ron`, `make ota`, `make vcm`, `make clock`, `make balance-paths`, `make noise-island` | block runs on schematics, `CORNER=tt` by default |
+| `make charge`, `make ron`, `make ota`, `make vcm`, `make clock`, `make cmfb`, `make latch`, `make balance-paths`, `make noise-island` | block runs on schematics, `CORNER=tt` by default |
 | `make frame-time` | CPU time of ten frames of the whole circuit |
 | `make model` | the model bench at one corner: block runs, model against the transistor gain, THD |
 | `make logic` | the controller's testbench around the model and its reset test, in Icarus |
@@ -197,9 +213,12 @@ plots only).
 the amp bench's figures. On a fresh clone run `make layout` first: `make
 sim`, `make model`, `make offset-tt`, `make crossings` and `make
 frame-time` read the drawn cells but do not build them (R5-4, open). `.ci/run` installs the Python packages and runs
-`make test`, which took 623 s on a machine of 2 cores on a fresh clone
-beside `../shared` with an empty HOME: 196 pytest cases passed, and each
-of the three configurations ended in SIGNOFF PASS. It then prints
+`make test`, which took 990 s on a machine of 8 cores on a fresh clone
+beside `../shared` with an empty HOME: 200 pytest cases passed, and each
+of the seven configurations ended in SIGNOFF PASS. It then prints
 `signoff/pending`, which holds the later steps of the plan beyond the
-specification: the top level, the offset row of R5-1, the views and the
-EEG release (`doc/design_review.rst`, section 8).
+specification (the top level, the offset row of R5-1, the views and the
+EEG release, `doc/design_review.rst`, section 8) and the P1B rise missed
+at one crossing of the ranges. `make frame-time` ran ten frames of the
+amplifier with every leaf extracted in 57.4 s on one core of that
+machine, 5.7 s a frame against the 10 s of the plan.
