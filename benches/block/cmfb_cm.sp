@@ -42,15 +42,8 @@ vp2b     p2b   0  pulse({vdd} 0 250.075u 5n 5n {250e-6 - 85e-9} 500u)
 * starting point
 * ---------------------------------------------------------------------------
 * The outputs start about 0.2 V above VCM (VCM is 0.57 V to 0.66 V over the
-* corners). CMC floats at DC on the sense pair, so a DC model of the pair's
-* charge, VBN plus the error, sets its starting level through a switch that
-* opens 1 ns into the run. An inductor there would keep its operating-point
-* current through the run and walk the output common mode off.
-.ic v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2}
-ecmdc    cmdc   0  vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
-vstart   start  0  pwl(0 1  1n 0)
-scmdc    cmdc   cmc  start 0  release
-.model release sw vt=0.5 vh=0.1 ron=1k roff=1e15
+* corners), and CMC near its working level, as in the amp bench.
+.ic v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2} v(cmc)=0.25
 
 .control
 set num_threads=1

@@ -91,14 +91,16 @@ start about 0.2 V above VCM. The row reads the larger magnitude of the
 common-mode error at the end of the last reset and amplify phases.
 
 CMC floats at DC, and with every switch open at t = 0 the operating
-point failed. The run now starts in reset, and a DC model of the sense
-pair's charge (VBN plus the output error) sets the start of CMC. The
-first version joined it to CMC through an inductor, as the OTA gain
-bench does. At 1e15 H the first time step failed. At 1 GH the inductor
-kept its operating-point current of about 48 pA into CMC through the
-run, which walked the output common mode down by 15 mV to 28 mV in each
-phase and read 22.8 mV at tt. The model now reaches CMC through a switch that
-opens 1 ns into the run.
+point failed. The run now starts in reset. The first version joined a DC
+model of the sense pair's charge (VBN plus the output error) to CMC
+through an inductor, as the OTA gain bench does. At 1e15 H the first time
+step failed. At 1 GH the inductor kept its operating-point current of
+about 48 pA into CMC through the run, which walked the output common mode
+down by 15 mV to 28 mV in each phase and read 22.8 mV at tt. A switch
+that let go of the model 1 ns into the run then gave the figures below,
+but it put an ideal element on CMC between the two blocks. The deck now
+sets CMC by .ic to 0.25 V, as the amp bench does, and reads the same
+figures to 0.01 mV on the schematic and on the extracted cell.
 
 The figures of ``signoff run signoff/cmfb.toml`` (CMFB extracted) are
 listed in the following table, beside a run of the same deck on the
@@ -116,4 +118,4 @@ On the schematic at tt and ff_hot, both phases repeat within 0.02 mV from
 the second frame on, and the level drifts by up to 1.9 mV within a phase.
 In the extracted runs the reset phase, with pair B behind its long
 switches, ends lower than the amplify phase at every corner. The amplifier's
-own configuration, signoff/dalia.toml, was not run with the drawn CMFB.
+own configuration, signoff/dalia.toml, simulates the drawn CMFB.
