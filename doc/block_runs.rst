@@ -179,7 +179,7 @@ Gates to VCM, lowest (kOhm)            264         219         137          194
 P1B rise, fall 1 (ns)                  3.26        2.55        1.62         2.58
 P1B rise, fall 4 (ns)                  16.36       12.68       7.94         13.11
 Shortest phase gap (ns)                131.3       91.4        59.8         105.8
-CMFB common-mode error (mV, 10)        3.55        3.97        3.03         0.71
+CMFB common-mode error (mV, 10)        3.55        3.97        3.04         0.71
 Range latch errors (0)                 0           0           0            0
 =====================================  ==========  ==========  ===========  ===========
 

@@ -346,7 +346,7 @@ Cell      Size              Row                                              Ext
 ========  ================  ===============================================  ====================
 network   186 um x 167 um   X against output over the band, +-10 %           -8.20 % to +6.61 %
 ota       46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB          83.4 dB ff_hot
-cmfb      76 um x 63 um     output common mode against VCM, <= 10 mV         7.02 mV ff_hot
+cmfb      76 um x 63 um     output common mode against VCM, <= 10 mV         7.04 mV ff_hot
 clockgen  57 um x 15 um     shortest non-overlap gap, >= 20 ns               77.6 ns ff_hot
 clockgen                    P1B rise at EDGE high, <= 3 ns                   1.96 ns ss_cold
 clockgen                    P1B rise, EDGE low over EDGE high, >= 4          5.09 ss_cold

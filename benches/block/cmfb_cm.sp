@@ -32,11 +32,16 @@ cloadn   outn  0  1p
 * phases
 * ---------------------------------------------------------------------------
 * 2 kS/s: reset (P1D) in the first half of each 500 us frame, amplify (P2)
-* in the second, 75 ns apart at both edges
-vp1d     p1d   0  pulse({vdd} 0 249.995u 5n 5n 250.075u 500u)
-vp1db    p1db  0  pulse(0 {vdd} 249.995u 5n 5n 250.075u 500u)
-vp2      p2    0  pulse(0 {vdd} 250.075u 5n 5n {250e-6 - 85e-9} 500u)
-vp2b     p2b   0  pulse({vdd} 0 250.075u 5n 5n {250e-6 - 85e-9} 500u)
+* in the second, 75 ns apart at both edges, each through 5 kOhm, about the
+* on-resistance of the clock generator's drivers
+vp1d     p1d_source  0  pulse({vdd} 0 249.995u 5n 5n 250.075u 500u)
+vp1db    p1db_source 0  pulse(0 {vdd} 249.995u 5n 5n 250.075u 500u)
+vp2      p2_source   0  pulse(0 {vdd} 250.075u 5n 5n {250e-6 - 85e-9} 500u)
+vp2b     p2b_source  0  pulse({vdd} 0 250.075u 5n 5n {250e-6 - 85e-9} 500u)
+rp1d     p1d_source  p1d   5k
+rp1db    p1db_source p1db  5k
+rp2      p2_source   p2    5k
+rp2b     p2b_source  p2b   5k
 
 * ---------------------------------------------------------------------------
 * starting point

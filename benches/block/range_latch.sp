@@ -3,7 +3,7 @@
 * RANGE moves in the middle of every amplify phase. The latch must keep
 * the range taken in the reset phase before, so GO and GV may neither
 * change nor glitch until the next reset. Four frames, each checked 200 us
-* and 499 us into its amplify phase, and for glitches from the RANGE edge
+* and 249 us into its amplify phase, and for glitches from the RANGE edge
 * to the end of the phase.
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/rangectl.sp
@@ -12,11 +12,15 @@
 * ---------------------------------------------------------------------------
 * supply, phases and RANGE
 * ---------------------------------------------------------------------------
-* P1D high in reset, P2 high in amplify, 200 ns apart, 2 kS/s
+* P1D high in reset, P2 high in amplify, 200 ns apart, 2 kS/s, each
+* through 5 kOhm, about the on-resistance of the clock generator's drivers
 vdd      vdd    0  {vdd}
-vp1d     p1d    0  pulse(0 {vdd} 0    5n 5n 249.8u 500u)
-vp1db    p1db   0  pulse({vdd} 0 0    5n 5n 249.8u 500u)
-vp2      p2     0  pulse(0 {vdd} 250u 5n 5n 249.8u 500u)
+vp1d     p1d_source  0  pulse(0 {vdd} 0    5n 5n 249.8u 500u)
+vp1db    p1db_source 0  pulse({vdd} 0 0    5n 5n 249.8u 500u)
+vp2      p2_source   0  pulse(0 {vdd} 250u 5n 5n 249.8u 500u)
+rp1d     p1d_source  p1d   5k
+rp1db    p1db_source p1db  5k
+rp2      p2_source   p2    5k
 vrange   range_pin 0 pulse(0 {vdd} 375u 5n 5n 500u 1000u)
 rrange   range_pin range 1k
 

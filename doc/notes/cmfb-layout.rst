@@ -86,7 +86,9 @@ under the array. Between the pairs, SAP couples to SAN and to SBP with
 
 benches/block/cmfb_cm.sp closes the common-mode loop of the OTA schematic
 (fed by the bias schematic) with the CMFB, the OTA inputs at VCM and 1 pF
-on each output. Ideal phases run four frames at 2 kS/s, and the outputs
+on each output. Phases from pulse sources behind 5 kOhm, about the
+on-resistance of the clock generator's drivers, run four frames at
+2 kS/s, and the outputs
 start about 0.2 V above VCM. The row reads the larger magnitude of the
 common-mode error at the end of the last reset and amplify phases.
 
@@ -99,8 +101,9 @@ about 48 pA into CMC through the run, which walked the output common mode
 down by 15 mV to 28 mV in each phase and read 22.8 mV at tt. A switch
 that let go of the model 1 ns into the run then gave the figures below,
 but it put an ideal element on CMC between the two blocks. The deck now
-sets CMC by .ic to 0.25 V, as the amp bench does, and reads the same
-figures to 0.01 mV on the schematic and on the extracted cell.
+sets CMC by .ic to 0.25 V, as the amp bench does, and read the same
+figures to 0.01 mV on the schematic and on the extracted cell. The
+5 kOhm behind each phase, which came after, moves them by up to 0.1 mV.
 
 The figures of ``signoff run signoff/cmfb.toml`` (CMFB extracted) are
 listed in the following table, beside a run of the same deck on the
@@ -109,9 +112,9 @@ schematic (``scripts/ngspice_corner``). A run takes about 2 s a corner.
 =========  ============  ==============  ============  ============
 corner     reset (mV)    amplify (mV)    row (mV)      schematic
 =========  ============  ==============  ============  ============
-tt         -3.40         -0.59           3.40          2.98
-ss_cold    -1.05         -0.39           1.05          1.15
-ff_hot     -7.02         -1.63           7.02          6.59
+tt         -3.41         -0.63           3.41          2.98
+ss_cold    -1.05         -0.48           1.05          1.14
+ff_hot     -7.04         -1.71           7.04          6.60
 =========  ============  ==============  ============  ============
 
 On the schematic at tt and ff_hot, both phases repeat within 0.02 mV from

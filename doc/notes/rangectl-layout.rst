@@ -29,18 +29,21 @@ left.
 ----------------------------
 
 The cell's row (signoff/rangectl.toml, bench benches/block/range_latch.sp)
-moves RANGE 125 us into every amplify phase of four frames and counts the
-reads of GO and GV, 200 us and 499 us into the phase, that differ from the
-range latched in the reset before, and every glitch past a tenth of the
-supply after the edge. The following table gives the figures of
-``signoff run signoff/rangectl.toml`` on the extracted cell.
+drives the phases from pulse sources behind 5 kOhm, about the
+on-resistance of the clock generator's drivers, and RANGE through the
+pin's 1 kOhm. It moves RANGE 125 us into every amplify phase of four
+frames and counts the reads of GO and GV, 200 us and 249 us into the
+phase, that differ from the range latched in the reset before, and every
+glitch past a tenth of the supply after the edge. The following table
+gives the figures of ``signoff run signoff/rangectl.toml`` on the
+extracted cell.
 
 =========  ============  ===================
 corner     hold errors   largest glitch (uV)
 =========  ============  ===================
-tt         0             7.6
-ss_cold    0             8.4
-ff_hot     0             10.2
+tt         0             9.0
+ss_cold    0             9.3
+ff_hot     0             12.1
 =========  ============  ===================
 
 With the latch's input gate and keeper opened by P2 in place of P1D on a

@@ -154,7 +154,7 @@ CI run recorded below.
 |---|---|---|---|---|---|
 | `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R, every leaf extracted | +-10 % | -1.26 % tt, -8.20 % ss_cold, +6.61 % ff_hot | 186 um x 167 um |
 | `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.3 dB tt, 87.6 dB ss_cold, 83.4 dB ff_hot | 46 um x 87 um |
-| `cmfb` | `signoff/cmfb.toml` | output common mode against VCM at the end of the last reset and amplify phases, four frames after starting 0.2 V off | <= 10 mV | 3.40 mV tt, 1.05 mV ss_cold, 7.02 mV ff_hot | 76 um x 63 um |
+| `cmfb` | `signoff/cmfb.toml` | output common mode against VCM at the end of the last reset and amplify phases, four frames after starting 0.2 V off | <= 10 mV | 3.41 mV tt, 1.05 mV ss_cold, 7.04 mV ff_hot | 76 um x 63 um |
 | `clockgen` | `signoff/clockgen.toml` | shortest non-overlap gap, both edge settings | >= 20 ns | 83.7 ns tt, 107.5 ns ss_cold, 77.6 ns ff_hot | 57 um x 15 um |
 | | | P1B rise, EDGE high | <= 3 ns | 1.60 ns tt, 1.96 ns ss_cold, 1.50 ns ff_hot | |
 | | | P1B rise, EDGE low over EDGE high | >= 4 | 5.11 tt, 5.09 ss_cold, 5.16 ff_hot | |
