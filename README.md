@@ -27,86 +27,6 @@ One side is drawn; the other mirrors it.
   [CMFB, two sense pairs in turn] senses OUTP and OUTN, drives CMC of the OTA
 ```
 
-The cells are hand-written SPICE subcircuits in `spice/` on sg13_lv_nmos,
-sg13_lv_pmos and cap_cmim. The following table lists them.
-
-| Cell | Function |
-|---|---|
-| `dalia` | top cell, ports in the table below |
-| `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes; drawn in `layout/ota.tcl` |
-| `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu; drawn in `layout/cmfb.tcl` |
-| `network` | Cs, Cf, Cf2, C_bo, switches and dummies; drawn in `layout/network.tcl` |
-| `rangectl` | RANGE latch and Cf2 gating; drawn in `layout/rangectl.tcl` |
-| `clockgen` | non-overlapping and delayed phases from CLK, with the edge-rate input; drawn in `layout/clockgen.tcl` |
-| `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling; drawn in `layout/bias.tcl` |
-| `cap_arrays` | unit-capacitor arrays, written by `scripts/cap_arrays.py` |
-| `routes` | estimated wire loads of the routes between the cells, with each route's planned length and layer, until the top level is drawn |
-
-The ports of the top cell `dalia` are listed in the following table.
-
-| Port | Direction | Function |
-|---|---|---|
-| `INP`, `INN` | input | electrode inputs, AC-coupled off chip and biased to VCM |
-| `OUTP`, `OUTN` | output | differential output, valid at the end of each amplify phase |
-| `VCM` | output | common-mode level, about two fifths of the supply, for the electrode bias resistors |
-| `CLK` | input | 2 kHz, 50 % duty; high for the reset phase, low for the amplify phase |
-| `EDGE` | input | static edge rate of the P1B rise that opens the reset switch: tied high in the product (nominal edge); low slows that edge about five times, for characterisation |
-| `RANGE` | input | low for gain 40, high for gain 10; latched in each reset |
-| `IBIAS` | input | 50 nA bias current into the pin |
-| `VDD`, `VSS` | supply | 1.08 V to 1.32 V |
-
-RANGE is latched during each reset, so a change anywhere in a frame acts
-from the next reset. The benches name the two EDGE settings by the fall
-parameter of the specification's offset row: fall 1 ties EDGE high and
-fall 4 ties it low. With the PMOS reset switch the edge that opens it is a
-rise of P1B, and P1 falls after it to turn the dummy on.
-
-The controller `dalia_ctrl` (`rtl/dalia_ctrl.sv`, synthesisable
-SystemVerilog) drives RANGE from an asynchronous request and tells the
-receiver which output samples to use. Its ports are listed in the
-following table.
-
-| Port | Direction | Function |
-|---|---|---|
-| `clk` | input | the amplifier's CLK, 2 kHz; a rise starts each frame and its reset phase |
-| `rst_n` | input | asynchronous reset, active low; range 0 and valid 0 while low |
-| `range_req` | input | asynchronous range request: 0 for gain 40, 1 for gain 10 |
-| `range` | output | to the RANGE pin; it follows `range_req` through two flip-flops on the CLK rise, so it changes only at the start of a reset phase, two rises after the request |
-| `valid` | output | high when the frame that starts at this CLK rise gives a valid sample; low in the eight frames after reset and in any frame at whose start `range` changed |
-
-The receiver samples `valid` together with the output at the CLK rise
-that ends the frame. A reset released within a flip-flop's recovery time
-of a CLK rise may start the count of eight frames at that rise or at the
-next one.
-
-The next stage tracks each output only from 5 us after the CLK fall to
-the CLK rise, where it samples, and holds otherwise: it is disconnected
-when S_R opens, shortly after the CLK fall. Every bench's testbed gives
-its 1 pF sampler that timing. Only capacitance hard-wired to the output
-then counts in the balance of the reset switch, read over the turn-off
-band from 1 / (2 pi t_r) at fall 4 to 10 / (2 pi t_r) at fall 1, with t_r
-the rise time of P1B, which opens it: 17.0 to 860 MHz at tt, 13.9 to
-705 MHz at ss_cold and 18.1 to 931 MHz at ff_hot (balance bench,
-`signoff sim signoff/network.toml balance`, extracted network). A next
-stage that tracks through the CLK fall would add its capacitance behind
-its switch inside that band, 58 fF at the band's bottom at tt for the
-testbed's sampler (`make balance-paths`, schematic), and upset the
-balance. Its switch must be of minimum gate area (0.15 um / 0.13 um NMOS
-with a 0.3 um PMOS, as in the testbed), because gate tunnelling at 70 C
-loads the output and lowers the OTA gain.
-
-The network is drawn as a 10 x 13 array of unit capacitors in a ring of
-dummies, with both Cs interleaved about the centre and the switches to its
-right. The OTA is drawn as two mirrored columns about a common-centroid
-input pair with end dummies. The CMFB's two sense pairs are mirrored about
-the cell's axis, and their capacitors are units of Cu in a ring of dummy
-units. The bias cell's NMOS and PMOS mirrors are interdigitated rows with
-end dummies, and the five divider PMOS stand in equal wells of their own.
-The clock generator and the range latch are rows of NMOS and PMOS about a
-channel of tracks, with the five P1B pull-up legs side by side between two
-dummies and the three hold-off stages drawn alike. Each cell's note in
-`doc/notes/` describes its floor plan.
-
 ## 2. Results
 
 The following table gives the rows of the specification at tt (1.2 V,
@@ -171,7 +91,7 @@ failing one. They are listed in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.05 % against 2 %, `signoff sim signoff/dalia.toml amp --corner tt` on a patched copy) |
+| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.05 % against 2 % in the fault run of the CI run, every leaf extracted) |
 | `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
 | `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.94 to 39.34 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
 | `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
@@ -182,7 +102,89 @@ against transistors) are run by `make crossings` outside CI and recorded
 in `doc/block_runs.rst`. The design review is in `doc/design_review.rst`,
 and each design failure met so far in `doc/notes/`.
 
-## 3. Use
+## 3. Cells, ports and timing
+
+The cells are hand-written SPICE subcircuits in `spice/` on sg13_lv_nmos,
+sg13_lv_pmos and cap_cmim. The following table lists them.
+
+| Cell | Function |
+|---|---|
+| `dalia` | top cell, ports in the table below |
+| `ota` | NMOS-input folded cascode in weak inversion with boosted NMOS cascodes; drawn in `layout/ota.tcl` |
+| `cmfb` | switched-capacitor common-mode feedback, two sense pairs of 2 Cu; drawn in `layout/cmfb.tcl` |
+| `network` | Cs, Cf, Cf2, C_bo, switches and dummies; drawn in `layout/network.tcl` |
+| `rangectl` | RANGE latch and Cf2 gating; drawn in `layout/rangectl.tcl` |
+| `clockgen` | non-overlapping and delayed phases from CLK, with the edge-rate input; drawn in `layout/clockgen.tcl` |
+| `bias` | cascode mirror of the 50 nA IBIAS, VCM follower and decoupling; drawn in `layout/bias.tcl` |
+| `cap_arrays` | unit-capacitor arrays, written by `scripts/cap_arrays.py` |
+| `routes` | estimated wire loads of the routes between the cells, with each route's planned length and layer, until the top level is drawn |
+
+The ports of the top cell `dalia` are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `INP`, `INN` | input | electrode inputs, AC-coupled off chip and biased to VCM |
+| `OUTP`, `OUTN` | output | differential output, valid at the end of each amplify phase |
+| `VCM` | output | common-mode level, about two fifths of the supply, for the electrode bias resistors |
+| `CLK` | input | 2 kHz, 50 % duty; high for the reset phase, low for the amplify phase |
+| `EDGE` | input | static edge rate of the P1B rise that opens the reset switch: tied high in the product (nominal edge); low slows that edge about five times, for characterisation |
+| `RANGE` | input | low for gain 40, high for gain 10; latched in each reset |
+| `IBIAS` | input | 50 nA bias current into the pin |
+| `VDD`, `VSS` | supply | 1.08 V to 1.32 V |
+
+RANGE is latched during each reset, so a change anywhere in a frame acts
+from the next reset. The benches name the two EDGE settings by the fall
+parameter of the specification's offset row: fall 1 ties EDGE high and
+fall 4 ties it low. With the PMOS reset switch the edge that opens it is a
+rise of P1B, and P1 falls after it to turn the dummy on.
+
+The controller `dalia_ctrl` (`rtl/dalia_ctrl.sv`, synthesisable
+SystemVerilog) drives RANGE from an asynchronous request and tells the
+receiver which output samples to use. Its ports are listed in the
+following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | the amplifier's CLK, 2 kHz; a rise starts each frame and its reset phase |
+| `rst_n` | input | asynchronous reset, active low; range 0 and valid 0 while low |
+| `range_req` | input | asynchronous range request: 0 for gain 40, 1 for gain 10 |
+| `range` | output | to the RANGE pin; it follows `range_req` through two flip-flops on the CLK rise, so it changes only at the start of a reset phase, two rises after the request |
+| `valid` | output | high when the frame that starts at this CLK rise gives a valid sample; low in the eight frames after reset and in any frame at whose start `range` changed |
+
+The receiver samples `valid` together with the output at the CLK rise
+that ends the frame. A reset released within a flip-flop's recovery time
+of a CLK rise may start the count of eight frames at that rise or at the
+next one.
+
+The next stage tracks each output only from 5 us after the CLK fall to
+the CLK rise, where it samples, and holds otherwise: it is disconnected
+when S_R opens, shortly after the CLK fall. Every bench's testbed gives
+its 1 pF sampler that timing. Only capacitance hard-wired to the output
+then counts in the balance of the reset switch, read over the turn-off
+band from 1 / (2 pi t_r) at fall 4 to 10 / (2 pi t_r) at fall 1, with t_r
+the rise time of P1B, which opens it: 15.0 to 743 MHz at tt, 12.2 to
+622 MHz at ss_cold and 16.0 to 791 MHz at ff_hot (balance bench of
+`signoff run signoff/network.toml` in the CI run, every leaf extracted). A next
+stage that tracks through the CLK fall would add its capacitance behind
+its switch inside that band, 58 fF at the band's bottom at tt for the
+testbed's sampler (`make balance-paths`, schematic), and upset the
+balance. Its switch must be of minimum gate area (0.15 um / 0.13 um NMOS
+with a 0.3 um PMOS, as in the testbed), because gate tunnelling at 70 C
+loads the output and lowers the OTA gain.
+
+The network is drawn as a 10 x 13 array of unit capacitors in a ring of
+dummies, with both Cs interleaved about the centre and the switches to its
+right. The OTA is drawn as two mirrored columns about a common-centroid
+input pair with end dummies. The CMFB's two sense pairs are mirrored about
+the cell's axis, and their capacitors are units of Cu in a ring of dummy
+units. The bias cell's NMOS and PMOS mirrors are interdigitated rows with
+end dummies, and the five divider PMOS stand in equal wells of their own.
+The clock generator and the range latch are rows of NMOS and PMOS about a
+channel of tracks, with the five P1B pull-up legs side by side between two
+dummies and the three hold-off stages drawn alike. Each cell's note in
+`doc/notes/` describes its floor plan.
+
+## 4. Use
 
 `signoff` is a tool the project needs: it runs the benches at every corner
 and judges each figure against the locked limits in
