@@ -139,7 +139,7 @@ layout:
 	done
 
 # Pictures of the drawn cells for the datasheet, in the kit's layer colours
-LEAVES := network ota cmfb clockgen bias rangectl
+LEAVES := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout-png: layout
 	for cell in $(LEAVES); do \

@@ -87,11 +87,10 @@ def block_deck(deck, includes):
 
 
 def charge_deck(includes, falls):
-    text = circuit_of("benches/block/charge.sp")
+    text = block_deck("benches/block/charge.sp", includes)
     if text.count("foreach f 1 4") != 1:
         raise BenchError("charge.sp: expected one 'foreach f 1 4'")
-    text = text.replace("foreach f 1 4", "foreach f " + " ".join(map(str, falls)))
-    return f"* Dalia model: charge left on the summing nodes, as benches/block/charge.sp\n{includes}\n{text}\n.end\n"
+    return text.replace("foreach f 1 4", "foreach f " + " ".join(map(str, falls)))
 
 
 # ---------------------------------------------------------------------------

@@ -215,45 +215,31 @@ foreach net {P1 P1B P1D P1DB P2 P2B} {lappend joins($net) [expr {$right - 0.2}]}
 # Tracks
 # ---------------------------------------------------------------------------
 # Each net has one Metal2 segment from its first join to its last, and
-# nets that do not overlap share a track. The ramps and P1B go first, and
-# the tracks beside them stay empty over their length. The three ramps
-# then see alike neighbours, and no other phase loads the P1B edge.
+# nets that do not overlap share a track. The ramps and P1B lie on the
+# lowest track, and the track above stays empty over their length, so the
+# three ramps see alike neighbours and no other phase loads the P1B edge.
 set pitch 0.42
-set guarded {p1_ramp p1d_ramp p2_ramp P1B}
 foreach net [array names joins] {
     set xs [lsort -real $joins($net)]
     set x2 [expr {[lindex $xs end] + 0.145}]
     # at least 0.75 um long for the Metal2 area (M2.d)
     set span($net) [list [expr {min([lindex $xs 0] - 0.145, $x2 - 0.75)}] $x2]
 }
-proc free {index x1 x2} {
-    global taken
-    if {$index < 0} {return 1}
-    if {![info exists taken($index)]} {return 1}
-    foreach used $taken($index) {
-        if {$x1 < [lindex $used 1] + 0.3 && [lindex $used 0] < $x2 + 0.3} {return 0}
-    }
-    return 1
+array set track {
+    p1_ramp 0   p1d_ramp 0   p2_ramp 0   P1B 0   EDGE 0   p2_en 0
+    CLK 1
+    P1DB 2      clock_bar 2  p1d_gate 2  p2_held 2
+    clock_buf 3 P2B 3        p2_gate 3
+    edge_bar 4
+    reset_en 5
+    P1 6
+    p1_held 7
+    P1D 8
+    p1d_held 9
+    P2 10
 }
-set others [lsort -real -index 1 [lmap net [array names span] {
-    if {$net in $guarded} continue
-    list $net {*}$span($net)
-}]]
-foreach entry [concat [lmap net $guarded {list $net {*}$span($net)}] $others] {
-    lassign $entry net x1 x2
-    set guard [expr {$net in $guarded}]
-    set index 0
-    while {![free $index $x1 $x2]
-           || ($guard && !([free [expr {$index - 1}] $x1 $x2] && [free [expr {$index + 1}] $x1 $x2]))} {
-        incr index
-    }
-    lappend taken($index) [list $x1 $x2]
-    if {$guard} {
-        foreach side {-1 1} {
-            if {$index + $side >= 0} {lappend taken([expr {$index + $side}]) [list $x1 $x2]}
-        }
-    }
-    set track($net) $index
+foreach net [array names span] {
+    if {![info exists track($net)]} { error "clockgen: no track for $net" }
 }
 set tracks [expr {[::tcl::mathfunc::max {*}[lmap net [array names track] {set track($net)}]] + 1}]
 
