@@ -8,7 +8,7 @@ PYTHON  ?= python3
 
 deps_ok := $(shell $(PYTHON) -c 'import numpy, scipy, pytest, klayout.db' 2>/dev/null && echo yes)
 
-.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock cmfb latch balance-paths ota vcm noise-island crossings frame-time layout layout-png rules datasheet-deps datasheet clean
+.PHONY: deps sim logic flow test pytest signoff offset-tt charge ron clock cmfb latch balance-paths ota vcm noise-island crossings frame-time layout layout-leaves layout-top routes routes-built layout-png rules datasheet-deps datasheet clean
 
 # Python packages of the measurement scripts and tests
 deps:
@@ -16,13 +16,14 @@ ifneq ($(deps_ok),yes)
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest klayout
 endif
 
-# Whole amplifier at one corner: gain and offset in both ranges
-sim: deps
+# Whole amplifier at one corner on the drawn cells: gain and offset in
+# both ranges
+sim: deps layout
 	signoff sim $(CONFIG) amp --corner $(CORNER)
 
 # Block runs, model in Icarus and transistor gain at one corner
 .PHONY: model
-model: deps
+model: deps layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Controller bench around the model and its reset test, in Icarus
@@ -48,7 +49,7 @@ pytest: deps
 
 # Every configuration in signoff/, whole; the drawn cells and the
 # controller that the cosim bench loads are built first
-signoff: layout build/logic/ctrl_cosim.vvp
+signoff: deps layout routes-built build/logic/ctrl_cosim.vvp
 	status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== $$config"; signoff run $$config || status=1; \
@@ -60,7 +61,7 @@ build/logic/ctrl_cosim.vvp: benches/ctrl_cosim.sv rtl/dalia_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # Offset at typical with mismatch, both fall settings
-offset-tt:
+offset-tt: layout
 	signoff sim $(CONFIG) offset --corner tt --samples 20 --at fall=1,4
 
 # ---------------------------------------------------------------------------
@@ -80,7 +81,7 @@ space := $(subst ,, )
 comma := ,
 CROSSING_BENCHES := ota ron vcm clock cmfb latch charge amp cosim model settle startup loop noise
 
-crossings:
+crossings: deps layout build/logic/ctrl_cosim.vvp
 	mkdir -p build/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "== $$bench"; \
@@ -111,25 +112,38 @@ vcm:
 	scripts/ngspice_corner $(CORNER) benches/block/vcm_load.sp
 
 # Ten frames of the top deck on one core, for the CPU budget
-frame-time:
+frame-time: deps layout
 	@start=$$(date +%s.%N); signoff sim $(CONFIG) amp --corner tt > /dev/null; \
 	end=$$(date +%s.%N); python3 -c "print(f'amp bench, 10 frames at tt: {$$end - $$start:.1f} s wall')"
 
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-# Each script in layout/ writes its cell, the generated subcells and a GDS
-# into build/layout. Magic exits with 0 after a Tcl error, so the log and
-# the outputs are checked too.
+# Each leaf script in layout/ writes its cell, the generated subcells and
+# a GDS into build/layout. The top script then places the leaves and adds
+# a LEF. Magic exits with 0 after a Tcl error, so the log and the outputs
+# are checked too.
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LYP        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PNG_PY     := import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.max_hier(); view.set_config("background-color", "\#ffffff"); view.set_config("grid-visible", "false"); view.set_config("text-visible", "false"); view.zoom_fit(); view.save_image(sys.argv[3], 800, 800)
 
-layout:
+TOP          := dalia
+TOP_SCRIPT   := layout/$(TOP).tcl
+LEAF_SCRIPTS := $(filter-out $(TOP_SCRIPT),$(wildcard layout/*.tcl))
+
+# Cells placed in the top cell, read from its schematic
+PLACED := awk 'tolower($$1) == ".subckt" { inside = tolower($$2) == "$(TOP)"; next } \
+	inside && tolower($$1) == ".ends" { inside = 0 } \
+	inside && tolower($$1) ~ /^x/ { sub(/[ \t]*[$$;].*/, ""); print $$NF }' spice/$(TOP).sp
+
+layout: layout-leaves
+	@$(MAKE) --no-print-directory layout-top
+
+layout-leaves:
 	rm -rf build/layout
 	mkdir -p build/layout
-	for script in layout/*.tcl; do \
+	for script in $(LEAF_SCRIPTS); do \
 		cell=$$(basename $$script .tcl); \
 		(cd build/layout && $(MAGIC) $(CURDIR)/$$script < /dev/null > $$cell.log 2>&1); \
 		if [ $$? -ne 0 ] || grep -q '^Error' build/layout/$$cell.log || \
@@ -138,8 +152,48 @@ layout:
 		fi; \
 	done
 
-# Pictures of the drawn cells for the datasheet, in the kit's layer colours
-LEAVES := $(basename $(notdir $(wildcard layout/*.tcl)))
+# Magic makes an empty cell for a placed cell that it cannot find, with no
+# Error line, so every placed cell is checked before Magic starts. Magic
+# also says that the top script's own new cell couldn't be read, so that
+# one line is let through.
+layout-top:
+	rm -f $(addprefix build/layout/$(TOP).,mag gds lef log)
+	@[ -f $(TOP_SCRIPT) ] || { echo "layout of $(TOP): there is no $(TOP_SCRIPT)" >&2; exit 1; }
+	@cells=$$($(PLACED)) || exit 1; \
+	[ -n "$$cells" ] || { echo "layout of $(TOP): spice/$(TOP).sp places no cell in $(TOP)" >&2; exit 1; }; \
+	for cell in $$cells; do \
+		[ -s build/layout/$$cell.mag ] || \
+			{ echo "layout of $(TOP): placed cell $$cell has no build/layout/$$cell.mag" >&2; exit 1; }; \
+	done
+	(cd build/layout && $(MAGIC) $(CURDIR)/$(TOP_SCRIPT) < /dev/null > $(TOP).log 2>&1); \
+	if [ $$? -ne 0 ] || grep -q '^Error' build/layout/$(TOP).log || \
+	   grep -v "^Cell $(TOP) couldn't be read" build/layout/$(TOP).log | grep -q "couldn't be read" || \
+	   [ ! -s build/layout/$(TOP).mag ] || [ ! -s build/layout/$(TOP).gds ] || [ ! -s build/layout/$(TOP).lef ]; then \
+		tail -20 build/layout/$(TOP).log; echo "layout: $(TOP_SCRIPT) failed" >&2; exit 1; \
+	fi
+
+# Extractions of the leaves and of the top level, and the route loads
+# between cells taken from them, which the benches that build the
+# amplifier from its blocks place. signoff/dalia_top.toml holds the
+# committed spice/routes.sp equal to the one built here; make routes
+# renews it after a change of layout.
+LEAF_CELLS := $(basename $(notdir $(LEAF_SCRIPTS)))
+
+routes-built: deps layout
+	mkdir -p build/routes
+	for cell in $(LEAF_CELLS); do \
+		signoff extract signoff/$$cell.toml $$cell > /dev/null || exit 1; \
+	done
+	signoff extract signoff/dalia_top.toml $(TOP) > /dev/null
+	$(PYTHON) scripts/route_loads.py --top build/extracted/$(TOP).spice --leaves build/extracted \
+		--schematic spice/$(TOP).sp --routes spice/routes.sp --out build/routes/routes.sp
+
+routes: routes-built
+	cp build/routes/routes.sp spice/routes.sp
+
+# Pictures of the drawn cells for the datasheet, in the kit's layer
+# colours, the top level last
+LEAVES := $(LEAF_CELLS) $(TOP)
 
 layout-png: layout
 	for cell in $(LEAVES); do \
@@ -161,7 +215,7 @@ datasheet-deps: deps
 
 # Datasheet plots in doc/plots from the last whole sign-off run and the
 # script's own sweeps under build/datasheet
-datasheet: datasheet-deps
+datasheet: datasheet-deps layout build/logic/range_record.txt
 	$(PYTHON) scripts/datasheet_plots.py
 
 clean:

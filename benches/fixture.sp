@@ -2,6 +2,10 @@
 * fixture.sp   electrode, next stage, testbed and static amplifier
 * ---------------------------------------------------------------------------
 
+* The route loads between cells, which the benches that build the
+* amplifier from its blocks place; dalia itself is drawn with its routes.
+.include ../spice/routes.sp
+
 * ---------------------------------------------------------------------------
 * Electrode, AC-coupled off chip
 * ---------------------------------------------------------------------------

@@ -20,8 +20,10 @@ import model_params  # noqa: E402
 import thd  # noqa: E402
 
 # schematic blocks around the drawn cells, which come from $SIGNOFF_NETLIST
-BLOCKS = ("cap_arrays.sp", "routes.sp")
+# with the top level; the fixture brings the route loads
+BLOCKS = ("cap_arrays.sp",)
 DRAWN = ("network", "ota", "cmfb", "clockgen", "bias", "rangectl")
+TOP = "dalia"
 
 # transistor frames at range 40 (benches/block/model_transistor.sp): the
 # first one settles
@@ -52,9 +54,9 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 
 def blocks_file(folder, netlist):
-    """Every block but the drawn cells, with the top cell taken out of
-    dalia.sp. Its .include lines would bring in the schematics of the drawn
-    cells, so they are dropped."""
+    """Every block but the drawn cells, and the top cell out of dalia.sp
+    where the netlist does not hold it drawn. Its .include lines would
+    bring in the schematics of the drawn cells, so they are dropped."""
     defined = netlist.read_text(errors="replace").lower()
     lines = []
     for name in BLOCKS:
@@ -64,9 +66,9 @@ def blocks_file(folder, netlist):
         lines.append(f".include {ROOT / 'spice' / name}")
         if any(re.search(rf"(?im)^\.subckt\s+{cell}\b", text) for cell in DRAWN):
             raise BenchError(f"spice/{name} defines a drawn cell")
-    top = [line for line in (ROOT / "spice" / "dalia.sp").read_text().splitlines()
-           if not line.lower().startswith(".include")]
-    lines += top
+    if not re.search(rf"(?im)^\.subckt\s+{TOP}\b", defined):
+        lines += [line for line in (ROOT / "spice" / f"{TOP}.sp").read_text().splitlines()
+                  if not line.lower().startswith(".include")]
     lines.append(f".include {ROOT / 'benches' / 'fixture.sp'}")
     path = folder / "blocks.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -11,7 +11,6 @@
 .include rangectl.sp
 .include clockgen.sp
 .include bias.sp
-.include routes.sp
 
 .subckt dalia INP INN OUTP OUTN VCM CLK EDGE RANGE IBIAS VDD VSS
 
@@ -21,6 +20,5 @@ xota    XP XN OUTP OUTN CMC VBP VBPC VBT VDD VSS ota
 xcmfb   OUTP OUTN CMC VCM VBN P1D P1DB P2 P2B VDD VSS cmfb
 xrange  RANGE P1D P1DB P2 GO GOB GV GVB VDD VSS rangectl
 xnet    INP INN XP XN OUTP OUTN VCM GO GOB GV GVB P1 P1B P1D P1DB P2 P2B VDD VSS network
-xroute  XP XN OUTP OUTN VCM CMC VBP VBPC VBN VBT P1 P1B P1D P1DB P2 P2B GO GOB GV GVB VSS routes
 
 .ends dalia

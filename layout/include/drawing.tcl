@@ -57,9 +57,9 @@ proc place {cell x y {orient 0}} {
 proc via {bottom top x y {orient inverse}} {
     place [generated $bottom-$top-$orient via metalbot $bottom metaltop $top orient $orient] $x $y
 }
-proc tag {name layer x y} {
+proc tag {name layer x y {half 0}} {
     global ports
-    box values ${x}um ${y}um ${x}um ${y}um
+    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
     label $name c $layer
     set index [lsearch $ports $name]
     if {$index >= 0} {port make [expr {$index + 1}]}

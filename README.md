@@ -198,9 +198,10 @@ plots only).
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole amplifier at tt: gain and offset in both ranges |
+| `make sim` | the leaf cells drawn first, then the whole amplifier at tt: gain and offset in both ranges |
 | `make test` | pytest, the layout rule scripts, then `signoff run` on every configuration in `signoff/`, whole |
-| `make layout` | the drawn cells under `build/layout` (Magic) |
+| `make layout` | the leaf cells, then the top cell `dalia` that places them, under `build/layout` (Magic) |
+| `make layout-leaves`, `make layout-top` | the two steps of `make layout`, the top one after a check that every cell placed in `dalia` is drawn |
 | `make rules` | LU.b and wide-line spacing scripts on every drawn cell |
 | `make crossings` | every bench of `benches/crossings.toml` at the four crossings |
 | `make offset-tt` | offset at tt over 20 mismatch samples, fall 1 and 4 |
@@ -212,12 +213,12 @@ plots only).
 | `make datasheet` | the datasheet's plots in `doc/plots/`, from the last `make signoff` and a few sweeps of its own |
 
 `make sim` prints `gain40`, `gain10`, `offset40_uv` and `offset10_uv` among
-the amp bench's figures. On a fresh clone run `make layout` first: `make
-sim`, `make model`, `make offset-tt`, `make crossings` and `make
-frame-time` read the drawn cells but do not build them (R5-4, open). `.ci/run` installs the Python packages and runs
-`make test`, which took 990 s on a machine of 8 cores on a fresh clone
-beside `../shared` with an empty HOME: 200 pytest cases passed, and each
-of the seven configurations ended in SIGNOFF PASS. It then prints
+the amp bench's figures. Every target that reads the drawn cells draws
+them first. `.ci/run` installs the Python packages and runs `make sim` on
+the fresh checkout, then `make test`, and prints the wall time of each.
+`make test` took 990 s on a machine of 8 cores on a fresh clone beside
+`../shared` with an empty HOME: 200 pytest cases passed, and each of the
+seven configurations ended in SIGNOFF PASS. `.ci/run` then prints
 `signoff/pending`, which holds the later steps of the plan beyond the
 specification (the top level, the offset row of R5-1, the views and the
 EEG release, `doc/design_review.rst`, section 8) and the P1B rise missed
