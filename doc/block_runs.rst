@@ -129,10 +129,31 @@ Supply (nA)                    7.0       2.0       68.3
 =============================  ========  ========  ========
 
 P1 follows P1B through one inverter, so the dummy turns on after S_R has
-opened at either setting. The balance bench drives the same load with
-the network extracted, whose P1B line carries more than the schematic,
-and reads the P1B rise in 1.85 ns and 9.34 ns at tt
-(doc/notes/balance-band.rst).
+opened at either setting. The table above is on schematic loads.
+
+With every cell drawn, the clock generator's own row
+(``signoff run signoff/clockgen.toml``) and the balance bench
+(``signoff run signoff/network.toml``) both drive the extracted network,
+CMFB and range latch with the route loads taken from the top level's
+extraction, from an extracted clock generator. The following table gives
+the P1B rise that each reads, side by side, and the turn-off band that
+the balance bench takes from it.
+
+=============================  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+Clock row, fall 1 (ns)         1.77      2.10      1.68
+Balance bench, fall 1 (ns)     1.77      2.08      1.68
+Clock row, fall 4 (ns)         8.72      10.74     8.22
+Balance bench, fall 4 (ns)     8.72      10.74     8.22
+Band (MHz)                     18-900    15-765    19-948
+=============================  ========  ========  ========
+
+The two agree within 1 %. On the estimated routes the band ran from
+15.0 MHz at tt, since those put 16 fF on P1B and P1 against 7.8 and
+7.3 fF drawn. The balance over the new band is -0.43 % at tt, -7.69 % at
+ss_cold and +7.32 % at ff_hot, after C_bo grew to 10.3 um
+(doc/notes/top-level-layout.rst).
 
 6. CPU time
 -----------

@@ -306,8 +306,12 @@ at fall 1 and 4.
      - The wire loads between cells, each with its planned length and
        layer, are one subcircuit (spice/routes.sp) that dalia and the
        benches' static amplifier both place, so the balance, loop and
-       noise benches count the routes that the amp bench counts. The
-       drawn top level replaces it in a later step.
+       noise benches count the routes that the amp bench counts. With
+       the top level drawn, the whole-circuit benches simulate its flat
+       extraction, and spice/routes.sp is generated from it
+       (scripts/route_loads.py, ``make routes``) for the benches built
+       from blocks; signoff/dalia_top.toml holds the committed file equal
+       to the one built.
      - Balance bench with the routes, extracted network: the row above,
        met at every corner. Loop rows with the routes, ``signoff sim
        signoff/dalia.toml loop --corner tt,ss_cold,ff_hot``: all met
@@ -397,9 +401,20 @@ section 8 before it was built.
        printed and the row is met over it (R4-1). Fixed.
    * - DR14
      - low
-     - The top level would be built before its leaves.
-     - Not yet built (the top-level step, architecture section 8.3).
-     - Open, listed in signoff/pending.
+     - The top level would be built before its leaves, and Magic makes
+       an empty cell with no Error line for a placed cell it cannot
+       read.
+     - ``make layout`` draws the leaves (``layout-leaves``), then the top
+       (``layout-top``), which first checks that every cell placed in
+       dalia in spice/dalia.sp has its build/layout/CELL.mag and stops
+       with the cell's name otherwise. Its log is checked for "couldn't
+       be read", and the LEF must exist.
+     - From an empty build/, ``make layout`` draws the six leaves before
+       the top. With build/layout/ota.mag deleted, ``make layout-top``
+       stops with "layout of dalia: placed cell ota has no
+       build/layout/ota.mag" before Magic starts. The LEF's pins are the
+       top cell's eleven ports (``signoff run signoff/dalia_top.toml``,
+       lef check). Fixed.
    * - DR15
      - medium
      - Two steps of the plan were each about twice the size of one.
@@ -411,7 +426,9 @@ section 8 before it was built.
        the CMFB, clock generator, bias and range latch were drawn, each
        signed off on its own row (``signoff run signoff/CELL.toml``,
        extracted), and every whole-circuit row runs with all six leaves
-       extracted. The top-level step is open.
+       extracted. In the fourth the top level was drawn
+       (doc/notes/top-level-layout.rst), and the whole-circuit rows run
+       on its flat extraction.
 
 6. Review after the dummy's leakage was taken out
 -------------------------------------------------
@@ -455,12 +472,13 @@ edge-rate input.
      - The edge that sets the band was measured on schematic loads: the
        clock block run read the P1B rise as 0.98 and 5.66 ns at tt, the
        balance bench 1.57 and 7.98 ns on the extracted network alone.
-     - In part. The balance bench takes the band from a clock generator
-       at each edge setting that drives the extracted network, the other
-       cells' phase gates and the routes of the phases (band_clocks in
-       the fixture), as DR13 asks. The clock block run still drives the
-       schematic network. Both read the same edge once every leaf is
-       drawn, in the top-level step.
+     - The balance bench takes the band from a clock generator at each
+       edge setting that drives the extracted network, the other cells'
+       phase gates and the routes of the phases (band_clocks in the
+       fixture), as DR13 asks. signoff/clockgen.toml now lists the
+       network, CMFB and range latch drawn, so the clock generator's own
+       rows read the edge on the same loads, with the route loads taken
+       from the top level's extraction.
      - Balance bench, extracted network: 1.85 and 9.34 ns at tt, printed
        with the band (doc/notes/balance-band.rst). Clock block run,
        schematic: 1.26 and 6.99 ns at tt (doc/block_runs.rst, section 5).
@@ -470,9 +488,14 @@ edge-rate input.
        signoff/network.toml balance --corner tt``), and the clock
        generator's own row reads 1.60 and 8.17 ns on the extracted
        generator driving schematic loads (``signoff run
-       signoff/clockgen.toml``). Open for the clock block run, which is
-       to read the edge on the drawn loads beside the balance bench's in
-       the top-level step.
+       signoff/clockgen.toml``). With the top level drawn, the clock
+       row and the balance bench read 1.77 and 1.77 ns at tt, 2.10 and
+       2.08 ns at ss_cold, 1.68 and 1.68 ns at ff_hot at fall 1, and
+       8.72 ns against 8.72 ns at tt at fall 4 (doc/block_runs.rst,
+       section 5). The band at tt moves from 15.0 to 18.3 MHz; the
+       balance over it, rerun, reads -0.43 % at tt, -7.69 % at ss_cold
+       and +7.32 % at ff_hot with C_bo at 10.3 um
+       (doc/notes/top-level-layout.rst). Fixed.
    * - R5-3
      - low
      - The plan and one step still spoke of the P1 fall, while the edge
@@ -487,10 +510,14 @@ edge-rate input.
        the layout of the OTA has not been built; so do the model,
        offset-tt, crossings and frame-time targets. CI runs only
        ``make test``, which builds the layouts.
-     - Open. Every make target is to build what it reads, and .ci/run to
-       run ``make sim`` on the fresh checkout before ``make test``.
-     - Open. ``make crossings`` and ``make frame-time`` ran here on a
-       checkout whose layouts had been built.
+     - Every make target that reads a drawn cell draws it first (sim,
+       model, offset-tt, crossings, frame-time, datasheet, signoff), and
+       crossings also builds the controller for d_cosim. .ci/run runs
+       ``make sim`` on the fresh checkout before ``make test``.
+     - ``make sim`` on a fresh clone with an empty HOME passed in 44 s
+       with the leaves drawn first, before the top level was added;
+       .ci/run on a clean clone now runs it first (README, section 4).
+       Fixed.
 
 7. Review of the EEG plan
 -------------------------

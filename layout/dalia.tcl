@@ -213,7 +213,7 @@ tag VCM metal5 200.0 $track(VCM) 0.15
 # others run east on their tracks to the risers and to the CMFB.
 foreach {net xlocal ylocal} {
     P1B  49.08 3.3
-    P1   48.48 5.82
+    P1   47.8  5.82
     P1D  50.5  6.66
     P2   51.5  7.5
     P1DB 55.0  4.14
@@ -223,13 +223,21 @@ foreach {net xlocal ylocal} {
     set source($net) [list $x $y]
     stack metal2 metal4 $x $y
 }
+# P1 rises one track over, with a grounded Metal4 line between it and P1B,
+# and turns onto its riser just below its end.
 foreach net {P1B P1} {
     lassign $source($net) x y
     lassign $riser($net) xr low
-    wire metal4 $x $y $x [expr {$low + 0.25}]
-    via metal3 metal4 $x [expr {$low + 0.25}]
+    set turn [expr {$low - 0.45}]
+    wire metal4 $x $y $x $turn
+    wire metal4 [expr {min($x, $xr) - 0.15}] $turn [expr {max($x, $xr) + 0.15}] $turn
+    wire metal4 $xr $turn $xr [expr {$low + 0.25}]
+    via metal3 metal4 $xr [expr {$low + 0.25}]
     tag $net metal4 $x -20.0
 }
+set shield_x 73.56
+wire metal4 $shield_x -44.2 $shield_x -11.2
+via metal4 metal5 $shield_x $track(VSS_LOW)
 foreach net {P1D P2 P1DB P2B} {
     lassign $source($net) x y
     lassign $riser($net) xr low
@@ -302,7 +310,7 @@ foreach {net} {P1D P2 GO GV P1DB GOB GVB} {
 rect metal3 104.31 16.2 108.81 16.6
 stack metal3 metal4 107.46 16.4
 drop VSS_HIGH 107.46 16.4
-rect metal3 71.77 -15.9 73.67 -10.4
+rect metal3 71.77 -15.9 74.45 -10.4
 
 # ---------------------------------------------------------------------------
 # Supplies

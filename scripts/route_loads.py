@@ -4,10 +4,12 @@
 # ---------------------------------------------------------------------------
 """Write the routes subcircuit from the top level's flat extraction.
 
-The ports of routes are nets of the top cell, by name. Each gets one
-capacitor to VSS: every wiring capacitor that the top-level extraction
-puts on the net, less the wiring capacitors that each leaf's own
-extraction puts on its port on that net."""
+The ports of routes are nets of the top cell, by name. The top level's
+coupling between two of them, less the leaves' own, stays between them
+where it reaches COUPLING. Each net then gets one capacitor to VSS:
+every wiring capacitor that the top-level extraction puts on the net,
+less the wiring capacitors that each leaf's own extraction puts on its
+port on that net, less the couplings kept."""
 
 import argparse
 import os
@@ -19,6 +21,7 @@ from pathlib import Path
 ROUTES = "routes"
 GROUND = "VSS"
 TOLERANCE = 0.5e-15     # largest negative load taken as rounding, F
+COUPLING = 0.05e-15     # least coupling between route nets kept apart, F
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -119,12 +122,17 @@ def on_net(capacitors, net):
     return sum(value for a, b, value in capacitors if a != b and net in (a, b))
 
 
+def between(capacitors, one, other):
+    return sum(value for a, b, value in capacitors if {a, b} == {one, other})
+
+
 # ---------------------------------------------------------------------------
 # Loads
 # ---------------------------------------------------------------------------
 
 def route_loads(top_path, leaves_folder, schematic_path, routes_path):
-    """The routes ports, (port, load, top level's part, [(leaf file, part)]) of each but VSS, and the leaf files."""
+    """The routes ports, (port, load, top level's part, [(leaf file, part)], coupled) of each but VSS,
+    (port, port, coupling, top level's part, [(leaf file, part)]) of each coupling kept, and the leaf files."""
     top, top_ports, top_capacitors = extraction(top_path)
     circuits = subcircuits(schematic_path)
     if top not in circuits:
@@ -170,8 +178,23 @@ def route_loads(top_path, leaves_folder, schematic_path, routes_path):
             raise RouteError(f"{top_path} has no wiring capacitor on {port}, a net of the {ROUTES} ports")
         parts = [(path, on_net(capacitors, net)) for path, capacitors in leaves]
         parts = [(path, value) for path, value in parts if value]
-        rows.append((port, total - sum(value for _, value in parts), total, parts))
-    return route_ports, rows, [path for path, _ in leaves]
+        rows.append([port, total - sum(value for _, value in parts), total, parts, 0.0])
+
+    couplings = []
+    for first, one in enumerate(rows):
+        for other in rows[first + 1:]:
+            a, b = one[0].lower(), other[0].lower()
+            top_part = between(top_capacitors, a, b)
+            parts = [(path, between(capacitors, a, b)) for path, capacitors in leaves]
+            parts = [(path, value) for path, value in parts if value]
+            value = top_part - sum(value for _, value in parts)
+            if value < COUPLING:
+                continue
+            couplings.append((one[0], other[0], value, top_part, parts))
+            for row in (one, other):
+                row[1] -= value
+                row[4] += value
+    return route_ports, [tuple(row) for row in rows], couplings, [path for path, _ in leaves]
 
 
 # ---------------------------------------------------------------------------
@@ -182,7 +205,7 @@ def femto(value):
     return f"{value * 1e15:.3f}f"
 
 
-def render(route_ports, rows, top_path, leaf_paths, command):
+def render(route_ports, rows, couplings, top_path, leaf_paths, command):
     lines = [
         "* " + "-" * 75,
         "* routes.sp   wire loads of the routes between cells, generated",
@@ -191,8 +214,9 @@ def render(route_ports, rows, top_path, leaf_paths, command):
         "* than edit:",
         f"*   {command} --out FILE",
         "* Each load is the top level's wiring capacitance on the net less the",
-        "* leaves' own on their ports. Coupling to other nets, route nets",
-        "* included, is lumped to VSS. Extractions read:",
+        "* leaves' own on their ports. Coupling between two route nets stays",
+        f"* between them from {femto(COUPLING)} up; coupling to other nets is lumped",
+        "* to VSS. Extractions read:",
         f"*   {top_path}",
         *(f"*   {path}" for path in leaf_paths),
         "",
@@ -200,14 +224,22 @@ def render(route_ports, rows, top_path, leaf_paths, command):
         "",
     ]
     width = max(len(port) for port, *_ in rows) + 2
-    for port, load, total, parts in rows:
+    for port, load, total, parts, coupled in rows:
         note = ""
         if load < 0:
             note = f", written as 0 from {femto(load)}"
             load = 0.0
         less = ", ".join(f"{femto(value)} in {Path(path).name}" for path, value in parts)
-        comment = f"{femto(total)} in {Path(top_path).name}" + (f" less {less}" if less else "") + note
+        coupled_note = f", {femto(coupled)} kept as coupling" if coupled else ""
+        comment = f"{femto(total)} in {Path(top_path).name}" + (f" less {less}" if less else "") + coupled_note + note
         lines.append(f"{'cw' + port.lower():<{width + 2}}{port:<{width}}{GROUND}  {femto(load):<10} $ {comment}")
+    if couplings:
+        lines.append("")
+    for one, other, value, top_part, parts in couplings:
+        less = ", ".join(f"{femto(part)} in {Path(path).name}" for path, part in parts)
+        comment = f"{femto(top_part)} in {Path(top_path).name}" + (f" less {less}" if less else "")
+        name = f"cw{one.lower()}_{other.lower()}"
+        lines.append(f"{name:<{2 * width + 2}}{one:<{width}}{other:<{width}}{femto(value):<10} $ {comment}")
     lines += ["", f".ends {ROUTES}", ""]
     return "\n".join(lines)
 
@@ -235,14 +267,14 @@ def main(argv):
     command = (f"python3 scripts/route_loads.py --top {args.top} --leaves {args.leaves} "
                f"--schematic {args.schematic} --routes {args.routes}")
     try:
-        route_ports, rows, leaf_paths = route_loads(args.top, args.leaves, args.schematic, args.routes)
-        for port, load, total, _ in rows:
+        route_ports, rows, couplings, leaf_paths = route_loads(args.top, args.leaves, args.schematic, args.routes)
+        for port, load, total, _, coupled in rows:
             if load < -TOLERANCE:
-                raise RouteError(f"{port}: the leaves carry {femto(total - load)} on it, more than the "
+                raise RouteError(f"{port}: the leaves carry {femto(total - load - coupled)} on it, more than the "
                                  f"{femto(total)} of {args.top}, so the extractions disagree")
             if load < 0:
                 print(f"note: {port}: {femto(load)} written as 0", file=sys.stderr)
-        write_atomically(args.out, render(route_ports, rows, args.top, leaf_paths, command))
+        write_atomically(args.out, render(route_ports, rows, couplings, args.top, leaf_paths, command))
     except (RouteError, OSError) as error:
         print(f"Error: route_loads.py: {error}", file=sys.stderr)
         return 1

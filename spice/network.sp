@@ -52,8 +52,8 @@ xdrp    XP    P1    XP    VDD sg13_lv_pmos w=0.4u  l=1u    $ as xdrn
 * layout each output also spreads into metal plates over VSS under its C_bo
 * (about 50 fF), which do not follow the cap corner as C_bo does, so C_bo
 * is sized together with them.
-xcbon   OUTP  VSS cap_cmim  w=10.3u l=10.3u        $ C_bo, centred by the balance bench with the drawn routes
-xcbop   OUTN  VSS cap_cmim  w=10.3u l=10.3u        $ as xcbon
+xcbon   OUTP  VSS cap_cmim  w=10.25u l=10.25u        $ C_bo, centred by the balance bench with the drawn routes
+xcbop   OUTN  VSS cap_cmim  w=10.25u l=10.25u        $ as xcbon
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors Cf = 1 Cu with far-plate switches S_F

@@ -15,8 +15,10 @@ SCRIPT = ROOT / "scripts" / "route_loads.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 import route_loads  # noqa: E402
 
-# top.spice less left.spice and right.spice, by hand, fF
-EXPECTED = {"A": 5.5, "B": 10.5, "C": 6.0}
+# top.spice less left.spice and right.spice, by hand, fF: A-B couples by
+# 3 fF in the top level and 1 fF in the left leaf, B-C by 0.5 fF
+EXPECTED = {"A": 3.5, "B": 8.0, "C": 5.5}
+COUPLED = {("A", "B"): 2.0, ("B", "C"): 0.5}
 OLD = "* the routes written before\n"
 
 
@@ -49,6 +51,15 @@ def loads(out):
     return found
 
 
+def couplings(out):
+    found = {}
+    for line in out.read_text().splitlines():
+        match = re.match(r"cw\w+\s+(\w+)\s+(\w+)\s+(\S+)f\s+\$", line)
+        if match and match[2] != "VSS":
+            found[tuple(sorted((match[1], match[2])))] = float(match[3])
+    return found
+
+
 def fails(tmp_path, capsys, edits, message):
     argv, out = case(tmp_path, edits)
     assert route_loads.main(argv) == 1
@@ -68,13 +79,15 @@ def test_known_answer(tmp_path):
     run = subprocess.run([sys.executable, str(SCRIPT), *argv[1:]], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert loads(out) == pytest.approx(EXPECTED, abs=1e-3)
+    assert couplings(out) == pytest.approx(COUPLED, abs=1e-3)
     text = out.read_text()
     assert ".subckt routes B A C VSS\n" in text
     assert "generated" in text.splitlines()[1]
     assert "python3 scripts/route_loads.py --top " + argv[2] in text
     for name in ("top.spice", "leaves/left.spice", "leaves/right.spice"):
         assert f"*   {tmp_path / 'case' / name}\n" in text
-    assert "16.500f in top.spice less 9.000f in left.spice, 2.000f in right.spice" in text
+    assert "16.500f in top.spice less 9.000f in left.spice, 2.000f in right.spice, 2.000f kept as coupling" in text
+    assert "3.000f in top.spice less 1.000f in left.spice" in text
 
 
 def test_self_capacitor_is_skipped(tmp_path):
@@ -86,7 +99,15 @@ def test_self_capacitor_is_skipped(tmp_path):
 def test_coupling_counts_on_both_nets(tmp_path):
     argv, out = case(tmp_path, [("top.spice", "Cw1 A B 3e-15", "Cw1 A B 5e-15")])
     assert route_loads.main(argv) == 0
-    assert loads(out) == pytest.approx({"A": 7.5, "B": 12.5, "C": 6.0}, abs=1e-3)
+    assert loads(out) == pytest.approx(EXPECTED, abs=1e-3)
+    assert couplings(out) == pytest.approx({("A", "B"): 4.0, ("B", "C"): 0.5}, abs=1e-3)
+
+
+def test_small_coupling_stays_on_ground(tmp_path):
+    argv, out = case(tmp_path, [("top.spice", "Cw7 B C 500a", "Cw7 B C 40a")])
+    assert route_loads.main(argv) == 0
+    assert loads(out) == pytest.approx({"A": 3.5, "B": 8.04, "C": 5.54}, abs=1e-3)
+    assert couplings(out) == pytest.approx({("A", "B"): 2.0}, abs=1e-3)
 
 
 @pytest.mark.parametrize("text, farads", [
@@ -102,9 +123,9 @@ def test_values(text, farads):
 # ---------------------------------------------------------------------------
 
 def test_small_negative_is_zero(tmp_path, capsys):
-    argv, out = case(tmp_path, [("leaves/right.spice", "Cw3 R VSS 1f", "Cw3 R VSS 7.2f")])
+    argv, out = case(tmp_path, [("leaves/right.spice", "Cw3 R VSS 1f", "Cw3 R VSS 6.7f")])
     assert route_loads.main(argv) == 0
-    assert loads(out) == pytest.approx({"A": 5.5, "B": 10.5, "C": 0.0}, abs=1e-3)
+    assert loads(out) == pytest.approx({"A": 3.5, "B": 8.0, "C": 0.0}, abs=1e-3)
     assert "written as 0 from -0.200f" in out.read_text()
     assert "note: C" in capsys.readouterr().err
 

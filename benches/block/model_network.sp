@@ -5,6 +5,7 @@
 * from 100 Hz to 2 kHz. benches/model.py reads them into the channel model.
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/dalia.sp
+.include $ROOT/spice/routes.sp
 
 * VCM at the level of the bias cell, set once the operating point is known
 vdd     vdd    0 {vdd}
@@ -32,6 +33,10 @@ vxn     xn     vcm dc 0 ac 0
 voutp   outp   vcm dc 0 ac 0
 voutn   outn   vcm dc 0 ac 0
 xnet    inp inn xp xn outp outn vcm go gob gv gvb p1 p1b p1d p1db p2 p2b vdd 0 network
+* the routes of the top level, whose coupling between X and the outputs
+* adds to Cf
+vcmc    cmc    0 0
+xroute  xp xn outp outn vcm cmc vbp vbpc vbn vbt p1 p1b p1d p1db p2 p2b go gob gv gvb 0 routes
 
 * The input plates float while S_S is on: 1e15 H gives them their DC
 * level and is open at every frequency read here. The reads run from
