@@ -142,17 +142,17 @@ the balance bench takes from it.
 =============================  ========  ========  ========
 Figure                         tt        ss_cold   ff_hot
 =============================  ========  ========  ========
-Clock row, fall 1 (ns)         1.77      2.10      1.68
-Balance bench, fall 1 (ns)     1.77      2.08      1.68
-Clock row, fall 4 (ns)         8.72      10.74     8.22
+Clock row, fall 1 (ns)         1.79      2.11      1.69
+Balance bench, fall 1 (ns)     1.78      2.09      1.69
+Clock row, fall 4 (ns)         8.72      10.76     8.21
 Balance bench, fall 4 (ns)     8.72      10.74     8.22
-Band (MHz)                     18-900    15-765    19-948
+Band (MHz)                     18-894    15-762    19-944
 =============================  ========  ========  ========
 
 The two agree within 1 %. On the estimated routes the band ran from
-15.0 MHz at tt, since those put 16 fF on P1B and P1 against 7.8 and
-7.3 fF drawn. The balance over the new band is -0.43 % at tt, -7.69 % at
-ss_cold and +7.32 % at ff_hot, after C_bo grew to 10.3 um
+15.0 MHz at tt, since those put 16 fF on P1B and P1 against 7.5 and
+6.8 fF drawn. The balance over the new band is -0.27 % at tt, -7.54 % at
+ss_cold and +7.55 % at ff_hot, after C_bo grew to 10.25 um
 (doc/notes/top-level-layout.rst).
 
 6. CPU time

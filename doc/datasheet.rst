@@ -335,11 +335,12 @@ held charge within the amplify phase (settling rows).
 =========
 
 The six leaf cells are drawn in Magic from the kit's device generators
-by one short script each. Each passes the kit's DRC and LVS and its own
-rows in a configuration of its own (``signoff run signoff/CELL.toml``),
-as the following table shows, with the figures of the CI run that the
-README records. The routes between the cells are estimated wire loads
-until the top level is drawn.
+by one short script each, and a seventh script places them in the top
+cell dalia and draws the routes between them. Each cell passes the kit's
+DRC and LVS and its own rows in a configuration of its own
+(``signoff run signoff/CELL.toml``, the top level in
+signoff/dalia_top.toml), as the following table shows, with the figures
+of the CI run that the README records.
 
 ========  ================  ===============================================  ====================
 Cell      Size              Row                                              Extracted
@@ -387,6 +388,35 @@ dummies, and its three hold-off stages are drawn alike.
 .. figure:: layout_rangectl.png
 
    Figure 14. Range latch layout.
+
+The top level is 340.6 um by 167.2 um. The OTA and the CMFB sit on the
+amplifier's axis right of the network's switch band, the clock generator
+below the band, the range latch above it and the bias below the OTA. XP
+and XN run mirrored on TopMetal2 over a grounded TopMetal1 shield, and a
+phase that crosses an output sheet does so at a right angle over a
+grounded Metal3 strip. Magic writes its LEF abstract, a block with every
+layer under obstruction but its pins, which the following table lists in
+the top cell's own coordinates, the network's origin.
+
+======  ======  ==========================  =======================
+Pin     Layer   Centre (um)                 Size (um)
+======  ======  ==========================  =======================
+INP     Metal5  74.99, 10.10                1.0 x 1.0
+INN     Metal5  74.99, -10.10               1.0 x 1.0
+OUTP    Metal4  205.00, 10.00               1.0 x 1.0
+OUTN    Metal4  205.00, -10.00              1.0 x 1.0
+VCM     Metal5  187.00, -27.30              53.8 x 0.3
+CLK     Metal4  123.20, -42.48              0.6 x 0.6
+EDGE    Metal4  122.60, -44.90              0.6 x 0.6
+RANGE   Metal4  112.00, 37.50               0.6 x 0.6
+IBIAS   Metal4  133.00, -66.48              0.6 x 0.6
+VDD     Metal5  169.85, 21.00               90.3 x 0.8
+VSS     Metal5  158.80, 19.60               96.2 x 0.8
+======  ======  ==========================  =======================
+
+.. figure:: layout_dalia.png
+
+   Figure 15. Top-level layout.
 
 dalia_ctrl is placed and routed by the stock OpenROAD flow for
 ihp-sg13g2 (``sh flow/run.sh``, the flow bench). It holds 26 cells in 543 um2, seven of

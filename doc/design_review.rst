@@ -489,12 +489,12 @@ edge-rate input.
        generator's own row reads 1.60 and 8.17 ns on the extracted
        generator driving schematic loads (``signoff run
        signoff/clockgen.toml``). With the top level drawn, the clock
-       row and the balance bench read 1.77 and 1.77 ns at tt, 2.10 and
-       2.08 ns at ss_cold, 1.68 and 1.68 ns at ff_hot at fall 1, and
+       row and the balance bench read 1.79 and 1.78 ns at tt, 2.11 and
+       2.09 ns at ss_cold, 1.69 and 1.69 ns at ff_hot at fall 1, and
        8.72 ns against 8.72 ns at tt at fall 4 (doc/block_runs.rst,
        section 5). The band at tt moves from 15.0 to 18.3 MHz; the
-       balance over it, rerun, reads -0.43 % at tt, -7.69 % at ss_cold
-       and +7.32 % at ff_hot with C_bo at 10.3 um
+       balance over it, rerun, reads -0.27 % at tt, -7.54 % at ss_cold
+       and +7.55 % at ff_hot with C_bo at 10.25 um
        (doc/notes/top-level-layout.rst). Fixed.
    * - R5-3
      - low
@@ -602,6 +602,12 @@ against the cases above.
   is gone (R3-1).
 - C_bal is replaced by C_bo on each output, since only hard-wired
   capacitance counts when S_R opens (R3-6).
+  C_bo is 10.25 um a side, which centres the balance with the drawn
+  routes (doc/notes/top-level-layout.rst).
+- The whole-circuit rows run on the flat extraction of the drawn top
+  level. The benches that build the amplifier from its blocks place
+  route loads generated from that extraction, which keep every coupling
+  between two route nets as a capacitor between them (R4-3).
 - S_R and D_R are a PMOS pair, 0.8 um / 1 um on P1B and 0.4 um / 1 um
   on P1, because the NMOS dummy's gate tunnelling set the offset at
   ff_hot (R4-2, doc/notes/offset-budget.rst). The CMFB switches but

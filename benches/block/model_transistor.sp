@@ -9,6 +9,11 @@
 .include $ROOT/benches/fixture.sp
 .param fall=1
 
+* The clock generator's hold-off switching 50 ns after a CLK fall left
+* the time step stuck at ff, 1.32 V, 0 C on the extracted top level; the
+* charge error held to 0.1 fC, as in the offset bench, carries it through.
+.options method=gear reltol=1e-4 chgtol=1e-16
+
 * supplies and bias
 vdd     vdd  0    {vdd}
 vss     vss  0    0

@@ -3,9 +3,10 @@ Network layout
 
 The network is drawn by layout/network.tcl: a 10 by 13 array of 10 um
 cap_cmim units at a 13 um pitch inside a ring of dummies, with S_R, D_R,
-the transmission gates and C_bo to its right. The cell is 186.3 um by
+the transmission gates and C_bo to its right. The cell is 186.5 um by
 167.2 um, 17.4 um wider than before the long switches of
-doc/notes/balance-band.rst. It is clean in DRC, matches in LVS and meets the balance row
+doc/notes/balance-band.rst and 0.25 um wider again since C_bo grew to
+10.25 um for the drawn routes (doc/notes/top-level-layout.rst). It is clean in DRC, matches in LVS and meets the balance row
 after the third attempt described below, and again with the PMOS reset
 switch of the last section.
 

@@ -62,3 +62,11 @@ took 10.1 s, against 5.7 s.
 
 The other whole-circuit benches can meet the same NaN, since its cause
 was not found. None did in that CI run or in ``make crossings``.
+
+With the top level drawn and simulated flat, the model bench's
+transistor run met it at ff, 1.32 V, 0 C with wcs passives
+(``make crossings``): ngspice stopped with "Timestep too small" on the
+IBIAS node 50 ns after a CLK fall, during the clock generator's hold-off
+switching. benches/block/model_transistor.sp now sets chgtol to 1e-16
+too, and the run completes with a model gain error of -0.006 %
+(``signoff sim benches/crossings.toml model --corner ff_cold_wcs``).

@@ -26,15 +26,21 @@ risers from their upper ends. The bias sits below the OTA.
 XP and XN leave the network on TopMetal2 at 1.5 to 3.5 um from the axis,
 mirrored, cross the switch band over a grounded TopMetal1 shield that
 covers every phase riser, and drop to Metal4 past C_bo to the OTA's gate
-lines. Each carries 8.6 fF of route (spice/routes.sp). The landing at the
-OTA differs by 0.6 um between the two, because the OTA's INP and INN
-lines are stacked in its own layout.
+lines. Each adds 8.6 fF to its net, 3.1 fF of it to the other summing
+node (spice/routes.sp). The landing at the OTA differs by 0.6 um between
+the two, because the OTA's INP and INN lines are stacked in its own
+layout. Over C_bo, whose top plate is the output, each line couples
+0.49 fF to the output of its side. That adds to Cf and lowers the gain
+by about 0.3 %, so the route loads keep every coupling between two
+route nets of 0.05 fF or more as a capacitor between them, and the
+model's network bench places them.
 
 The outputs leave the network's output sheets on Metal3, cross the OTA
 over its output lines and turn down on Metal4 to the CMFB's sense pads.
 CMC runs on Metal4 along the axis. Bias lines and VCM leave their ports
 on Metal4 and run on Metal5 tracks under the OTA. P1B and P1 rise
-straight from the clock generator to their risers on Metal4. The other
+from the clock generator to their risers on Metal4, with a grounded
+Metal4 line between them. The other
 phases run east on Metal5 tracks to the risers and to the CMFB. Where a
 phase on Metal4 crosses an output sheet of the network at a right angle,
 a Metal3 strip tied to VSS lies between them. VDD and VSS run on two
@@ -74,6 +80,18 @@ against +-10 %, with -3.57 % at ss_cold and +4.35 % at tt
 (``signoff run signoff/network.toml``). The outputs carry 9.2 fF of
 route against the 20 fF estimated, and X 8.6 fF against 6 fF, so X
 gained on the output. C_bo grows from 10 um to 10.3 um a side, which
-centres the row at -0.43 % tt, -7.69 % ss_cold and +7.32 % ff_hot.
-10.35 um gave -1.14, -8.36 and +6.58 %, 10.25 um +0.64, -7.02 and
-+8.06 %.
+gave -0.43 % tt, -7.69 % ss_cold and +7.32 % ff_hot; 10.35 um gave
+-1.14, -8.36 and +6.58 %.
+
+With every route coupling lumped to VSS, the model's gain sat 0.36 %
+above the transistors' at ff_hot (CI run on a clean clone), against
++-0.5 %, because the X to output coupling over C_bo acts as feedback
+capacitance. Kept between the nets, and placed in the model's network
+bench, it gives 0.002 % (``signoff sim signoff/dalia.toml model
+--corner ff_hot``). The couplings also showed P1 and P1B beside each
+other for 30 um, 5.3 fF between them, which slowed the P1B rise to
+2.25 ns at tt and 2.77 ns at ss_cold. P1 now rises one track over with a
+grounded line between (0.26 fF), and the rise is back to 1.79 and
+2.11 ns. The balance then read -0.98, -8.21 and +7.13 % at C_bo of
+10.3 um, and C_bo at 10.25 um centres it at -0.27 % tt, -7.54 % ss_cold
+and +7.55 % ff_hot (``signoff run signoff/network.toml``).
