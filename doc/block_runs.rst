@@ -142,9 +142,9 @@ the balance bench takes from it.
 =============================  ========  ========  ========
 Figure                         tt        ss_cold   ff_hot
 =============================  ========  ========  ========
-Clock row, fall 1 (ns)         1.79      2.11      1.69
+Clock row, fall 1 (ns)         1.78      2.09      1.68
 Balance bench, fall 1 (ns)     1.78      2.09      1.69
-Clock row, fall 4 (ns)         8.72      10.76     8.21
+Clock row, fall 4 (ns)         8.69      10.74     8.19
 Balance bench, fall 4 (ns)     8.72      10.74     8.22
 Band (MHz)                     18-894    15-762    19-944
 =============================  ========  ========  ========

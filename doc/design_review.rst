@@ -489,9 +489,9 @@ edge-rate input.
        generator's own row reads 1.60 and 8.17 ns on the extracted
        generator driving schematic loads (``signoff run
        signoff/clockgen.toml``). With the top level drawn, the clock
-       row and the balance bench read 1.79 and 1.78 ns at tt, 2.11 and
-       2.09 ns at ss_cold, 1.69 and 1.69 ns at ff_hot at fall 1, and
-       8.72 ns against 8.72 ns at tt at fall 4 (doc/block_runs.rst,
+       row and the balance bench read 1.78 and 1.78 ns at tt, 2.09 and
+       2.09 ns at ss_cold, 1.68 and 1.69 ns at ff_hot at fall 1, and
+       8.69 ns against 8.72 ns at tt at fall 4 (doc/block_runs.rst,
        section 5). The band at tt moves from 15.0 to 18.3 MHz; the
        balance over it, rerun, reads -0.27 % at tt, -7.54 % at ss_cold
        and +7.55 % at ff_hot with C_bo at 10.25 um

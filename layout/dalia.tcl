@@ -28,7 +28,8 @@ set at(bias)     {124.86 -77.9  0}
 array set track {
     VSS_LOW  -20.5   VDD_LOW  -22.0
     P2       -24.5   P1D      -25.2   P1DB  -25.9   P2B  -26.6
-    VCM      -27.3   VBN      -28.0   VBPC  -28.7   VBP  -29.4   VBT  -30.1
+    SHIELD   -27.3
+    VCM      -28.0   VBN      -28.7   VBPC  -29.4   VBP  -30.1   VBT  -30.8
     VSS_HIGH  19.6   VDD_HIGH  21.0
     R_P1D     22.5   R_P2      23.2   R_GO   23.9   R_GV  24.6
     R_P1DB    25.3   R_GOB     26.0   R_GVB  26.7
@@ -315,6 +316,14 @@ rect metal3 71.77 -15.9 74.45 -10.4
 # ---------------------------------------------------------------------------
 # Supplies
 # ---------------------------------------------------------------------------
+# A grounded track between the phases and VCM and the bias lines, since
+# P2B beside VCM kicked it by 8 mV through its 2.1 pF
+wire metal5 97.5 $track(SHIELD) 214.5 $track(SHIELD)
+foreach x {100.0 195.0} {
+    via metal4 metal5 $x $track(SHIELD)
+    drop VSS_LOW $x $track(SHIELD)
+}
+
 wire metal5 64.5  $track(VSS_LOW)  212.0 $track(VSS_LOW)  0.8
 wire metal5 64.5  $track(VDD_LOW)  212.0 $track(VDD_LOW)  0.8
 wire metal5 71.5  $track(VSS_HIGH) 218.8 $track(VSS_HIGH) 0.8

@@ -8,7 +8,10 @@
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/dalia.sp
 .include $ROOT/benches/fixture.sp
-.options method=gear reltol=1e-4
+* The hold-off switching of the extracted clock generator left the time
+* step stuck 84 ns after a CLK fall at ff_hot; the charge error held to
+* 0.1 fC, as in the offset bench, carries it through.
+.options method=gear reltol=1e-4 chgtol=1e-16
 .param fall=1
 
 * ---------------------------------------------------------------------------

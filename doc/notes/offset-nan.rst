@@ -70,3 +70,10 @@ IBIAS node 50 ns after a CLK fall, during the clock generator's hold-off
 switching. benches/block/model_transistor.sp now sets chgtol to 1e-16
 too, and the run completes with a model gain error of -0.006 %
 (``signoff sim benches/crossings.toml model --corner ff_cold_wcs``).
+
+The clock generator's own bench met it next, at ff_hot, 84 ns after a
+CLK fall, once a grounded track was added between the phase and bias
+tracks of the top level; benches/block/clock_phases.sp now sets chgtol
+to 1e-16 as well, and its rows hold at the three corners
+(``signoff run signoff/clockgen.toml``). The whole-circuit benches
+other than the offset keep ngspice's tolerance.
