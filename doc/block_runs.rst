@@ -159,11 +159,12 @@ ss_cold and +7.55 % at ff_hot, after C_bo grew to 10.25 um
 -----------
 
 ``make frame-time`` runs the amp bench (ten frames of the whole circuit) at
-tt on one core, with all six leaf cells extracted: 57.4 s wall on a
-machine of 8 cores with nothing else running, so one frame takes 5.7 s
-against the 10 s of the plan for an extracted frame. With the network and
-the OTA alone extracted it took 47.9 s on a machine of 2 cores. The CI
-wall time on a fresh clone is in the README.
+tt on one core, on the flat extraction of the top level: 33.6 s wall on a
+machine of 8 cores with nothing else running, so one frame takes 3.4 s
+against the 10 s of the plan for a frame of the extracted top level. With
+the six leaves extracted and estimated routes it had taken 57.4 s, on the
+same machine under other load. The CI wall time on a fresh clone is in
+the README.
 
 7. Offset at ss_cold
 --------------------
@@ -177,8 +178,10 @@ mean plus three sigma), so the goal of 100 uV holds at the three corners.
 -----------------------------------------------
 
 ``make crossings`` runs each bench of benches/crossings.toml once at each
-crossing through ``signoff sim``, with all six leaf cells extracted as in
-signoff/dalia.toml: ss at 1.08 V and 70 C (ss_hot_low), ff at 1.08 V
+crossing through ``signoff sim``, with the cells extracted as in
+signoff/dalia.toml (the whole-circuit benches on the flat extraction of
+the top level, the others on the extracted leaves with the route loads
+taken from it): ss at 1.08 V and 70 C (ss_hot_low), ff at 1.08 V
 and 70 C (ff_hot_low), ff at 1.32 V and 0 C with wcs passives
 (ff_cold_wcs), and ss at 1.08 V and 0 C with bcs passives (ss_cold_bcs).
 The following table gives the block runs on the design as built.
@@ -187,7 +190,7 @@ The following table gives the block runs on the design as built.
 Figure                                 ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 =====================================  ==========  ==========  ===========  ===========
 OTA gain at +-0.18 V, secant (dB)      84.6        82.8        91.5         89.8
-OTA gain, lowest to +-0.2 V (dB)       78.5        79.9        90.4         87.7
+OTA gain, lowest to +-0.2 V (dB)       78.7        79.8        90.4         87.7
 OTA source Vsd / sink Vds (mV)         128 / 218   127 / 133   105 / 182    106 / 268
 VCM (V)                                0.591       0.569       0.638        0.567
 VCM sourcing 140 nA (V)                0.547       0.525       0.602        0.532
@@ -197,20 +200,19 @@ S_I gate R_on, lowest (kOhm)           135         109         68           99
 S_F and S_G to the output (kOhm)       153         18          10           515
 Gates to VCM, highest (kOhm)           1296        744         510          1254
 Gates to VCM, lowest (kOhm)            264         219         137          194
-P1B rise, fall 1 (ns)                  3.26        2.55        1.62         2.58
-P1B rise, fall 4 (ns)                  16.36       12.68       7.94         13.11
-Shortest phase gap (ns)                131.3       91.4        59.8         105.8
+P1B rise, fall 1 (ns)                  2.68        2.14        1.36         2.09
+P1B rise, fall 4 (ns)                  13.40       10.47       6.57         10.74
+Shortest phase gap (ns)                133.1       92.9        60.8         107.2
 CMFB common-mode error (mV, 10)        3.55        3.97        3.04         0.71
 Range latch errors (0)                 0           0           0            0
 =====================================  ==========  ==========  ===========  ===========
 
 The clock block run drives the extracted network, CMFB and range latch
-with the estimated routes here, so its P1B rise is the one on the drawn
-loads. At ss_hot_low that rise at fall 1, 3.26 ns, exceeds the 3 ns of
-the clock generator's own row, which is judged at tt, ss_cold and ff_hot
-with schematic loads (1.60 ns at tt). It stands in signoff/pending as
-clock_edge_crossing. Every other figure holds its row at every
-crossing.
+with the route loads of the drawn top level, as the clock generator's
+own rows do. On the estimated routes the P1B rise at ss_hot_low read
+3.26 ns against the 3 ns of that row; with the drawn routes, which put
+less on P1B and shield it from P1, it reads 2.68 ns, so every figure
+holds its row at every crossing.
 
 The following table gives the whole-circuit benches at the crossings,
 judged against the rows of signoff/dalia.toml.
@@ -218,22 +220,27 @@ judged against the rows of signoff/dalia.toml.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%, row 2)           0.13        0.18        0.08         0.08
-Gain, range 40 (39.2 to 40.8)    39.890      39.853      39.940       39.940
-Gain, range 10 (9.8 to 10.2)     9.994       9.990       9.996        9.997
+Frame error (%, row 2)           0.25        0.32        0.20         0.22
+Gain, range 40 (39.2 to 40.8)    39.780      39.717      39.828       39.805
+Gain, range 10 (9.8 to 10.2)     9.987       9.982       9.989        9.988
 In-loop OTA gain (dB)            84.5        82.7        91.4         89.8
-Settling, range 40 (%, 0.1)      0.0035      0.0017      0.0001       0.0018
+Settling, range 40 (%, 0.1)      0.0034      0.0013      0.0024       0.0010
 Phase margin, worst (deg, 60)    90.2        89.7        89.7         90.8
-CM phase margin (deg, 55)        94.5        89.6        89.6         108.5
-Start-up CM error (mV, 20)       1.6         1.8         1.2          0.6
+CM phase margin (deg, 55)        94.7        89.7        89.7         109.2
+Start-up CM error (mV, 20)       1.4         2.2         1.6          0.7
 Lowest VCM in start-up (V)       0.550       0.527       0.582        0.534
-Noise estimate (uV, 120)         68.2        75.4        61.8         66.0
+Model gain error (%, +-0.5)      -0.003      +0.004      -0.004       -0.013
+THD, model (dB)                  -76.8       -78.7       -90.7        -86.4
+Noise estimate (uV, 120)         68.2        75.4        61.7         66.0
 ===============================  ==========  ==========  ===========  ===========
 
 Every row is met at every crossing, and the OTA holds 78 dB over
 VCM +- 0.2 V at each (doc/notes/ota-swing-edge.rst). The whole run took
-about 17 minutes on a machine of 8 cores, with all six leaf cells
-extracted.
+about 9 minutes on a machine of 8 cores, on the extracted top level.
+On the first run with the top level drawn, the lowest VCM in start-up
+read 0.519 V at ff_hot_low and the model's transistor run stopped at
+ff_cold_wcs; both were mended before this run
+(doc/notes/top-level-layout.rst, doc/notes/offset-nan.rst).
 
 9. Charge left on the summing nodes (``make charge``)
 -----------------------------------------------------

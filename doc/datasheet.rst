@@ -29,14 +29,15 @@ theirs) sits behind a switch weak enough to keep its corner below the
 band, and the next stage is disconnected then. A half-width dummy D_R of
 the same length on the complementary phase absorbs the half that lands
 on X. Figure 1 shows the capacitance of both terminals over the band on
-the amplifier with every leaf cell extracted at the three corners, and
-the charge that is left.
+the amplifier with every leaf cell extracted and the route loads of the
+drawn top level at the three corners, and the charge that is left.
 
 .. figure:: plots/technique.png
 
    Figure 1. Capacitance at each terminal of S_R over its turn-off band,
    from 1 / (2 pi t_r) of the P1B rise at fall 4 to 10 / (2 pi t_r) at
-   fall 1, with the band's ends dotted (every leaf cell extracted, tt,
+   fall 1, with the band's ends dotted (every leaf cell extracted with the
+   drawn route loads, tt,
    ss_cold and ff_hot), and charge left on each summing node against the
    edge setting of the P1B driver (tt).
 
@@ -47,7 +48,7 @@ SystemVerilog. They are listed in the following table.
 ============  =============================================================
 Cell          Function
 ============  =============================================================
-dalia         top cell of the amplifier
+dalia         top cell of the amplifier, drawn
 ota           NMOS-input folded cascode in weak inversion, boosted NMOS
               cascodes, drawn
 cmfb          switched-capacitor common-mode feedback, two sense pairs,
@@ -57,8 +58,8 @@ rangectl      RANGE latch, transparent while P1D is high, and Cf2 gating,
               drawn
 clockgen      non-overlapping and delayed phases from CLK, drawn
 bias          cascode mirror of IBIAS, VCM follower and decoupling, drawn
-routes        estimated wire loads between the cells until the top
-              level is drawn
+routes        wire loads between the cells, generated from the top
+              level's extraction, for the benches built from blocks
 dalia_ctrl    RANGE_REQ synchroniser and VALID, placed and routed
 ============  =============================================================
 
@@ -149,8 +150,10 @@ frames of its testbench.
 The following table gives every row of the specification at tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the worst
 corner named. The extracted column comes from ``signoff run
-signoff/dalia.toml`` with all six leaf cells extracted (Magic,
-capacitance only) and the routes between them as estimated wire loads.
+signoff/dalia.toml``: the whole-circuit benches (amp, offset, settle,
+startup, power, cosim) run on the flat extraction of the drawn top level
+(Magic, capacitance only), and the loop and noise benches on the
+extracted leaves with the route loads taken from it.
 The schematic column comes from ``signoff sim
 signoff/dalia.toml BENCH --schematic``; it was made before the weak
 switches and the next-stage timing of the balance step
@@ -164,20 +167,20 @@ has no periodic noise analysis.
 ==============================  ===========  =====================  =====================  ==================  ===========
 Row                             Limit        Schematic              Extracted              Model               Run
 ==============================  ===========  =====================  =====================  ==================  ===========
-Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.16 % ff_hot                              amp
-Gain, range 40                  39.2 - 40.8  39.86 ff_hot           39.87 ff_hot           39.87 ff_hot        amp, model
-Gain, range 10                  9.8 - 10.2   9.991 ff_hot           9.991 ff_hot                               amp
-Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         49.4 uV ff_hot                             offset
-Offset, stretch                 <= 300 uV    60.1 uV ff_hot         49.4 uV ff_hot                             offset
-Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.006 / 0.001 %                            settle
+Frame error, both ranges        <= 2 %       0.16 % ff_hot          0.31 % ff_hot                              amp
+Gain, range 40                  39.2 - 40.8  39.86 ff_hot           39.74 ff_hot           39.73 ff_hot        amp, model
+Gain, range 10                  9.8 - 10.2   9.991 ff_hot           9.982 ff_hot                               amp
+Offset, gain 40, 3 sigma        <= 1000 uV   60.1 uV ff_hot         38.0 uV ff_hot                             offset
+Offset, stretch                 <= 300 uV    60.1 uV ff_hot         38.0 uV ff_hot                             offset
+Settling, range 40 / 10         <= 0.1 %     0.008 / 0.001 %        0.004 / 0.0003 %                           settle
 Phase margin, differential      >= 60 deg    87.5 deg               89.6 deg                                   loop
 Phase margin, common mode       >= 55 deg    89.2 deg ff_hot        89.3 deg ff_hot                            loop
-Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          1.3 mV ff_hot                              startup
+Start-up common-mode error      <= 20 mV     6.9 mV ff_hot          1.8 mV ff_hot                              startup
 Noise at gain 40, estimate      <= 120 uV    83.9 uV ff_hot         75.5 uV ff_hot                             noise
 Power at tt                     <= 1.5 uW    0.88 uW                0.88 uW                                    power
-Model gain against transistors  +-0.5 %                             +0.016 % ff_hot                            model
-THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -86.5 dB ss_cold    model
-Frame error with dalia_ctrl     <= 2 %                              0.16 % ff_hot                              cosim
+Model gain against transistors  +-0.5 %                             -0.010 % tt                                model
+THD, 40 Hz, 0.8 Vpp, stretch    <= -60 dB                                                  -86.7 dB ss_cold    model
+Frame error with dalia_ctrl     <= 2 %                              0.31 % ff_hot                              cosim
 VALID and RANGE errors          0                                   0                                          cosim
 Controller testbench failures   0                                                          0                   logic
 Unknown outputs after reset     0                                                          0                   logic
@@ -227,16 +230,17 @@ gain agrees with the in-loop gain within 0.04 dB; Cs, Cf, Cf2, the
 capacitance and conductance of X and the coupling to the outputs from a
 capacitance run of the extracted network; the charge left by S_R and D_R
 from the charge run at fall 1; and kT/C of the held charge. The following
-table compares it with the transistors (the model bench of the CI run,
-every leaf cell extracted).
+table compares it with the transistors (the model bench of the CI run:
+the transistor gain on the extracted top level, the capacitance run on
+the extracted network with the route loads of the top level).
 
 ================================  ========  ========  ========
 Figure                            tt        ss_cold   ff_hot
 ================================  ========  ========  ========
-Gain at range 40, model           39.9444   39.9414   39.8736
-Gain at range 40, transistors     39.9424   39.9394   39.8671
-Gain error (%, limit +-0.5)       +0.0052   +0.0048   +0.0164
-THD, model (dB, stretch -60)      -88.6     -86.5     -88.4
+Gain at range 40, model           39.8173   39.8256   39.7332
+Gain at range 40, transistors     39.8213   39.8295   39.7319
+Gain error (%, limit +-0.5)       -0.0101   -0.0099   +0.0033
+THD, model (dB, stretch -60)      -88.7     -86.7     -88.0
 ================================  ========  ========  ========
 
 The model carries the conductance of X in the amplify phase, mostly the
@@ -258,7 +262,7 @@ ff_hot     ff       1.32 V  70 C   bcs
 =========  =======  ======  =====  ===================
 
 The crossings that the ranges allow are run by ``make crossings``
-(benches/crossings.toml, every leaf cell extracted) outside CI: ss at
+(benches/crossings.toml, on the extracted top level) outside CI: ss at
 1.08 V and 70 C (ss_hot_low), ff at 1.08 V and 70 C (ff_hot_low), ff at
 1.32 V and 0 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and 0 C
 with bcs passives (ss_cold_bcs). The following table gives the main
@@ -267,22 +271,22 @@ figures there.
 ===============================  ==========  ==========  ===========  ===========
 Figure                           ss_hot_low  ff_hot_low  ff_cold_wcs  ss_cold_bcs
 ===============================  ==========  ==========  ===========  ===========
-Frame error (%)                  0.13        0.18        0.08         0.08
-Gain, range 40                   39.890      39.853      39.940       39.940
-Gain, range 10                   9.994       9.990       9.996        9.997
+Frame error (%)                  0.25        0.32        0.20         0.22
+Gain, range 40                   39.780      39.717      39.828       39.805
+Gain, range 10                   9.987       9.982       9.989        9.988
 Phase margin, worst (deg)        90.2        89.7        89.7         90.8
-Noise estimate (uV)              68.2        75.4        61.8         66.0
-Frame error with dalia_ctrl (%)  0.13        0.18        0.08         0.08
-Model gain error (%)             +0.007      +0.014      +0.008       +0.002
-THD on the model (dB)            -76.8       -79.0       -90.5        -86.2
+Noise estimate (uV)              68.2        75.4        61.7         66.0
+Frame error with dalia_ctrl (%)  0.25        0.33        0.20         0.22
+Model gain error (%)             -0.003      +0.004      -0.004       -0.013
+THD on the model (dB)            -76.8       -78.7       -90.7        -86.4
 ===============================  ==========  ==========  ===========  ===========
 
-Every binding row is met at every crossing (``make crossings``, every
-leaf cell extracted). The OTA holds at least 78.5 dB over VCM +- 0.2 V at
+Every binding row is met at every crossing (``make crossings``, on the
+extracted top level). The OTA holds at least 78.7 dB over VCM +- 0.2 V at
 each of them, and the THD row is worst at ss_hot_low (-76.8 dB), where
 the 40 Hz sine reaches VCM + 0.2 V. The P1B rise at EDGE high on the
-drawn loads reads 3.26 ns at ss_hot_low, over the 3 ns of the clock
-generator's own row (signoff/pending, clock_edge_crossing).
+drawn loads reads at most 2.68 ns (ss_hot_low), within the 3 ns of the
+clock generator's own row.
 
 7. Mismatch
 ===========
@@ -290,26 +294,25 @@ generator's own row (signoff/pending, clock_edge_crossing).
 The offset at gain 40 is judged as the absolute mean plus three sigma of
 20 fixed-seed mismatch samples at tt and at ff_hot, each at fall 1 (EDGE
 high) and at fall 4 (EDGE low). The edge that the offset row sweeps is
-the rise of P1B, which opens the PMOS reset switch: 1.26 ns against
-6.99 ns at tt with the whole amplifier's load and the routes of the
-phases (``make clock``, schematic). Figure 8 gives the samples.
+the rise of P1B, which opens the PMOS reset switch: 1.78 ns against
+8.69 ns at tt with the whole amplifier's load and the routes of the
+phases (``signoff run signoff/clockgen.toml``, extracted). Figure 8
+gives the samples.
 
 .. figure:: plots/offset.png
 
    Figure 8. Input-referred offset at gain 40 over 20 mismatch samples
    (offset bench, extracted).
 
-At tt the offset is 21.2 uV and at ff_hot 49.4 uV, within 0.4 uV between
-the two settings (offset bench, every leaf cell extracted, CI run). At
-ss_cold it was 20.3 uV with the network and the OTA extracted
-(``signoff sim signoff/dalia.toml offset --corner ss_cold --samples 20
---at fall=1,4``), which was not rerun with every leaf extracted. At
-ff_hot the drift from leakage into the summing nodes over the 250 us of
-the amplify phase gives 40.6 uV on its own and the charge split of S_R
-and D_R 17.1 uV at fall 1, each as the absolute mean plus three sigma of
-its term over the same 20 samples of the CI run
-(doc/notes/offset-budget.rst gives the budget before the balance step:
-49.9 uV and 22.7 uV).
+At tt the offset is 27.5 uV and at ff_hot 38.0 uV, within 0.2 uV between
+the two settings (offset bench on the extracted top level, CI run). With
+no mismatch it reads under 0.6 uV at tt, ss_cold and ff_hot at both
+settings (offset_nominal). At ss_cold it was 20.3 uV over mismatch with
+the network and the OTA extracted (``signoff sim signoff/dalia.toml
+offset --corner ss_cold --samples 20 --at fall=1,4``), which was not
+rerun on the top level. The budget by mechanism at ff_hot
+(doc/notes/offset-budget.rst) was made before the balance step: 49.9 uV
+from leakage into the summing nodes and 22.7 uV from the charge split.
 
 8. Next stage
 =============
@@ -321,9 +324,10 @@ requirement on the user's next stage, and every bench's 1 pF sampler
 keeps it. The balance at S_R counts only capacitance hard-wired to each
 terminal over the turn-off band, from 1 / (2 pi t_r) at fall 4 to
 10 / (2 pi t_r) at fall 1, where t_r is the P1B rise time with the
-whole load on the phases: 15.0 to 743 MHz at tt, 12.2 to 622 MHz at
-ss_cold and 16.0 to 791 MHz at ff_hot (``signoff run
-signoff/network.toml`` in the CI run, every leaf extracted). A sampler that tracked through the CLK
+whole load on the phases: 18.3 to 894 MHz at tt, 14.8 to 762 MHz at
+ss_cold and 19.4 to 944 MHz at ff_hot (``signoff run
+signoff/network.toml`` in the CI run, every leaf extracted with the
+drawn route loads). A sampler that tracked through the CLK
 fall would add 58 fF to the output at the bottom of the band at tt and
 almost nothing at its top (``make balance-paths``, schematic), which
 upsets the balance. Its switch must be of minimum gate area (0.15 um /
@@ -345,12 +349,14 @@ of the CI run that the README records.
 ========  ================  ===============================================  ====================
 Cell      Size              Row                                              Extracted
 ========  ================  ===============================================  ====================
-network   186 um x 167 um   X against output over the band, +-10 %           -8.20 % to +6.61 %
+dalia     341 um x 167 um   frame error on the extracted top level, <= 2 %   0.31 % ff_hot
+dalia                       offset with no mismatch, +-50 uV                 -0.56 uV ss_cold
+network   187 um x 167 um   X against output over the band, +-10 %           -7.54 % to +7.55 %
 ota       46 um x 87 um     lowest gain over VCM +- 0.2 V, >= 78 dB          83.4 dB ff_hot
 cmfb      76 um x 63 um     output common mode against VCM, <= 10 mV         7.04 mV ff_hot
 clockgen  57 um x 15 um     shortest non-overlap gap, >= 20 ns               77.6 ns ff_hot
-clockgen                    P1B rise at EDGE high, <= 3 ns                   1.96 ns ss_cold
-clockgen                    P1B rise, EDGE low over EDGE high, >= 4          5.09 ss_cold
+clockgen                    P1B rise at EDGE high, <= 3 ns                   2.09 ns ss_cold
+clockgen                    P1B rise, EDGE low over EDGE high, >= 4          4.86 ff_hot
 bias      79 um x 46 um     VCM sourcing 140 nA, 0.52 to 0.70 V              0.532 to 0.616 V
 rangectl  16 um x 21 um     errors after a RANGE edge in amplify, 0          0
 ========  ================  ===============================================  ====================

@@ -456,17 +456,17 @@ edge-rate input.
      - The row offset_nominal judges the offset bench with no mismatch
        samples at tt, ss_cold and ff_hot, at fall 1 and 4, within
        +-50 uV. The fault dummy_on_wrong_phase is aimed at it.
-     - ``signoff sim signoff/dalia.toml offset --corner
-       tt,ss_cold,ff_hot --at fall=1,4`` and the fault check of
-       ``signoff run signoff/dalia.toml --only faults``, on the netlist
-       that signoff/dalia.toml simulates, with every leaf extracted and
-       the routes still estimated wire loads. Without the fault the
-       offset reads +1.79 and +1.55 uV at tt, +1.29 and +1.24 uV at
-       ss_cold, +2.16 and +2.31 uV at ff_hot (fall 1 and 4). With it
-       the offset reads +396.2 and +395.7 uV at tt, +197.3 and
-       +197.1 uV at ss_cold, +903.9 and +901.6 uV at ff_hot, a catch of
-       7.9, 3.9 and 18 times the bound. Met at every corner and fall.
-       The catch at ss_cold is short of the factor of four asked for.
+     - ``signoff run signoff/dalia.toml`` in the CI run on a clean clone,
+       on the flat extraction of the drawn top level, and its fault check.
+       Without the fault the offset reads -0.52 and -0.49 uV at tt, -0.50
+       and -0.56 uV at ss_cold, -0.14 and -0.43 uV at ff_hot (fall 1 and
+       4); signoff/dalia_top.toml reads the same. With the fault it reads
+       +397.8 and +397.2 uV at tt, +198.8 and +198.8 uV at ss_cold,
+       +904.5 and +902.9 uV at ff_hot, a catch of 8.0, 3.98 and 18 times
+       the bound. On the leaves with the estimated routes the catch at
+       ss_cold was 3.9 (197.3 uV), short of the factor of four asked for;
+       on the top level it is 3.98, still just short of four. Met at every
+       corner and fall.
    * - R5-2
      - medium
      - The edge that sets the band was measured on schematic loads: the
@@ -577,18 +577,20 @@ yet.
 8. Open items
 -------------
 
-DR14 belongs to the top-level step of architecture section 8.4 and
-stands in signoff/pending as top_level, with the views of section 8.6 as
-views and the EEG release as its four cells.
-Every leaf cell is drawn. R5-2 is open for the clock block run and R5-4
-is open. With the clock generator extracted, two offset runs at ff_hot
-stopped on a NaN from a model evaluation whose device was not found; the
-offset bench now holds the charge error to 0.1 fC, and the other
-whole-circuit benches keep ngspice's tolerance and can meet it
-(doc/notes/offset-nan.rst). The routes of R4-3 are estimates until the top level is drawn. The planted fault that puts the XP dummy's gate on P1B
-is aimed at offset_nominal, which catches it by a factor of 3.9 at
-ss_cold and more at the other corners (R5-1). ``function_tt`` reads it
-at 2.05 % against 2 % with the weak switches of R4-1, a small margin.
+The top level is drawn, and every whole-circuit row runs on its flat
+extraction (R4-3, R5-2, DR14, doc/notes/top-level-layout.rst). The views
+and names of architecture section 8.6 stand in signoff/pending as views,
+and the EEG release as its four cells. The planted fault that puts the
+XP dummy's gate on P1B is aimed at offset_nominal, which catches it by
+a factor of 3.98 at ss_cold and 8 and 18 at tt and ff_hot (R5-1): the
+row is met, but the catch at ss_cold is just short of the factor of
+four that R5-1 asks for, with the row's 50 uV bound kept.
+``function_tt`` no longer gates that fault. Three benches that drive the
+extracted clock generator through its hold-off switching met a stuck or
+failed time step at one corner each, and hold the charge error to
+0.1 fC (offset, the model's transistor run and the clock bench); the
+other whole-circuit benches keep ngspice's tolerance and can meet it
+(doc/notes/offset-nan.rst).
 
 9. Changes to the plan
 ----------------------

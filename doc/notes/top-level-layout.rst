@@ -53,7 +53,8 @@ net                             layer    y (um)
 ==============================  =======  ====================
 VSS, VDD (below)                Metal5   -20.5, -22.0
 P2, P1D, P1DB, P2B              Metal5   -24.5 to -26.6
-VCM, VBN, VBPC, VBP, VBT        Metal5   -27.3 to -30.1
+grounded shield                 Metal5   -27.3
+VCM, VBN, VBPC, VBP, VBT        Metal5   -28.0 to -30.8
 VSS, VDD (above)                Metal5   19.6, 21.0
 range latch phases and gates    Metal5   22.5 to 26.7
 ==============================  =======  ====================
@@ -95,3 +96,12 @@ grounded line between (0.26 fF), and the rise is back to 1.79 and
 2.11 ns. The balance then read -0.98, -8.21 and +7.13 % at C_bo of
 10.3 um, and C_bo at 10.25 um centres it at -0.27 % tt, -7.54 % ss_cold
 and +7.55 % ff_hot (``signoff run signoff/network.toml``).
+
+The crossings then showed the lowest VCM in start-up at 0.519 V at ff,
+1.08 V, 70 C, against the 0.52 V of the start-up row, where it had read
+0.527 V on the estimated routes (``make crossings``). The VCM track ran
+beside the P2B track for 116 um, 15.2 fF between them, so each P2B edge
+kicked VCM by about 8 mV through its 2.1 pF. A grounded Metal5 track now
+lies between the phase tracks and those of VCM and the bias lines, which
+leaves 0.49 fF, and the crossing reads 0.527 V again
+(``signoff sim benches/crossings.toml startup --corner ff_hot_low``).

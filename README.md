@@ -3,7 +3,7 @@
 Dalia is a dual-range, fully differential switched-capacitor amplifier with
 correlated double sampling for ECG electrodes, on IHP SG13G2 at 1.2 V. It
 samples at 2 kS/s with a gain of 40 or 10 V/V and draws 0.88 uW at typical
-(power bench, every leaf cell extracted). Its offset is kept low without
+(power bench, the drawn top level extracted). Its offset is kept low without
 trim by one technique: the reset switch, the only switch that opens onto a summing
 node, sees equal hard-wired capacitance on both terminals, so its channel
 charge splits evenly whatever the edge rate, and a half-width dummy of the
@@ -32,10 +32,12 @@ One side is drawn; the other mirrors it.
 The following table gives the rows of the specification at tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the worst
 corner shown. The extracted column comes from `signoff run
-signoff/dalia.toml`, in which all six leaf cells are their extracted
-layouts (Magic, capacitance only) and only the routes between them are
-estimated wire loads; its figures are from the CI run on a fresh clone
-recorded below. The
+signoff/dalia.toml`, in which the whole-circuit benches simulate the
+flat extraction of the drawn top level (Magic, capacitance only), routes
+included. The loop and noise benches, which build the amplifier from its
+blocks with its phases held, use the extracted leaves and the route
+loads taken from that extraction (`spice/routes.sp`). Its figures are
+from the CI run on a fresh clone recorded below. The
 schematic column comes from `signoff sim signoff/dalia.toml BENCH
 --schematic`, with every block a schematic; it was made before the weak
 switches and the next-stage timing of the balance step
@@ -46,52 +48,76 @@ gives the same figures with plots.
 
 | Row | Limit | Schematic | Extracted | Model | Run | Status |
 |---|---|---|---|---|---|---|
-| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.07 % tt, 0.16 % ff_hot | | amp | met |
-| Gain, range 40 | 39.2 to 40.8 | 39.94 tt, 39.86 ff_hot | 39.94 tt, 39.87 ff_hot | 39.94 tt, 39.87 ff_hot | amp, model | met |
-| Gain, range 10 | 9.8 to 10.2 | 9.996 tt, 9.991 ff_hot | 9.997 tt, 9.991 ff_hot | | amp | met |
-| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 21.2 uV tt, 49.4 uV ff_hot | | offset, 20 samples | met |
+| Frame error, both ranges | <= 2 % | 0.06 % tt, 0.16 % ff_hot | 0.21 % tt, 0.31 % ff_hot, top level | | amp | met |
+| Gain, range 40 | 39.2 to 40.8 | 39.94 tt, 39.86 ff_hot | 39.82 tt, 39.74 ff_hot, top level | 39.82 tt, 39.73 ff_hot | amp, model | met |
+| Gain, range 10 | 9.8 to 10.2 | 9.996 tt, 9.991 ff_hot | 9.989 tt, 9.982 ff_hot, top level | | amp | met |
+| Offset at gain 40, abs(mean) + 3 sigma, fall 1 and 4 | <= 1000 uV | 26.9 uV tt, 60.1 uV ff_hot | 27.5 uV tt, 38.0 uV ff_hot, top level | | offset, 20 samples | met |
 | Offset, stretch | <= 300 uV | as above | as above | | offset, 20 samples | met |
-| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.0062 % / 0.0009 % | | settle | met |
-| Phase margin, range 40 / 10 / reset | >= 60 deg | 87.5 deg worst | 89.6 deg worst | | loop | met |
-| Phase margin, common mode | >= 55 deg | 89.2 deg ff_hot | 89.3 deg ff_hot | | loop | met |
-| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 1.3 mV ff_hot | | startup | met |
-| Noise at gain 40, estimate | <= 120 uV | 76.5 uV tt, 83.9 uV ff_hot | 67.2 uV tt, 75.5 uV ff_hot | | noise | met |
-| Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW | | power | met |
-| Model gain against transistors | +-0.5 % | | | +0.0052 % tt, +0.016 % ff_hot | model | met |
-| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.5 dB tt, -86.5 dB ss_cold | model | met; -76.8 dB at the ss, 1.08 V, 70 C crossing |
-| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.07 % tt, 0.16 % ff_hot | | cosim | met |
+| Settling, range 40 / 10 | <= 0.1 % | 0.008 % / 0.001 % | 0.0038 % / 0.0003 %, top level | | settle | met |
+| Phase margin, range 40 / 10 / reset | >= 60 deg | 87.5 deg worst | 89.6 deg worst, leaves and routes | | loop | met |
+| Phase margin, common mode | >= 55 deg | 89.2 deg ff_hot | 89.3 deg ff_hot, leaves and routes | | loop | met |
+| Start-up common-mode error | <= 20 mV | 6.9 mV ff_hot | 1.8 mV ff_hot, top level | | startup | met |
+| Noise at gain 40, estimate | <= 120 uV | 76.5 uV tt, 83.9 uV ff_hot | 67.1 uV tt, 75.5 uV ff_hot, leaves and routes | | noise | met |
+| Power at tt | <= 1.5 uW | 0.88 uW | 0.88 uW, top level | | power | met |
+| Model gain against transistors | +-0.5 % | | | -0.010 % tt, +0.003 % ff_hot | model | met |
+| THD, 40 Hz, 0.8 V peak to peak, stretch | <= -60 dB | | | -88.7 dB tt, -86.7 dB ss_cold | model | met; -76.8 dB at the ss, 1.08 V, 70 C crossing |
+| Frame error with `dalia_ctrl` driving RANGE | <= 2 % | | 0.20 % tt, 0.31 % ff_hot, top level | | cosim | met |
 | VALID and RANGE errors with `dalia_ctrl` | 0 | | 0 | | cosim | met |
 | Controller testbench failures, unknown outputs after reset | 0 | | | 0, 0 | logic | met |
 | Flow violations | 0 | | 0, routed | | flow | met |
 | Slack at slow / fast with 5 % derate | >= 0 ns | | 0.32 / 0.14 ns, routed | | flow | met |
 
-Each leaf cell is drawn and has a configuration of its own, which
-requires zero DRC errors, an LVS match and rows on that cell alone, as the
-following table shows. All six pass. The extracted figures come from the
-CI run recorded below.
+Each cell is drawn and has a configuration of its own, which requires
+zero DRC errors, an LVS match and rows on that cell alone, as the
+following table shows; the top level's also checks its LEF and holds the
+committed route loads equal to the ones its extraction gives. All seven
+pass. The extracted figures come from the CI run recorded below.
 
 | Cell | Configuration | Row | Limit | Extracted | Size |
 |---|---|---|---|---|---|
-| `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R, every leaf extracted | +-10 % | -1.26 % tt, -8.20 % ss_cold, +6.61 % ff_hot | 186 um x 167 um |
+| `dalia` | `signoff/dalia_top.toml` | frame error, both ranges, on the extracted top level | <= 2 % | 0.21 % tt, 0.20 % ss_cold, 0.31 % ff_hot | 340.6 um x 167.2 um |
+| | | offset at gain 40 with no mismatch, fall 1 and 4 | +-50 uV | -0.56 uV worst (ss_cold, fall 4) | |
+| | | offset at gain 40, abs(mean) + 3 sigma of 20 samples, fall 1 and 4 | <= 1000 uV (300 stretch) | 27.5 uV tt, 38.0 uV ff_hot | |
+| `network` | `signoff/network.toml` | worst imbalance of the capacitance on X against the output over the turn-off band of S_R, every leaf extracted with the drawn route loads | +-10 % | -0.27 % tt, -7.54 % ss_cold, +7.55 % ff_hot | 186.5 um x 167.2 um |
 | `ota` | `signoff/ota.toml` | lowest gain over VCM +- 0.2 V on each output, loaded as in the loop | >= 78 dB | 89.3 dB tt, 87.6 dB ss_cold, 83.4 dB ff_hot | 46 um x 87 um |
 | `cmfb` | `signoff/cmfb.toml` | output common mode against VCM at the end of the last reset and amplify phases, four frames after starting 0.2 V off | <= 10 mV | 3.41 mV tt, 1.05 mV ss_cold, 7.04 mV ff_hot | 76 um x 63 um |
-| `clockgen` | `signoff/clockgen.toml` | shortest non-overlap gap, both edge settings | >= 20 ns | 83.7 ns tt, 107.5 ns ss_cold, 77.6 ns ff_hot | 57 um x 15 um |
-| | | P1B rise, EDGE high | <= 3 ns | 1.60 ns tt, 1.96 ns ss_cold, 1.50 ns ff_hot | |
-| | | P1B rise, EDGE low over EDGE high | >= 4 | 5.11 tt, 5.09 ss_cold, 5.16 ff_hot | |
+| `clockgen` | `signoff/clockgen.toml` | shortest non-overlap gap, both edge settings | >= 20 ns | 83.4 ns tt, 107.2 ns ss_cold, 77.6 ns ff_hot | 57 um x 15 um |
+| | | P1B rise, EDGE high, on the drawn loads | <= 3 ns | 1.78 ns tt, 2.09 ns ss_cold, 1.68 ns ff_hot | |
+| | | P1B rise, EDGE low over EDGE high | >= 4 | 4.89 tt, 5.15 ss_cold, 4.86 ff_hot | |
 | `bias` | `signoff/bias.toml` | VCM while sourcing the electrodes' 140 nA | 0.52 to 0.70 V | 0.578 V tt, 0.532 V ss_cold, 0.616 V ff_hot | 79 um x 46 um |
 | `rangectl` | `signoff/rangectl.toml` | wrong or glitching GO and GV after a RANGE edge in the amplify phase, four frames | 0 | 0 at every corner | 16 um x 21 um |
+
+![top-level layout](doc/layout_dalia.png)
+
+Magic writes the top level's LEF abstract (`build/layout/dalia.lef`), a
+block of 340.6 um by 167.2 um with every layer under obstruction but its
+pins, which the following table lists in the top cell's own
+coordinates, with the network's origin at (0, 0).
+
+| Pin | Layer | Centre (um) | Size (um) |
+|---|---|---|---|
+| `INP`, `INN` | Metal5 | 74.99, +-10.10 | 1.0 x 1.0 |
+| `OUTP`, `OUTN` | Metal4 | 205.00, +-10.00 | 1.0 x 1.0 |
+| `VCM` | Metal5 | 187.00, -27.30 | 53.8 x 0.3 |
+| `CLK` | Metal4 | 123.20, -42.48 | 0.6 x 0.6 |
+| `EDGE` | Metal4 | 122.60, -44.90 | 0.6 x 0.6 |
+| `RANGE` | Metal4 | 112.00, 37.50 | 0.6 x 0.6 |
+| `IBIAS` | Metal4 | 133.00, -66.48 | 0.6 x 0.6 |
+| `VDD` | Metal5 | 169.85, 21.00 | 90.3 x 0.8 |
+| `VSS` | Metal5 | 158.80, 19.60 | 96.2 x 0.8 |
 
 ![network layout](doc/layout_network.png) ![OTA layout](doc/layout_ota.png)
 ![CMFB layout](doc/layout_cmfb.png) ![bias layout](doc/layout_bias.png)
 ![clock generator layout](doc/layout_clockgen.png) ![range latch layout](doc/layout_rangectl.png)
 
-Four planted faults, each a patch in `tests/faults/` that sign-off
+Five planted faults, each a patch in `tests/faults/` that sign-off
 applies to a copy of the project, must each turn a passing row into a
 failing one. They are listed in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `function_tt` in `signoff/dalia.toml` (frame error 2.05 % against 2 % in the fault run of the CI run, every leaf extracted) |
+| `dummy_on_wrong_phase` | the XP dummy D_R has its gate on P1B, the phase of S_R, instead of P1 (schematic and layout) | `offset_nominal` in `signoff/dalia.toml`: 397.8 uV at tt, 198.8 uV at ss_cold and 904.5 uV at ff_hot against +-50 uV in the fault run of the CI run, extracted top level |
+| `inputs_crossed` | the top level lands XP on the OTA's INN gate line and XN on its INP line | LVS in `signoff/dalia_top.toml` |
 | `cs_column_on_wrong_side` | one Cs column of the layout on the other side | LVS in `signoff/network.toml` |
 | `cascode_bias_wide` | the PMOS cascode bias device of the bias cell ten times too wide | the OTA gain row in `signoff/ota.toml`; it also takes the model's range-40 gain from 39.94 to 39.34 at tt (`signoff sim signoff/dalia.toml model --corner tt` on a patched copy, network and OTA extracted) |
 | `single_flop_sync` | RANGE taken from the first synchroniser flop | `logic_bench` in `signoff/dalia.toml` |
@@ -224,12 +250,12 @@ plots only).
 the amp bench's figures. Every target that reads the drawn cells draws
 them first. `.ci/run` installs the Python packages and runs `make sim` on
 the fresh checkout, then `make test`, and prints the wall time of each.
-`make test` took 990 s on a machine of 8 cores on a fresh clone beside
-`../shared` with an empty HOME: 200 pytest cases passed, and each of the
-seven configurations ended in SIGNOFF PASS. `.ci/run` then prints
-`signoff/pending`, which holds the later steps of the plan beyond the
-specification (the top level, the offset row of R5-1, the views and the
-EEG release, `doc/design_review.rst`, section 8) and the P1B rise missed
-at one crossing of the ranges. `make frame-time` ran ten frames of the
-amplifier with every leaf extracted in 57.4 s on one core of that
-machine, 5.7 s a frame against the 10 s of the plan.
+On a machine of 8 cores, on a fresh clone of commit 6080a04 beside
+`../shared` with an empty HOME, `make sim` took 39 s and `make test`
+737 s (12 min 57 s for the whole of `.ci/run`): 231 pytest cases passed,
+and each of the eight configurations ended in SIGNOFF PASS. `.ci/run`
+then prints `signoff/pending`, which holds the later steps of the plan
+beyond the specification (the views and names, and the EEG release,
+`doc/design_review.rst`, section 8). `make frame-time` ran ten frames of
+the extracted top level in 33.6 s on one core of that machine, 3.4 s a
+frame against the 10 s of the plan.
