@@ -315,7 +315,9 @@ at fall 1 and 4.
      - Balance bench with the routes, extracted network: the row above,
        met at every corner. Loop rows with the routes, ``signoff sim
        signoff/dalia.toml loop --corner tt,ss_cold,ff_hot``: all met
-       (pm_cm 89.3 deg at worst). Fixed until the top level is drawn.
+       (pm_cm 89.3 deg at worst). With the drawn routes, in the CI run
+       that the README records: balance -0.27, -7.54 and +7.55 %, pm_cm
+       89.3 deg at worst. Fixed.
    * - R4-4
      - low
      - The OTA gain at an output of VCM + 0.2 V is 62.5 dB at ss, 1.08 V,
@@ -584,7 +586,8 @@ and the EEG release as its four cells. The planted fault that puts the
 XP dummy's gate on P1B is aimed at offset_nominal, which catches it by
 a factor of 3.98 at ss_cold and 8 and 18 at tt and ff_hot (R5-1): the
 row is met, but the catch at ss_cold is just short of the factor of
-four that R5-1 asks for, with the row's 50 uV bound kept.
+four that R5-1 asks for, with the row's 50 uV bound kept; it stands in
+signoff/pending as offset_nominal_catch.
 ``function_tt`` no longer gates that fault. Three benches that drive the
 extracted clock generator through its hold-off switching met a stuck or
 failed time step at one corner each, and hold the charge error to

@@ -50,11 +50,10 @@ array set riser {
 # ---------------------------------------------------------------------------
 # straight wire of width w between two points on one axis
 proc wire {layer x1 y1 x2 y2 {w 0.3}} {
-    set h [expr {$w/2}]
     if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+        vline $layer $x1 $y1 $y2 [expr {$w/2}]
     } else {
-        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+        hline $layer $y1 $x1 $x2 [expr {$w/2}]
     }
 }
 proc pad {layer x y {half 0.2}} {

@@ -133,5 +133,9 @@ generator drives the extracted network, CMFB and range latch with the
 estimated routes. At ss, 1.08 V and 70 C the P1B rise at EDGE high reads
 3.26 ns, over the 3 ns of the row, and 2.55 ns, 1.62 ns and 2.58 ns at
 the other three crossings; the ratio of the two settings stays 4.90 to
-5.09 and the shortest gap 59.8 ns or more. The miss stands in
-signoff/pending as clock_edge_crossing.
+5.09 and the shortest gap 59.8 ns or more. That miss stood in
+signoff/pending as clock_edge_crossing until the top level was drawn.
+Its route loads put 7.5 fF on P1B against the 16 fF estimated, and P1 now
+rises beside it behind a grounded line, so the rise at ss, 1.08 V and
+70 C reads 2.68 ns, and 2.14, 1.36 and 2.09 ns at the other three
+crossings (``make crossings``, doc/block_runs.rst, section 8).

@@ -256,6 +256,8 @@ On a machine of 8 cores, on a fresh clone of commit 6080a04 beside
 and each of the eight configurations ended in SIGNOFF PASS. `.ci/run`
 then prints `signoff/pending`, which holds the later steps of the plan
 beyond the specification (the views and names, and the EEG release,
-`doc/design_review.rst`, section 8). `make frame-time` ran ten frames of
+`doc/design_review.rst`, section 8) and the catch of the planted dummy
+fault at ss_cold, 3.98 times the nominal offset row's bound against the
+four of R5-1. `make frame-time` ran ten frames of
 the extracted top level in 33.6 s on one core of that machine, 3.4 s a
 frame against the 10 s of the plan.
